@@ -1,7 +1,7 @@
 # Houlux photodiode channel.
 #   make typical   runs the whole channel at the typical corner and prints its main figures
 #   make test      the project's test: measurement tests, then the whole sign-off, then the open items
-#   make blocks    block benches at the four corners (not in CI; results recorded in docs/blocks.md)
+#   make blocks    block benches at the four corners (not in CI; results recorded in doc/blocks.md)
 #   make stim      regenerates the benches' pin stimuli (benches/stim/) from benches/frames.py
 #   make cases     regenerates the measurement tests' synthetic waveforms (tests/cases/)
 PYTHON ?= python3

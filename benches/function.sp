@@ -1,7 +1,4 @@
-* function: the whole channel, one high-gain frame (25 nA x 2 us) and one low-gain frame (0.5 uA x 2 us).
-* Figure: gain_err_pct, the worse of the two CDS results against Q_pulse / (n C_unit), where Q_pulse is the
-* integral of the photocurrent between the two samples and C_unit is this corner's MIM unit, measured here on a
-* unit of the bank's drawing driven by a 1 V ramp (post-script: python3 -m houlux.post function).
+* function: whole channel, one high-gain and one low-gain frame against Q_pulse / (n C_unit)
 .include stim/function.sp
 .param trim=3
 .include fixture.sp

@@ -1,5 +1,4 @@
-* linearity: the whole channel in low gain, 8 pulses of 50 nA to 1 uA for 2 us. Figure err_pct: the largest
-* departure of the CDS results from their least-squares line against the pulse charge, as % of 1.0 V.
+* linearity: whole channel in low gain, 8 pulses of 50 nA to 1 uA for 2 us, line fit
 .include stim/linearity.sp
 .param trim=3
 .include fixture.sp

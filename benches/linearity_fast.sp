@@ -1,4 +1,4 @@
-* linearity_fast (stretch): as linearity with 0.2 to 4 uA for 0.5 us; TRIM raised to 7 for the OTA's drive.
+* linearity_fast: the linearity bench with 0.2 to 4 uA for 0.5 us, TRIM 7 (stretch row)
 .include stim/linearity_fast.sp
 .param trim=7
 .include fixture.sp

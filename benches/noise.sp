@@ -1,13 +1,4 @@
-* noise: dark input-referred noise in high gain, a .noise estimate (ngspice has no periodic noise analysis, and
-* its devices are silent in transient). Integrate configuration: RST = 0, LOWG = 0, S/H tracking, TEST high; the
-* DC point is held by a 1 GH inductor across unit 0 (SUM to the OTA output; open above 20 Hz).
-*   v_out   = output noise at OUT (the ADC input), 1 kHz to 1 GHz, rms
-*   gain    = |V(OUT) / V(VTEST pin node)| at 1 kHz / C_test: the charge gain in V/C (C_test = this corner's
-*             unit, measured here on a unit of the same drawing), read at the pin node, not through its 1 kOhm
-*             and 10 nF, and reported in uV per electron
-*   hold    = 2 kT / C_h for the second sample's hold capacitor (C_h = 5 units); the tracked .noise already
-*             holds one kT/C_h, so the total counts it twice over (conservative, and said so)
-*   electrons = sqrt(2 v_out^2 + 2 kT / C_h) / gain
+* noise: dark input-referred noise in high gain, a .noise estimate (doc/benches.md)
 .param trim=3
 Vrst_drv  rst_drv  0 0
 Vlowg_drv lowg_drv 0 0
@@ -38,9 +29,12 @@ let const.tkelvin = v(tprobe) + 273.15
 ac lin 1 1k 1k
 let const.gain_vv = mag(v(out)/v(vtest))
 let const.c_test = mag(i(vcref))/(2*pi*1k)
-noise v(out) vtest_src dec 20 1k 1G
+noise v(out) vtest_src dec 20 1k 1G 1
 setplot noise2
 let const.v_out = onoise_total
+* every device's integrated contribution, for the breakdown that the post-script prints
+set filetype=ascii
+write noise_breakdown.raw
 setplot const
 let kt = 1.380649e-23*tkelvin
 let hold_v2 = 2*kt/(5*c_test)

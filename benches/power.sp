@@ -1,5 +1,4 @@
-* power: mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately), IBIAS
-* included (it is drawn from VDD), at the default trim code 3 (supply_uw) and also at codes 0 and 7.
+* power: mean VDD power over four whole frames at TRIM 3, also at TRIM 0 and 7
 .include stim/power.sp
 .param trim=3
 .include fixture.sp

@@ -1,7 +1,4 @@
-* ratio: the whole channel, 8 frames: per range two pulses (25% and 75% of full scale), a falling and a rising
-* test injection (VTEST = 0.40 V). Figures (python3 -m houlux.post ratio): inj = D_high / D_low with
-* D = falling - rising; raw = falling_high / falling_low; slope = ratio of the ranges' charge-gain slopes;
-* match_err_pct = |inj / slope - 1|; and each range's falling and rising results.
+* ratio: range ratio from test injection (VTEST 0.40 V) against the ratio of the light slopes
 .include stim/ratio.sp
 .param trim=3
 .include fixture.sp

@@ -1,17 +1,4 @@
-* stability: loop gain by Tian's method (a series voltage probe and a shunt current probe at the break, two AC
-* runs: T = 1 / (v(y) of the voltage run + probe current of the current run) - 1), phase margin = 180 + arg T at
-* |T| = 1. The channel's blocks are wired here as in core.sp and channel.sp, so that each loop can be broken at
-* its amplifier output:
-*   OTA loop: between the OTA output (ota_x) and the CTIA node (ctia), with the whole channel as its load;
-*   buffer loop: the buffer is one buffer_amp with its output fed back to its inverting input, so its loop is
-*   taken on a second buffer_amp (the same file), input on the channel's hold node, biased by a second bias
-*   mirror like the channel's, broken between its output (bufl_x) and its 2 pF ADC load (outl).
-* Cases (the OTA's DC point in the integrating cases held by a 1 GH inductor across unit 0, in series with 1 Ohm at
-* the reset level, or with 1 GOhm and 0.5 nA drawn out of SUM at mid-scale: OUT = VREF + 0.5 V):
-*   0 reset, high gain   1 reset, low gain   2 high gain at reset level   3 high gain at mid-scale
-*   4 low gain at reset level   5 low gain at mid-scale
-* Figures: pm_reset_deg, pm_high_deg, pm_low_deg (worst of their cases), pm_buffer_deg (worst over all six cases,
-* whose hold levels are the reset level and mid-scale).
+* stability: OTA and buffer loop gain by Tian's method on the schematic OTA, bank and test unit (doc/benches.md)
 .param trim=3
 .param case=0
 .param rstv={case<2 ? vdd : 0}
@@ -26,7 +13,11 @@ Ipd_src   pd_src   0 {idc}
 .include fixture.sp
 Lhold pd lhold 1G
 Rhold lhold ctia {rdc}
-* the channel's blocks, wired as in core.sp and channel.sp (wire loads included)
+* the channel's blocks, wired as in core.sp and channel.sp; the OTA, bank and test unit are the schematic's (the
+* loop is broken inside the drawn core), with wire loads estimated for the drawn core
+.include ../circuits/ota.sp
+.include ../circuits/bank.sp
+.include ../circuits/testunit.sp
 Xota  vdd 0 vref pd ota_x ib_ota ota
 Xbank vdd 0 pd ctia rst lowg bank
 Xtest vdd 0 pd vtest test testunit

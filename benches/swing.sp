@@ -1,6 +1,4 @@
-* swing: the whole channel in low gain, one long gate with 30 equal packets of 105 fC (~50 mV), each settled
-* and sampled before the next. Figure linear_v: scanning up from reset, the level above reset at the top of the
-* last step before the first step more than 1% away from the mean of the steps starting 0.2..0.4 V above reset.
+* swing: low-gain staircase of 30 equal settled packets, linear swing above reset
 .include stim/swing.sp
 .param trim=3
 .include fixture.sp

@@ -1,13 +1,4 @@
-* bank: the CTIA's feedback capacitor bank, its reset switch and its range switches.
-* 21 MIM units of 0.1 pF (W = L = 6.92 um: 2 fF/um^2 x 7.07 um x 7.07 um at the typical corner).
-* Every bottom plate (met3, the plate with the larger parasitic) is on OUT, driven by the OTA.
-* Unit 0 (top plate on SUM) is the high-gain feedback capacitor; units 1..20 have their top plates on Y.
-* Low gain (LOWG = 1): the range switch joins Y to SUM: C_f = 21 units = 2.1 pF.
-* High gain (LOWG = 0): the range switch is open and Y is refreshed to OUT, so units 1..20 hold no charge and
-*   only load OUT. Range changes are made in reset only.
-* Both switches that touch the signal charge sit at SUM (~0.40 V): NMOS with Vgs ~1.3 V at every corner.
-* RST = 1 closes the reset switch SUM-OUT. RST and LOWG are 1.8 V logic pins; the drivers, the complement of
-* the range control and the break-before-make between range and refresh switches are made here.
+* bank: CTIA feedback bank of 21 MIM units with its reset and range switches (doc/bank.md)
 .subckt bank VDD VSS SUM OUT RST LOWG
 * --- capacitor units: separate instances, so each draws its own mismatch
 XC0  SUM OUT sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ unit 0: high-gain C_f, 0.1 pF

@@ -1,6 +1,4 @@
-* channel: the whole Houlux photodiode channel: core (OTA, bank, test unit), S/H, buffer, bias mirror.
-* OUT is the buffer's output into the ADC input. IBIAS (1 uA) is drawn from VDD by the bench's reference.
-* Wire loads (cw_*) are estimates for a channel ~150 um x 120 um: met1/met2 at ~0.1 fF/um with neighbours.
+* channel: the whole Houlux channel: core, S/H, buffer and bias mirror
 .subckt channel VDD VSS IBIAS TRIM0 TRIM1 TRIM2 VREF VTEST PD RST LOWG SH TEST OUT
 Xcore VDD VSS VREF PD VTEST RST LOWG TEST IB_OTA CTIA core
 Xsh   VDD VSS CTIA HOLD SH sh

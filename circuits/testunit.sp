@@ -1,10 +1,4 @@
-* testunit: the 0.1 pF test unit for the dark range-ratio calibration.
-* One MIM unit, the same drawing as a bank unit (W = L = 6.92 um), top plate on SUM.
-* Its bottom plate B is switched by two NMOS: to VSS while TEST = 0, to the VTEST pin while TEST = 1.
-* A TEST edge moves B by VTEST (at most 0.4 V) and so puts C_test x VTEST into SUM; the loop moves it onto C_f.
-* Both switches see at most 0.4 V, so NMOS alone conduct (Vgs >= 1.3 V) at every corner. Whatever channel charge
-* a switch leaves on B is taken back when the other closes: B ends on a DC level, so the injected charge is
-* C_test x (V_end - V_start) alone. Break-before-make from two cross-coupled NOR gates.
+* testunit: 0.1 pF test unit for the dark range-ratio calibration (doc/bank.md)
 .subckt testunit VDD VSS SUM VTEST TEST
 XCT  SUM B sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ the test unit: the same 0.1 pF drawing as the bank's
 XMSV B GV VTEST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ B to VTEST: ~2 kOhm into 0.1 pF settles in ns

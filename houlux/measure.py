@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -255,3 +256,108 @@ def print_figures(figures):
         if not math.isfinite(value):
             raise WaveformError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
+
+
+def read_raw(path):
+    """{vector name: value} from an ASCII raw file that ngspice's `write` made of a one-point plot (the
+    integrated noise plot noise2; a name written as v(name) is read as name). Names and values must agree in
+    number; a value must be a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such raw file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Variables:")
+        values = next(k for k, line in enumerate(lines) if line.startswith("Values:"))
+    except (ValueError, StopIteration):
+        raise WaveformError(f"{path}: not an ASCII raw file (no Variables: or Values: section)") from None
+    names = []
+    for line in lines[start + 1:values]:
+        words = line.split()
+        if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(names):
+            raise WaveformError(f"{path}: garbled variable line {line[:60]!r}")
+        name = words[1]
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    words = " ".join(lines[values + 1:]).split()
+    if len(words) != len(names) + 1 or words[0] != "0":
+        raise WaveformError(f"{path}: {max(len(words) - 1, 0)} values for {len(names)} variables: not one point")
+    try:
+        numbers = [float(word.split(",")[0]) for word in words[1:]]
+    except ValueError:
+        raise WaveformError(f"{path}: a value is not a number") from None
+    if not all(math.isfinite(v) for v in numbers):
+        raise WaveformError(f"{path}: holds nan or inf")
+    return dict(zip(names, numbers))
+
+
+# onoise_total.m.<instance path>.m<model>.<generator>: a MOSFET's generator (1overf: flicker; the rest: thermal)
+_NOISE_SOURCE = re.compile(r"^onoise_total\.(?:m\.)?(?P<device>.+?)\.m?sky130_fd_pr__\w+?\.(?P<generator>\w+)$")
+
+
+def noise_breakdown(values, total="onoise_total"):
+    """Each device's share of the integrated output noise power, flicker and thermal apart, largest first:
+    [(device, 'flicker' or 'thermal', percent)]. The values are rms volts (ngspice's default); the shares of
+    all devices must add up to the total within 1%, or the table is not the whole circuit."""
+    if total not in values or values[total] <= 0:
+        raise WaveformError(f"no positive {total} in the noise plot")
+    power = values[total] ** 2
+    shares = {}
+    for name, value in values.items():
+        found = _NOISE_SOURCE.match(name)
+        if not found:
+            continue
+        kind = "flicker" if found["generator"] == "1overf" else "thermal"
+        key = (found["device"], kind)
+        shares[key] = shares.get(key, 0.0) + 100.0 * value ** 2 / power
+    others = sum(100.0 * v ** 2 / power for n, v in values.items()
+                 if n.startswith(total + ".") and not _NOISE_SOURCE.match(n) and n.count(".") == 1)
+    if not shares or abs(sum(shares.values()) + others - 100.0) > 1.0:
+        raise WaveformError(f"device shares add up to {sum(shares.values()) + others:.2f}% of {total}, not 100%")
+    return sorted(((d, k, s) for (d, k), s in shares.items()), key=lambda row: -row[2])
+
+
+def step_response(t, v, edge, end, tolerance=1e-3):
+    """Overshoot (% of the step) and settling time (s, to within `tolerance` of the step) of a node that steps at
+    `edge` and rests at v(end). The step runs from v 5 ns before the edge to v(end); overshoot is the largest
+    excursion past the final level, in the step's direction. A node still outside the tolerance in the last
+    tenth of the window has not settled, and fails."""
+    t, v = np.asarray(t), np.asarray(v)
+    if not t[0] < edge - 5e-9 < edge < end <= t[-1]:
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us to {end * 1e6:.3f} us is not inside the table")
+    start, final = value_at(t, v, edge - 5e-9), value_at(t, v, end)
+    step = final - start
+    if abs(step) < 1e-6:
+        raise WaveformError(f"no step at {edge * 1e6:.3f} us ({step * 1e6:.2f} uV)")
+    after = (t >= edge) & (t <= end)
+    past = (v[after] - final) * np.sign(step)
+    overshoot = max(0.0, float(np.max(past))) / abs(step) * 100.0
+    outside = np.nonzero(np.abs(v[after] - final) > tolerance * abs(step))[0]
+    settle = float(t[after][outside[-1]] - edge) if len(outside) else 0.0
+    if settle > 0.9 * (end - edge):  # still moving in the window's last tenth: the final level is not a rest
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us has not settled by {end * 1e6:.3f} us")
+    return overshoot, settle
+
+
+def core_steps(table, found, out="v(ctia)", rst="v(rst)", test="v(test)"):
+    """Step responses of the CTIA output in a run of injection frames: in each range, the falling injection's TEST
+    edge (to the level 10 ns before the second sample), and in reset, the RST rising edge after the high-gain
+    falling frame (to the level 10 ns before the next gate opens). {name: value}: overshoot_pct_* and
+    settle_ns_* for reset, high and low."""
+    t = table["time"]
+    half = 0.5 * np.max(table[rst])
+    figures = {}
+    for frame in found:
+        if frame.kind != "falling":
+            continue
+        edge = next(e for e in crossings(t, table[test], half, False) if frame.sample_times[0] < e < frame.sample_times[-1])
+        over, settle = step_response(t, table[out], edge, frame.sample_times[-1] - 10e-9)
+        figures[f"overshoot_pct_{frame.range}"], figures[f"settle_ns_{frame.range}"] = over, settle * 1e9
+        if not frame.low_gain:
+            following = [f.start for f in found if f.start > frame.stop]
+            if not following:
+                raise WaveformError("no gate after the high-gain falling frame: the reset step has no end")
+            over, settle = step_response(t, table[out], frame.stop, following[0] - 10e-9)
+            figures["overshoot_pct_reset"], figures["settle_ns_reset"] = over, settle * 1e9
+    if len(figures) != 6:
+        raise WaveformError(f"core steps: found {sorted(figures)}, where reset, high and low are needed")
+    return figures

@@ -95,7 +95,25 @@ def swing(folder):
     return {"linear_v": top, "ref_step_mv": ref * 1e3, "reset_v": levels[0], "top_level_v": levels[-1] - levels[0]}
 
 
-BENCHES = {"function": function, "ratio": ratio, "linearity": linearity, "linearity_fast": linearity_fast, "swing": swing}
+def core(folder):
+    """The drawn core alone: the ratio read at the CTIA output 10 ns before each SH edge (its load is the S/H),
+    and the step responses of its loop in reset and in each range."""
+    data = measure.read_table(Path(folder, "core.txt"), need=("v(ctia)", "v(rst)", "v(sh)", "v(lowg)", "v(test)"))
+    found = measure.frames(data, out="v(ctia)", ipd="i(vpd_meter)", read_delay=-10e-9)
+    return measure.ratio(found) | measure.core_steps(data, found)
+
+
+def noise(folder, rows=12):
+    """The breakdown of the integrated output noise by device, flicker and thermal apart (the deck prints the
+    row's figure itself)."""
+    shares = measure.noise_breakdown(measure.read_raw(Path(folder, "noise_breakdown.raw")))
+    for device, kind, share in shares[:rows]:
+        print(f"* output noise power: {share:6.2f}%  {kind:7s}  {device}")
+    return {"largest_share_pct": shares[0][2], "listed_share_pct": sum(share for _, _, share in shares[:rows])}
+
+
+BENCHES = {"function": function, "ratio": ratio, "linearity": linearity, "linearity_fast": linearity_fast, "swing": swing,
+           "noise": noise, "core": core}
 
 
 def main(argv):

@@ -164,3 +164,110 @@ def test_swing_rejects_reversed_or_short_staircase():
         measure.swing(_staircase(-0.05, 26))
     with pytest.raises(WaveformError):
         measure.swing(_staircase(0.05, 2))
+
+
+# Noise breakdown: tests/cases/noise_breakdown.raw holds onoise_total = 1 mV rms and five generators of known share.
+NOISE_RAW = CASES / "noise_breakdown.raw"
+
+
+def test_noise_breakdown_known_shares_largest_first():
+    rows = measure.noise_breakdown(measure.read_raw(NOISE_RAW))
+    assert [(d.split(".")[-1], k) for d, k, _ in rows] == [
+        ("xm6", "thermal"), ("xmb0", "thermal"), ("xm4", "thermal"), ("xm6", "flicker"), ("xm1", "thermal")]
+    assert [s for _, _, s in rows] == pytest.approx([36, 26, 25, 9, 4], abs=1e-9)
+
+
+def test_noise_breakdown_order_does_not_depend_on_the_files_order():
+    values = measure.read_raw(NOISE_RAW)
+    backwards = dict(reversed(list(values.items())))
+    assert measure.noise_breakdown(backwards) == measure.noise_breakdown(values)
+
+
+def test_noise_breakdown_a_factor_of_two_in_one_device_shows():
+    values = measure.read_raw(NOISE_RAW)
+    name = "onoise_total.m.xchan.xcore.xota.xm4.msky130_fd_pr__pfet_01v8.id"
+    values[name] *= 2 ** 0.5  # its power doubles: 25% -> 50%, and the shares no longer add up to the total
+    with pytest.raises(WaveformError, match="add up"):
+        measure.noise_breakdown(values)
+
+
+def test_noise_breakdown_missing_device_fails():
+    values = measure.read_raw(NOISE_RAW)
+    del values["onoise_total.m.xchan.xbias.xmb0.msky130_fd_pr__nfet_01v8.id"]
+    with pytest.raises(WaveformError, match="add up"):
+        measure.noise_breakdown(values)
+
+
+def test_noise_breakdown_without_total_fails():
+    values = measure.read_raw(NOISE_RAW)
+    del values["onoise_total"]
+    with pytest.raises(WaveformError, match="onoise_total"):
+        measure.noise_breakdown(values)
+
+
+def test_read_raw_truncated_and_garbled(tmp_path):
+    text = NOISE_RAW.read_text()
+    truncated = tmp_path / "truncated.raw"
+    truncated.write_text(text.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(WaveformError, match="values for"):
+        measure.read_raw(truncated)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(text.replace("Values:", "Values-"))
+    with pytest.raises(WaveformError, match="not an ASCII raw"):
+        measure.read_raw(garbled)
+    with pytest.raises(WaveformError, match="no such"):
+        measure.read_raw(tmp_path / "missing.raw")
+
+
+# Step responses (the core's own bench): steps of known overshoot and settling made here.
+def _second_order(zeta, f_n=2e6, step=0.4, start=0.4, edge=1e-6, stop=6e-6, dt=1e-9):
+    t = np.arange(0.0, stop, dt)
+    w, x = 2 * np.pi * f_n, np.clip(t - edge, 0.0, None)
+    if zeta >= 1.0:  # first order with the same time constant 1/w
+        y = 1.0 - np.exp(-w * x)
+    else:
+        wd = w * np.sqrt(1 - zeta ** 2)
+        y = 1.0 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * x))
+    return t, start + step * y
+
+
+def test_step_first_order_settles_in_6p9_tau():
+    t, v = _second_order(1.0)
+    over, settle = measure.step_response(t, v, 1e-6, 5.9e-6)
+    tau = 1 / (2 * np.pi * 2e6)
+    assert over == pytest.approx(0.0, abs=1e-9)
+    assert settle == pytest.approx(tau * np.log(1000), rel=0.01)
+
+
+@pytest.mark.parametrize("step", [0.4, -0.4])
+def test_step_second_order_overshoot_both_directions(step):
+    t, v = _second_order(0.5, step=step)
+    over, settle = measure.step_response(t, v, 1e-6, 5.9e-6)
+    assert over == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), rel=0.01)  # 16.3%
+    assert 0.8e-6 < settle < 1.2e-6  # envelope exp(-zeta w t) / sqrt(1 - zeta^2) = 1e-3 at 1.12 us
+
+
+def test_step_unsettled_or_outside_fails():
+    t, v = _second_order(0.05)
+    with pytest.raises(WaveformError, match="not settled"):
+        measure.step_response(t, v, 1e-6, 2e-6)
+    with pytest.raises(WaveformError, match="not inside"):
+        measure.step_response(t, v, 1e-6, 7e-6)
+
+
+def test_core_steps_on_an_ideal_channel():
+    table = measure.read_table(CASES / "ratio_ok.txt")
+    found = measure.frames(table, ipd="i(vpd_meter)")
+    steps = measure.core_steps(table, found, out="v(out)")
+    assert sorted(steps) == sorted(f"{k}_{r}" for k in ("overshoot_pct", "settle_ns") for r in ("reset", "high", "low"))
+    assert all(steps[f"overshoot_pct_{r}"] == pytest.approx(0.0, abs=1e-6) for r in ("reset", "high", "low"))
+    assert steps["settle_ns_high"] < 25 and steps["settle_ns_low"] < 25  # within one 20 ns table step
+    # in reset the ideal output is still held until SH rises 0.3 us after RST, then it steps at once
+    assert steps["settle_ns_reset"] == pytest.approx(290, abs=20)
+
+
+def test_core_steps_without_a_low_gain_injection_fails():
+    table = measure.read_table(CASES / "ratio_ok.txt")
+    found = [f for f in measure.frames(table, ipd="i(vpd_meter)") if not f.low_gain]
+    with pytest.raises(WaveformError, match="reset, high and low"):
+        measure.core_steps(table, found, out="v(out)")

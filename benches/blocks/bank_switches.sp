@@ -1,10 +1,4 @@
-* bank_switches: conductance of the bank's switches against level (review item R4), and the off leakage into SUM.
-* One DC sweep of the level LVL from 0.2 to 1.5 V drives five bank instances, each switch with 1 mV across it:
-*   A reset switch SUM-OUT (RST = 1, LOWG = 0): SUM = LVL, read over 0.2..0.7 V (it works at ~0.40 V)
-*   B range switch Y-SUM (RST = 0, LOWG = 1):   SUM = OUT = LVL, Y 1 mV above, read over 0.2..0.7 V
-*   C refresh gate Y-OUT (RST = 0, LOWG = 0):   OUT = LVL, Y 1 mV above, read over 0.3..1.5 V
-*   D, E every switch open, high gain (D) and low gain (E): SUM at 0.40 V, OUT = LVL; the current into SUM
-*     at OUT = 1.40 V is the off leakage that the CDS difference cancels (budget 10 pA at 85 C)
+* bank_switches: conductance of the bank's switches against level, and the off leakage into SUM
 Vdd  vdd  0 {vdd}
 Vhi  hi   0 {vdd}
 Vlvl lvl  0 0.4

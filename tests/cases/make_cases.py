@@ -13,6 +13,10 @@ output follows it while SH is high and holds while SH is low. The gains are chos
   ratio_reversed.txt the same run with the test injection's sign reversed (as if TEST were inverted in the deck)
   function_a.txt     the function frames with the high-gain result +0.8% and the low-gain result -1.5% off
   function_b.txt     the same with the errors the other way round (-1.5% high, +0.8% low)
+  noise_breakdown.raw  an integrated-noise plot as ngspice's `write` puts it in ASCII: onoise_total 1 mV rms and
+                     five generators of four devices whose powers are 36% (xm6 thermal), 26% (xmb0 thermal),
+                     25% (xm4 thermal), 9% (xm6 flicker) and 4% (xm1 thermal) of it, with a device's own total
+                     and an input-referred vector beside them, which the breakdown must not count
 """
 
 import sys
@@ -70,6 +74,26 @@ def write(name, table):
             f.write(" ".join(f"{x:.8e}" for x in row) + "\n")
 
 
+NOISE_SHARES = [  # (vector name, share of the output noise power)
+    ("onoise_total.m.xchan.xcore.xota.xm6.msky130_fd_pr__nfet_01v8.1overf", 0.09),
+    ("onoise_total.m.xchan.xcore.xota.xm4.msky130_fd_pr__pfet_01v8.id", 0.25),
+    ("onoise_total.m.xchan.xcore.xota.xm6.msky130_fd_pr__nfet_01v8.id", 0.36),
+    ("onoise_total.m.xchan.xbuf.xa.xm1.msky130_fd_pr__pfet_01v8.rd", 0.04),
+    ("onoise_total.m.xchan.xbias.xmb0.msky130_fd_pr__nfet_01v8.id", 0.26),
+    ("onoise_total.m.xchan.xcore.xota.xm6.msky130_fd_pr__nfet_01v8", 0.45),
+    ("inoise_total.m.xchan.xcore.xota.xm6.msky130_fd_pr__nfet_01v8.id", 0.5),
+]
+
+
+def write_noise_raw(name, total=1e-3):
+    vectors = [("onoise_total", total)] + [(n, total * share ** 0.5) for n, share in NOISE_SHARES]
+    lines = ["Title: noise breakdown case", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\tv({n})\tvoltage" for k, (n, _) in enumerate(vectors)]
+    lines += ["Values:", f" 0\t{vectors[0][1]:.15e}"] + [f"\t{v:.15e}" for _, v in vectors[1:]]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
 def main():
     pins = ratio_pins()
     write("ratio_ok.txt", simulate(pins, low_pulse=0.997, low_inj=0.999))
@@ -78,6 +102,7 @@ def main():
     pins = function_pins()
     write("function_a.txt", simulate(pins, high=1.008, low_pulse=0.985))
     write("function_b.txt", simulate(pins, high=0.985, low_pulse=1.008))
+    write_noise_raw("noise_breakdown.raw")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
-"""Draws the datasheet's curves (docs/*.png) from one sign-off run.
+"""Draws the datasheet's curves (doc/*.png) from one sign-off run.
 
-    python3 docs/plots.py RUN_FOLDER
+    python3 doc/plots.py RUN_FOLDER
 
 RUN_FOLDER is the out folder of `signoff run signoff/houlux.toml` (build/signoff/houlux). It reads the wrdata
 tables that the function bench (tt) and the swing bench (ss_cold) left in their run folders, and draws:
-  docs/frame_tt.png      the two function frames at tt: CTIA output, hold node and buffer output against time
-  docs/swing_ss_cold.png the swing staircase at ss_cold: each step against the reference step, by level
+  doc/frame_tt.png      the two function frames at tt: CTIA output, hold node and buffer output against time
+  doc/swing_ss_cold.png the swing staircase at ss_cold: each step against the reference step, by level
 Generated files: rerun after a sign-off run and commit the PNGs with it. Needs matplotlib.
 """
 

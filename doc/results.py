@@ -1,6 +1,6 @@
 """Writes the results table of README.md from one sign-off run.
 
-    python3 docs/results.py RUN_FOLDER "NAME OF THE RUN"
+    python3 doc/results.py RUN_FOLDER "NAME OF THE RUN"
 
 RUN_FOLDER is the out folder of `signoff run signoff/houlux.toml` (build/signoff/houlux): its spec/values.csv
 (every figure at every corner) and report.json (each row's verdict). The limits come from the locked
@@ -15,7 +15,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BEGIN, END = "<!-- results: begin (docs/results.py) -->", "<!-- results: end -->"
+BEGIN, END = "<!-- results: begin (doc/results.py) -->", "<!-- results: end -->"
 
 
 def limit(row):

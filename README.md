@@ -32,7 +32,7 @@ and `channel.sp` (the whole channel). Ports are in each file's `.subckt` line.
 
 ## Results
 
-<!-- results: begin (docs/results.py) -->
+<!-- results: begin (doc/results.py) -->
 Figures from signoff run signoff/houlux.toml of 2026-12-20 20:30 UTC on this commit's circuits and benches (schematic). Every figure is from a schematic simulation (no block is drawn yet); the noise figure is a .noise estimate; rows with mismatch samples show their worst sample. Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
@@ -105,4 +105,4 @@ come with the machine. `.ci/run` also installs the Debian packages it uses, then
 | `houlux/` | measurement code: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds its synthetic waveforms and their generator |
 | `signoff/` | `houlux.toml` (cells and benches), `houlux.limits.toml` (the locked limits, an unchanged copy), `pending` |
-| `docs/` | `review.md` (design-review findings and the runs that close them), `failures.md`, `results.py` |
+| `doc/` | `review.md` (design-review findings and the runs that close them), `failures.md`, `results.py` |

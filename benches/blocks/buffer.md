@@ -109,7 +109,7 @@ buffer_gain takes ~5 min a run, buffer_step ~3 min (one thread each; at most two
 ## After the channel run: steering mirror made fast (change made after this cut's report)
 In the whole channel the steering mirror above (W/L = 80/1 twice, nA below the handover) took microseconds to
 turn off after a frame that had passed the handover, and the input pair then moved charge into the floating
-hold node after the next frame's first sample (ratio at tt 1.4%; docs/failures.md 14b). The mirror is now
+hold node after the next frame's first sample (ratio at tt 1.4%; doc/failures.md 14b). The mirror is now
 W/L = 8/1 (XMSD, XM1) with a ~35 nA bleed from IB into its diode (XMB11, W/L = 0.42/8), so the NMOS pair keeps
 a constant ~2% share below the handover. Rerun after the change (schematic, nominal):
 

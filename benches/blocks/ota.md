@@ -1,17 +1,34 @@
 # ota: block bench results (schematic)
 
-Cell `circuits/ota.sp`, ports `VDD VSS INP INN OUT IB`. IB is sunk at 2 uA (TRIM 3) by each bench fixture.
-Second cut: the two NMOS cascodes are gain-boosted (a PMOS-input booster each, ~1.2 uA, holding the folding
-nodes at the sink-bias replica's level nbs), the PMOS tops are shorter (W 8, L 1: half the gate area, for the
-mirror pole) and the wide-swing triode device is wider (W 3: the tops keep 0.19..0.24 V, so the PMOS cascode
-keeps room near OUT 1.45 V). Supply current 32.6..33.0 uA at TRIM 3.
+Cell `circuits/ota.sp`, ports `VDD VSS INP INN OUT IB` (design note: doc/ota.md). IB is sunk at 2 uA (TRIM 3) by
+each bench fixture. Benches: `ota_gain.sp` (open-loop gain against output level, DC servo in the fixture; input
+capacitance of the INN pin at 100 kHz) and `ota_step.sp` (high-gain 0.1 V step for tau_h; a 0.4 V high-gain step
+up and back down, error 2 us after each edge against the level 8 us after it; reset offset and supply current from
+a transient; loop gain of the reset, high-gain and low-gain loops by Tian's method, each at the reset level and at
+mid-scale). Run with `benches/blocks/run.sh CORNER benches/blocks/DECK.sp` (SEED=N for mismatch).
 
-Benches: `ota_gain.sp` (open-loop gain against output level, DC servo in the fixture; input capacitance of
-the INN pin at 100 kHz) and `ota_step.sp` (high-gain 0.1 V step for tau_h; a 0.4 V high-gain step up and back
-down, error 2 us after each edge against the level 8 us after it; reset offset and supply current from a
-transient; loop gain of the reset, high-gain and low-gain loops by Tian's method, each at the reset level and
-at mid-scale, OUT ~ 0.9 V). Run with `benches/blocks/run.sh CORNER benches/blocks/DECK.sp` (SEED=N for
-mismatch).
+## Third cut (lower noise): sinks W 18 / L 8 at 10 uA, cascode branches 2 uA, fold level ~0.26 V
+Runs of 2026-12-20 on the committed ota.sp, four locked corners (run.sh's resistor and MIM corners included).
+
+| figure (bench) | tt | ss_cold | ss_hot | ff_hot | target |
+|---|---|---|---|---|---|
+| gain_db_min_0p4_1p2 (ota_gain) | 97.1 | 94.1 | 86.1 | 91.8 | >= 80 |
+| gain_db_0p40 (ota_gain) | 98.9 | 99.6 | 86.1 | 91.8 | |
+| gain_db_at_1p45 (ota_gain) | 80.6 | 61.6 | 52.1 | 90.3 | >= 50 at ss_cold |
+| cin_pf_080, INN pin, 100 kHz (ota_gain) | 0.156 | 0.165 | 0.151 | 0.151 | <= 0.3 |
+| tau_h_ns (ota_step) | 189 | 159 | 195 | 216 | <= 250 |
+| settle_err_mv_2us, 0.4 V step (ota_step) | 0.034 | 0.022 | 0.056 | 0.095 | <= 0.1 |
+| pm_deg_rs, reset (ota_step) | 67.6 | 66.3 | 62.8 | 66.8 | >= 60 (55 locked) |
+| pm_deg_hr / hm, high gain (ota_step) | 88.9 / 88.9 | 88.9 / 88.9 | 88.9 / 88.8 | 88.9 / 88.9 | >= 60 |
+| pm_deg_lr / lm, low gain (ota_step) | 83.0 / 83.2 | 83.3 / 83.4 | 82.6 / 82.9 | 82.1 / 82.4 | >= 60 |
+| idd_ua (ota_step, transient) | 32.2 | 32.8 | 32.3 | 31.6 | <= ~40 |
+| offset_mv, nominal models (ota_step) | 0.003 | 0.001 | 0.004 | 0.005 | |
+
+The whole channel's noise row with this cut (benches/noise.sp, 85 C, schematic): 697 / 695 / 695 / 702 e- at tt /
+ss_cold / ss_hot / ff_hot, against 853 / 850 / 850 / 864 with the second cut. The mismatch table below is the
+second cut's (not rerun).
+
+## Second cut (landed before the noise work): sinks W 50 / L 4 at 11 uA, cascode branches 3 uA
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_hot | target |
 |---|---|---|---|---|---|

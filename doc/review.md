@@ -14,10 +14,10 @@ run recorded in README's results table); block benches are `benches/blocks/run.s
 | R4 | transmission gates with a dead band at ss_cold | bank_switches (reset, range, refresh switches against level) and sh_ron at ss_cold; bank: both signal-charge switches at SUM; S/H: bootstrapped NMOS | reset switch 1.46 kOhm and range switch 1.21 kOhm at 0.40 V (budget 5 kOhm); refresh gate 180 kOhm worst at 0.91 V (holds Y only, no signal charge); S/H 5.11 kOhm worst over 0.3 to 1.5 V (budget 20 kOhm) | closed |
 | R5 | buffer pairs starve at 1.71 V | buffer_gain at ss_cold: open-loop gain against input level; linearity at ss_cold | 89.0 dB minimum over 0.3 to 1.5 V (budget 60 dB); linearity ss_cold 0.011% of 1.0 V | closed for gain; see C1 for the pairs' handover |
 | R6 | gm/Id of 25 assumed; tau_h too long | ota_step at ss_hot and ff_hot | 201 ns (ss_hot), 202 ns (ff_hot) (budget 250 ns) | closed |
-| R7 | integrating loops with no DC path in the stability bench | stability bench: 1 GH hold (1 Ohm at the reset level, 1 GOhm with 0.5 nA drawn from SUM at mid-scale), six cases printed, AC from 1 kHz (docs/failures.md 16) | worst over the four corners: reset 78.5 deg, high gain 79.6, low gain 73.6, buffer 76.9 (limit 55) | closed |
+| R7 | integrating loops with no DC path in the stability bench | stability bench: 1 GH hold (1 Ohm at the reset level, 1 GOhm with 0.5 nA drawn from SUM at mid-scale), six cases printed, AC from 1 kHz (doc/failures.md 16) | worst over the four corners: reset 78.5 deg, high gain 79.6, low gain 73.6, buffer 76.9 (limit 55) | closed |
 | R8 | noise gain read through the VTEST pin's filter | noise bench: gain V(OUT)/V(VTEST pin node) at 1 kHz, prints gain, v_out and the hold term | tt, 85 C: gain 0.9988 V/V = 1.60 uV/e-, v_out 963 uV, hold term 141 uV: 855 e-; worst 864 e- (ff_hot) | closed |
 | R9 | power budget counted the OTA's bias twice | power bench at TRIM 3, also 0 and 7 | 92.95 uW at TRIM 3 (48.9 at 0, 151.2 at 7; limit 160 at the default code) | closed |
-| R10 | 80 dB to 1.45 V not reachable | ota_gain at each corner: >= 80 dB from 0.40 to 1.20 V, >= 50 dB to 1.45 V at ss_cold | second cut: 92.3 dB worst from 0.40 to 1.20 V (ss_hot), 60.5 dB at 1.45 V at ss_cold; first cut 70.6 dB (docs/failures.md 5) | closed |
+| R10 | 80 dB to 1.45 V not reachable | ota_gain at each corner: >= 80 dB from 0.40 to 1.20 V, >= 50 dB to 1.45 V at ss_cold | second cut: 92.3 dB worst from 0.40 to 1.20 V (ss_hot), 60.5 dB at 1.45 V at ss_cold; first cut 70.6 dB (doc/failures.md 5) | closed |
 | R11 | stretch frame could not re-acquire | linearity_fast: the 0.5 us pulse in the normal frame | 0.044% of 1.0 V worst (ff_hot; stretch row, TRIM 7) | closed |
 | R12 | swing from a ramp's dV/dt | swing bench: staircase of 30 equal settled packets at ss_cold, past the top of the swing, printing every step (post.log of the run) | 1.113 V at ss_cold (limit 1.0), scanning up from reset (C3); the next step, from 1.113 V, is 2.0% short | closed |
 
@@ -25,7 +25,7 @@ run recorded in README's results table); block benches are `benches/blocks/run.s
 - **S/H without the PMOS.** The plan draws a transmission gate with a bootstrapped NMOS beside a PMOS. The
   bootstrapped NMOS alone conducts over the whole 0.3 to 1.5 V range at ss_cold (5.11 kOhm worst), and the PMOS's
   channel charge grows with level, which moved the pedestal by up to 0.4 mV and the range ratio with it
-  (docs/failures.md 3). The S/H is therefore a bootstrapped NMOS switch; the specification's word
+  (doc/failures.md 3). The S/H is therefore a bootstrapped NMOS switch; the specification's word
   "transmission-gate sample-and-hold" describes the first plan. Still open on the S/H: for under 0.5 ns at each
   hold edge, two devices see up to 2.8 V across their gate oxide (sh_pedestal; listed in signoff/pending).
 - **SH low once after power-up.** The bootstrap capacitor is charged while SH is low; the benches take SH low
@@ -47,7 +47,7 @@ buffer) reads the local slope, the high-gain one (0.40 to 0.80 V) the mean: thei
 served at tt, where the handover started at the reset level. The second-cut buffer moves one tail from the PMOS
 pair to the NMOS pair above a reference (handover 0.87 V at ss_cold, ~1.1 V at tt and ss_hot, 1.38 V at ff_hot),
 so the NMOS pair carries only a constant ~35 nA bleed over the whole injection span; VTEST stays 0.40 V. Its
-steering mirror first recovered too slowly after a frame that passed the handover (docs/failures.md 14b).
+steering mirror first recovered too slowly after a frame that passed the handover (doc/failures.md 14b).
 
 C2 in detail. The calibration's low-gain result D_low is ~38 mV (VTEST 0.40 V). Each injection result is the
 difference of two samples, each carrying the hold capacitor's kT/C (at 85 C, 0.5 pF: 0.10 mV rms) and the
