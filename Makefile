@@ -1,15 +1,20 @@
 # Houlux photodiode channel.
 #   make typical   runs the whole channel at the typical corner and prints its main figures
-#   make test      the project's test: measurement tests, then the whole sign-off, then the open items
-#   make blocks    block benches at the four corners (not in CI; results recorded in doc/blocks.md)
+#   make layout    draws the core (layout/core.py) into build/layout/core.gds
+#   make test      the project's test: measurement tests, the layout, then the whole sign-off of each
+#                  configuration (signoff/houlux.toml, signoff/core.toml), then the open items
+#   make blocks    block benches at the four corners (not in CI; results recorded in benches/blocks/*.md)
 #   make stim      regenerates the benches' pin stimuli (benches/stim/) from benches/frames.py
 #   make cases     regenerates the measurement tests' synthetic waveforms (tests/cases/)
 PYTHON ?= python3
 CONFIG = signoff/houlux.toml
+CONFIGS = signoff/houlux.toml signoff/core.toml
+# the Python that has the klayout module (the machine's $PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNERS = tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES = $(sort $(wildcard benches/blocks/*.sp))
 
-.PHONY: deps typical test pytest signoff pending blocks stim cases
+.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases
 
 # Python packages the measurement code and its tests import (ngspice, the kit and signoff come with the machine).
 deps:
@@ -18,14 +23,20 @@ deps:
 typical: deps
 	signoff sim $(CONFIG) function ratio power --corner tt --samples 0 -j 3
 
-test: deps pytest
-	@rc=0; signoff run $(CONFIG) -j $$(nproc) || rc=$$?; $(MAKE) -s pending; exit $$rc
+test: deps pytest layout
+	@rc=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || rc=1; done; $(MAKE) -s pending; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG) -j $$(nproc)
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py
+
+signoff: layout
+	@rc=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -18,8 +18,8 @@ calibration without light. A 3-bit trimmed bias mirror sets the OTA's current fr
                   |         +--------------------------------------+           |
  PD (photodiode) -+- SUM ---+--(-)\                                |           |
    2 pF, I_pd     |         |      OTA >------ CTIA ---------------+-----------+--> sh ---HOLD---> buffer ---> OUT
-                  | VREF ------(+)/   (folded cascode,             |           |   (bootstrapped      (2 pF ADC
-                  |         |          PMOS pair)                  |           |    NMOS, C_h 0.5 pF)  input)
+                  | VREF ------(+)/   (folded cascode,             |           |   (transmission      (2 pF ADC
+                  |         |          PMOS pair)                  |           |    gate, C_h 0.5 pF)  input)
                   | testunit: 0.1 pF, plate VSS <-> VTEST (TEST)   |           |
                   +------------------------------------------------------------+
  IBIAS (1 uA) -> biasmirror -> IB_OTA = 0.5 uA x (1 + TRIM) (x8 in the OTA), IB_BUF = 1 uA
@@ -65,18 +65,20 @@ Figures from signoff run signoff/houlux.toml of 2026-12-20 20:30 UTC on this com
 One frame, times from RST falling: sample 1 when SH falls at 2.0 us (the ADC reads the buffer 0.3 us later); SH
 tracks again at 2.4 us; the LED pulse (T = 2 us) from 2.5 us; sample 2 when SH falls at 4.5 us + T; RST rises
 0.1 us later; reset lasts at least 1 us. The result is sample 2 less sample 1: Q / C_f. Range changes (LOWG) only
-in reset. After power-up, SH must be low once (0.4 us) while the channel is in reset: that precharges the S/H's
-bootstrap capacitor. Injection frames keep TEST high through reset: a falling frame drops TEST at 2.5 us (+Q/C_f),
+in reset. Injection frames keep TEST high through reset: a falling frame drops TEST at 2.5 us (+Q/C_f),
 a rising frame drops it at 0.1 us and raises it at 2.5 us (-Q/C_f); D = falling - rising in each range, and the
 range ratio is D_high / D_low.
 
 ## Tools the project needs
 
 - `signoff` (installed on this machine kind): the project's sign-off. `signoff run signoff/houlux.toml` runs
-  every bench at every corner of the locked limits and judges each row. Its last line is the verdict: **only
-  SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything that failed is on the list in
-  `signoff/pending`, which CI prints.
-- ngspice 45 and the SKY130 kit under `$PDK_ROOT/sky130A` (models from `libs.tech/combined`).
+  every bench at every corner of the locked limits on the extracted core and the schematic S/H, buffer and bias
+  mirror, and judges each row; `signoff run signoff/core.toml` checks the drawn core (DRC in Magic's and
+  KLayout's decks, LVS in netgen, Magic's extraction) and runs the core's own bench on its extracted netlist. The
+  last line of each is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything that
+  failed is on the list in `signoff/pending`, which CI prints.
+- ngspice 45, Magic, netgen, KLayout's Python module (`$PYTHON_EXE`) and the SKY130 kit under
+  `$PDK_ROOT/sky130A` (models from `libs.tech/combined`).
 - Python 3 with numpy and pytest (the measurement code `houlux/` and its tests).
 
 ## Commands
@@ -85,8 +87,10 @@ On a fresh machine of this kind, from the repository's root:
 
 - `make typical` runs the whole channel at the typical corner (function, ratio and power benches) and prints
   its main figures.
-- `make test` is the project's test, the one CI runs: the measurement tests (pytest), then
-  `signoff run signoff/houlux.toml`, then the open items in `signoff/pending`.
+- `make layout` draws the core (`layout/core.py`, klayout.db) into `build/layout/core.gds`; `make layout-png`
+  also renders it to `doc/core_layout.png`.
+- `make test` is the project's test, the one CI runs: the measurement tests (pytest), the layout, then
+  `signoff run` on `signoff/houlux.toml` and on `signoff/core.toml`, then the open items in `signoff/pending`.
 Both first install the Python packages they import (numpy, pytest; `make deps`); ngspice, the kit and signoff
 come with the machine. `.ci/run` also installs the Debian packages it uses, then calls `make test`.
 - `make blocks` runs the block benches (`benches/blocks/`) at the four corners; they are not in CI. Their results
@@ -99,10 +103,12 @@ come with the machine. `.ci/run` also installs the Debian packages it uses, then
 | path | what |
 |---|---|
 | `circuits/` | the blocks and the two levels above, hand-written SPICE with the reason for each size |
-| `benches/*.sp` | whole-channel benches: function, ratio, linearity, linearity_fast, swing, noise, offset, stability, power |
+| `benches/*.sp` | whole-channel benches: function, ratio, ratio_vtest020, linearity, linearity_fast, swing, noise, offset, stability, power; and the core's own bench, core (doc/benches.md) |
 | `benches/fixture.sp`, `benches/stim/` | the channel on the bench; the pin stimuli made by `benches/frames.py` |
 | `benches/blocks/` | block benches (switch conductance, OTA gain and step, buffer gain and step, S/H, bias mirror) |
 | `houlux/` | measurement code: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds its synthetic waveforms and their generator |
-| `signoff/` | `houlux.toml` (cells and benches), `houlux.limits.toml` (the locked limits, an unchanged copy), `pending` |
-| `doc/` | `review.md` (design-review findings and the runs that close them), `failures.md`, `results.py` |
+| `layout/` | `core.py` (the script that draws the core), `devices.py` (its device and wiring functions), `ota.py` (the OTA's part), `render.py` (doc/core_layout.png) |
+| `signoff/` | `houlux.toml` (cells and benches), `houlux.limits.toml` (the locked limits, an unchanged copy), `core.toml` (the drawn core), `pending` |
+| `tests/faults/` | the planted faults: patches that a [[fault]] entry applies to a copy of the project |
+| `doc/` | design notes per block, `design_review.rst` (review findings and the runs that close them), `failures.md`, `crossings.md`, `datasheet.md`, `results.py`, `plots.py` |

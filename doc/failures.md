@@ -108,3 +108,42 @@ All figures here are schematic.
 19. **OTA bench load caps 10x small**: `mf` on cap_mim_m3_1 scales only its mismatch, so tau_h read 70 ns.
    Fix: the instance multiplier `m`. The mid-scale fixture's node between the 1 GH inductor and 1 GOhm had no
    capacitance and rang in a transient (SEED 8 stalled at 0.13 ns): 1 fF on it.
+
+## Noise stretch row (650 e-): three recorded attempts on the OTA
+Runs: the noise bench (benches/noise.sp, 85 C, schematic) on scratch copies of the OTA at tt, then the committed
+OTA at the four corners. Breakdown of the output noise power by device (the bench's post-script) on the second
+cut at tt: NMOS sinks XM6/XM7 56% thermal and 11% flicker, input pair 12% thermal and 2% flicker, PMOS tops 5%:
+853 e- (tt), 864 e- worst (ff_hot). The sinks (W 50 / L 4, 11 uA, Vds 0.22 V, Vdsat 0.11 V) had a gm of 176 uS,
+more than the pair's 129 uS.
+20. **Attempt 1: narrower sinks at the same area**, W 50 / L 4 -> W 25 / L 8 (W/L 12.5 -> 3.1), the sink-bias
+   replica and its copy scaled with them: 775 e- at tt. Narrower still (W 12.5 / L 8, and W 16 / L 12): 1014 and
+   1082 e-: the sinks' Vdsat passed the 0.22 V fold level and they left saturation. Not met.
+21. **Attempt 2: a higher fold level** so narrower sinks stay saturated: the NMOS cascode-bias diode XM16 W 2 -> 1.2
+   (nbs 0.22 -> ~0.26 V) with sinks W 25 / L 8: 743 e-; W 18 / L 8: 721 e-. XM16 W 0.8 read 582..589 e- but with
+   a charge gain 8 to 10% low (1.44 to 1.47 uV/e- against 1.60): the NMOS cascode left saturation at the reset
+   level, so the OTA's gain at OUT = 0.40 V collapsed; rejected. Not met.
+22. **Attempt 3: less current in the sinks**: cascode branches 3 -> 2 uA (sink bias 2/10 of a sink, so the sinks
+   carry 10 uA), with the NMOS cascode bias and PMOS cascode replica at the branches' density (XM14, XM18 W 20),
+   sinks W 18 / L 8, XM16 W 1.2: 697 e- at tt; 695 / 695 / 702 e- at ss_cold / ss_hot / ff_hot. Not met: kept as
+   the OTA's third cut (every other OTA budget holds: ota_gain >= 86.1 dB over 0.40 to 1.20 V, ota_step tau_h
+   <= 216 ns, reset margin >= 62.8 deg; benches/blocks/ota.md). What remains: the sinks give ~47% of the power,
+   the pair ~17% thermal. Their Vdsat is bounded by the fold level, which must stay ~0.14 V below the reset
+   level for the NMOS cascode; lowering the sinks' gm further needs either a lower reset level (VREF is the
+   channel's pin, ~0.40 V) or degeneration (a resistor the kit has, but res_xhigh_po loses its temperature
+   coefficient and is slow in ngspice here). The stretch row stays printed as not met (best 702 e-, ff_hot).
+
+## Core layout (layout/core.py, layout/devices.py)
+Runs: `signoff run CONFIG --only drc,lvs` on test layouts under build/ (devices; bank and test unit without the
+OTA), and Magic's C-only extraction of those runs.
+23. **Y lines over a shared OUT plate.** With the units' bottom plates merged into one met3 OUT plate, Y's met4
+   lines crossed it: Y-OUT extracted 38.6 fF, 1.8% of the low-gain range, enough to threaten the 2% function row
+   at tt. Cause: Magic counts ~0.17 fF/um of fringe for a 0.3 um met4 line over met3. Fix: each unit keeps its own
+   plate, joined by short bridges away from the Y lines, with one crossing per half: Y-OUT 10.0 fF (0.5% of the
+   low-gain range, common to light and injection).
+24. **Reset and range switches with full met1 source and drain strips.** SUM-OUT 0.19 fF and SUM-Y 0.26 fF from
+   the switches alone, over the 0.3 fF budget together. Cause: source and drain metal side by side over the whole
+   width. Fix: li-only strips, the source contacted at the top end and the drain at the bottom: 0.05 and 0.10 fF.
+25. **First device test failed metal spacing** (m1.2, m2.2: 0.115 um). Cause: square 0.32 um via1 pads on 0.26 um
+   strips 0.435 apart. Fix: pads 0.26 x 0.36, long side along the strip.
+26. **OUT's met3 line too close to Y's via stack** (m3.2). Cause: the line was placed from the bank block's
+   extent and landed 0.15 um from Y's met3 pad. Fix: the line runs at least 1.5 um below where Y arrives.
