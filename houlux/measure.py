@@ -361,3 +361,55 @@ def core_steps(table, found, out="v(ctia)", rst="v(rst)", test="v(test)"):
     if len(figures) != 6:
         raise WaveformError(f"core steps: found {sorted(figures)}, where reset, high and low are needed")
     return figures
+
+
+def spice_instances(text):
+    """{subcircuit name (lower case, "" for the top level): {instance name: (kind, nets, model)}} from a SPICE
+    netlist's X and M lines (continuation lines joined; parameters dropped). kind is "mos" for a device of a
+    model named *fet*, else "x"; nets are the instance's nodes; model is the last word before the parameters."""
+    tables, current = {"": {}}, ""
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            tables.setdefault(current, {})
+        elif head == ".ends":
+            current = ""
+        elif head[0] in "xm":
+            plain = [w for w in words[1:] if "=" not in w]
+            if len(plain) < 2:
+                continue
+            model = plain[-1].lower()
+            kind = "mos" if "fet" in model else "x"
+            tables[current][head] = (kind, [n.lower() for n in plain[:-1]], model)
+    return tables
+
+
+def device_label(path, tables):
+    """A noise source's instance path (xchan.xcore.x57) as its device: the subcircuit path that holds it, the
+    model, its gate net and its two channel ends in name order ("xchan.xcore nfet_01v8 g=xota_vbn
+    sd=vss/xota_f1"), so that fingers of one device, drawn apart or mirrored, share a label. The path itself where the netlist does not resolve it."""
+    parts, scope = path.lower().split("."), ""
+    for k, name in enumerate(parts):
+        entry = tables.get(scope, {}).get(name)
+        if entry is None:
+            return path
+        kind, nets, model = entry
+        if kind == "mos" and k == len(parts) - 1 and len(nets) >= 3:
+            short = model.replace("sky130_fd_pr__", "")
+            ends = "/".join(sorted((nets[0], nets[2])))  # a finger drawn mirrored swaps drain and source
+            return f"{'.'.join(parts[:-1])} {short} g={nets[1]} sd={ends}"
+        scope = model
+    return path
+
+
+def grouped_breakdown(shares, tables):
+    """noise_breakdown's rows summed over devices that device_label names alike, largest first."""
+    totals = {}
+    for device, kind, share in shares:
+        key = (device_label(device, tables), kind)
+        totals[key] = totals.get(key, 0.0) + share
+    return sorted(((d, k, s) for (d, k), s in totals.items()), key=lambda row: -row[2])

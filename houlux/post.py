@@ -107,6 +107,10 @@ def noise(folder, rows=12):
     """The breakdown of the integrated output noise by device, flicker and thermal apart (the deck prints the
     row's figure itself)."""
     shares = measure.noise_breakdown(measure.read_raw(Path(folder, "noise_breakdown.raw")))
+    # name each source by its device's nets (an extracted netlist numbers its devices, one per finger)
+    netlists = [Path(folder, name) for name in ("run.sp", "cells.spice") if Path(folder, name).is_file()]
+    tables = measure.spice_instances("\n".join(p.read_text(errors="replace") for p in netlists))
+    shares = measure.grouped_breakdown(shares, tables)
     for device, kind, share in shares[:rows]:
         print(f"* output noise power: {share:6.2f}%  {kind:7s}  {device}")
     return {"largest_share_pct": shares[0][2], "listed_share_pct": sum(share for _, _, share in shares[:rows])}

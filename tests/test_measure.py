@@ -271,3 +271,34 @@ def test_core_steps_without_a_low_gain_injection_fails():
     found = [f for f in measure.frames(table, ipd="i(vpd_meter)") if not f.low_gain]
     with pytest.raises(WaveformError, match="reset, high and low"):
         measure.core_steps(table, found, out="v(out)")
+
+
+NETLIST = """* two fingers of one sink, one drawn mirrored, and a second device
+Xchan vdd 0 ctia channel
+.subckt channel VDD VSS OUT
+Xcore VDD VSS OUT core
+.ends channel
+.subckt core VDD VSS OUT
+X57 xota_f1 xota_vbn VSS VSS sky130_fd_pr__nfet_01v8 ad=2.61 pd=18.58 w=9 l=8
+X195 VSS xota_vbn xota_f1 VSS sky130_fd_pr__nfet_01v8 ad=2.61
++ pd=18.58 w=9 l=8
+X3 OUT xota_g VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1
+.ends core
+"""
+
+
+def test_noise_grouped_by_device_nets():
+    tables = measure.spice_instances(NETLIST)
+    label = measure.device_label("xchan.xcore.x57", tables)
+    assert label == "xchan.xcore nfet_01v8 g=xota_vbn sd=vss/xota_f1"
+    assert measure.device_label("xchan.xcore.x195", tables) == label
+    rows = measure.grouped_breakdown([("xchan.xcore.x57", "thermal", 20.0), ("xchan.xcore.x3", "thermal", 30.0),
+                                      ("xchan.xcore.x195", "thermal", 20.0), ("xchan.xcore.x57", "flicker", 5.0)],
+                                     tables)
+    assert rows[0] == (label, "thermal", 40.0)  # the two fingers add up and now lead the 30% device
+    assert rows[1][2] == 30.0 and rows[2] == (label, "flicker", 5.0)
+
+
+def test_noise_label_of_an_unknown_path_is_the_path():
+    tables = measure.spice_instances(NETLIST)
+    assert measure.device_label("xchan.xbuf.xm3", tables) == "xchan.xbuf.xm3"
