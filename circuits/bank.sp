@@ -28,7 +28,7 @@ XMRS OUT RSTG SUM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMRG Y RNG SUM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron ~2 kOhm at ss_hot; L=0.35: low leakage from Y (at OUT in high gain) into SUM
 * --- refresh switch Y-OUT (on in high gain): passes any OUT level, so a transmission gate; carries no signal charge
 XMFN Y REF  OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds Y to OUT; off with Vgs = -0.4 V in low gain
-XMFP Y REFB OUT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ covers the top of the OUT range, where the NMOS is off
+XMFP Y REFB OUT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ covers the top of the OUT range, where the NMOS is off; L=0.35: off, it leaks < 10 pA into SUM at OUT 1.40 V, ff, 1.71 V, 85 C
 * --- reset driver: two inverters, RSTG follows RST
 XMR1N RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 XMR1P RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the hole mobility

@@ -48,7 +48,7 @@ BANK = [
     ("MB1N", "n", 0.42, 0.15, "REF", "LOWG", "VSS"), ("MB1P", "p", 1.68, 0.15, "NB1", "LOWG", "VDD"),
     ("MB2N", "n", 0.42, 0.15, "REF", "RNGD", "VSS"), ("MB2P", "p", 1.68, 0.15, "REF", "RNGD", "NB1"),
     ("MD3N", "n", 0.42, 1.0, "REFB", "REF", "VSS"), ("MD3P", "p", 0.84, 1.0, "REFB", "REF", "VDD"),
-    ("MFN", "n", 1.0, 0.15, "Y", "REF", "OUT"), ("MFP", "p", 2.0, 0.15, "Y", "REFB", "OUT"),
+    ("MFN", "n", 1.0, 0.15, "Y", "REF", "OUT"), ("MFP", "p", 2.0, 0.35, "Y", "REFB", "OUT"),
 ]
 TESTU = [
     ("MT1N", "n", 0.42, 0.15, "TESTB", "TEST", "VSS"), ("MT1P", "p", 0.84, 0.15, "TESTB", "TEST", "VDD"),

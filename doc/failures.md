@@ -147,3 +147,17 @@ OTA), and Magic's C-only extraction of those runs.
    strips 0.435 apart. Fix: pads 0.26 x 0.36, long side along the strip.
 26. **OUT's met3 line too close to Y's via stack** (m3.2). Cause: the line was placed from the bank block's
    extent and landed 0.15 um from Y's met3 pad. Fix: the line runs at least 1.5 um below where Y arrives.
+
+## Crossings (doc/crossings.md)
+27. **Refresh-gate PMOS leaked into SUM at low supply when hot.** bank_switches at ff_lowv_hot (ff, 1.71 V, 85 C):
+   +10.2 pA into SUM in low gain at OUT 1.40 V (budget 10 pA), and 246 pA at 1.50 V in a run of the device alone.
+   Cause: XMFP (W 2 / L 0.15) has its gate at VDD, only ~0.31 V above its source at OUT 1.40 V when VDD is
+   1.71 V. Fix: L 0.35 (bank.sp and layout/core.py): -2.57 pA at ff_lowv_hot; the refresh gate's worst on-
+   resistance at ss_cold rose from 180 kOhm to 1.65 MOhm at 0.98 V, which only holds Y's ~10 fF to ground at OUT
+   (~16 ns). Kept as the project row linearity_ff_lowv (the linearity row at ff, 1.71 V, 85 C).
+28. **Buffer compensation at 1.0 pF trades margin for speed** (scratch run, not kept): settling 264 ns and recovery
+   1048 ns at ss_cold, but 56.8 deg of margin at ff_lowv_hot (target 60). The buffer's settling and recovery
+   misses stay open (signoff/pending: buffer_settling).
+29. **Block runs collided in one run folder.** run.sh deletes and reuses build/blocks/CORNER/DECK, and two workers
+   ran the same deck at the same corner at once: the first ss_cold OTA figures of the crossings were mixed and
+   were thrown away. Fix: the crossings ran from snapshot copies under build/ with the circuit files' md5 recorded.
