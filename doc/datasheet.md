@@ -1,8 +1,10 @@
-# Houlux photodiode channel: datasheet (first cut, schematic)
+# Houlux photodiode channel: datasheet (drawn core, extracted)
 
-Every figure here is from a schematic simulation of the first-cut transistors; none is from a drawn or extracted
-layout yet. The signed-off figures, row by row and corner by corner, are README's results table, which names
-its run. The curves below come from that same run (`python3 doc/plots.py build/signoff/houlux`).
+The core (OTA, bank, test unit) is drawn (layout/core.py) and its rows are simulated on its extracted netlist
+(Magic, capacitance); the S/H, the buffer and the bias mirror are schematic. The signed-off figures, row by row
+and corner by corner, are README's results table, which names its run and says schematic or extracted. The
+curves below come from that same run (`python3 doc/plots.py build/signoff/houlux`). The full datasheet (model,
+calibration procedure with the sequencer, more curves) comes with the model and the sequencer.
 
 ## Pins
 
@@ -16,7 +18,7 @@ its run. The curves below come from that same run (`python3 doc/plots.py build/s
 | PD | in | ~VREF | photodiode cathode (anode on VSS); photocurrent leaves PD |
 | RST | in | 1.8 V logic | 1: reset (switch across the feedback capacitor) |
 | LOWG | in | 1.8 V logic | 1: low gain (2.1 pF), 0: high gain (0.1 pF); change in reset only |
-| SH | in | 1.8 V logic | 1: track, 0: hold; low once after power-up |
+| SH | in | 1.8 V logic | 1: track, 0: hold |
 | TEST | in | 1.8 V logic | test unit's plate: 1 on VTEST, 0 on VSS |
 | OUT | out | 0.3 to 1.5 V | buffer output into a 2 pF ADC input |
 
@@ -40,13 +42,19 @@ The swing staircase at ss_cold (1.71 V, -20 C): each 50 mV packet's step against
 
 ![swing staircase at ss_cold](swing_ss_cold.png)
 
-## Block figures (block benches, `benches/blocks/*.md`)
+The drawn core (build/layout/core.gds rendered by `layout/render.py`): the OTA on the left, the switches and their
+logic in the middle (test unit above SUM's shielded line, bank below), the 7 x 7 MIM array on the right (unit 0
+and the test unit at its centre, units 1..20 in the four outer rows of the inner 5 x 5, a ring of dummies):
+
+![drawn core](core_layout.png)
+
+## Block figures (block benches, `benches/blocks/*.md`; schematic)
 
 | block | figure | worst corner |
 |---|---|---|
-| OTA | DC gain over OUT 0.40 to 1.20 V | 92.3 dB (ss_hot) |
-| OTA | high-gain settling time constant tau_h | 202 ns (ff_hot) |
-| OTA | offset sigma, 10 mismatch samples at tt | 1.59 mV |
+| OTA | DC gain over OUT 0.40 to 1.20 V (third cut) | 86.1 dB (ss_hot); 85.8 dB at the crossing fs_hot |
+| OTA | high-gain settling time constant tau_h (third cut) | 216 ns (ff_hot) |
+| OTA | offset sigma, 10 mismatch samples at tt (second cut; not rerun) | 1.59 mV |
 | bank | reset / range switch at 0.40 V, ss_cold | 1.46 / 1.21 kOhm |
 | S/H | on-resistance over 0.3 to 1.5 V, ss_cold | 5.11 kOhm |
 | S/H | pedestal span over 0.3 to 1.5 V, 200 kOhm source | 0.071 mV |
