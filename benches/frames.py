@@ -13,7 +13,6 @@ One frame, times from RST falling (the gate opens), as the channel's timing tabl
 Injection frames: TEST is high through reset. Falling: TEST falls at 2.5 us (+Q/C_f). Rising: TEST falls at 0.1 us
 (pre-step, with the reset switch open) and rises at 2.5 us (-Q/C_f). LOWG changes only in mid-reset.
 Logic edges are 2 ns (the pins are driven through 200 Ohm in the decks); the photocurrent's edges are 10 ns.
-Power-up: the channel starts in reset, and SH is low once (0.5 to 0.9 us) to precharge the S/H's bootstrap.
 """
 
 from pathlib import Path
@@ -35,10 +34,6 @@ class Pins:
         self.current = [(0.0, 0.0)]
         self.t = START
         self.notes = []
-        # After power-up the S/H's bootstrap capacitor holds no charge until SH has been low once: one hold
-        # phase in the first reset precharges it (the sequencer does the same after power-up).
-        self.set("sh", 0, 0.5e-6)
-        self.set("sh", 1, 0.9e-6)
 
     def set(self, pin, level, when):
         if self.level[pin] != level:

@@ -1,11 +1,8 @@
-* offset: the channel held in reset (RST = 1, high gain, S/H tracking, TEST high), TRIM at its default code 3
-* (TRIM sets the bias, it trims no offset: the channel is untrimmed). SH is low once (0.5 to 0.9 us) to precharge the
-* S/H bootstrap, as after every power-up. Figure detector_mv: |V(SUM) - V(VREF)| at
-* the end of a 20 us transient, in mV. The row draws 30 fixed-seed mismatch samples of this deck.
+* offset: the channel held in reset, |V(SUM) - V(VREF)| at the end of a 20 us transient (doc/benches.md)
 .param trim=3
 Vrst_drv  rst_drv  0 {vdd}
 Vlowg_drv lowg_drv 0 0
-Vsh_drv   sh_drv   0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0 0.9u 0 0.902u {vdd})
+Vsh_drv   sh_drv   0 {vdd}
 Vtest_drv test_drv 0 {vdd}
 Ipd_src   pd_src   0 0
 .include fixture.sp
