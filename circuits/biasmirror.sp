@@ -1,11 +1,4 @@
-* biasmirror: 3-bit binary-weighted NMOS cascode mirror (bias for the OTA and the buffer).
-* IBIAS = 1 uA from the bench (a current source from VDD into IBIAS) enters a cascoded NMOS diode of
-* two unit cells. Every output is made of the same 0.5 uA unit cell: MB (W=2 L=4, gate IBIAS) ->
-* MS (series switch at the cascode node, gate TRIMk, or VDD where always on) -> MC (cascode, gate NC).
-* NC comes from a long NMOS diode fed 0.5 uA by a PMOS mirror whose input is a plain NMOS leg of the
-* IBIAS diode, so the block biases itself from IBIAS alone. IB_OTA = 0.5 uA x (1 + b0 + 2 b1 + 4 b2),
-* IB_BUF = 1.0 uA; outputs sit at PMOS diode levels 0.8..1.5 V. Own legs: 1 + 0.5 + 0.5 = 2 uA.
-* Designed against sky130 tt/ss/ff at 1.71..1.89 V, -20..85 C (benches/blocks/biasmirror_trim.sp).
+* biasmirror: 3-bit binary-weighted NMOS cascode mirror for the OTA and the buffer (doc/biasmirror.md)
 .subckt biasmirror VDD VSS IBIAS TRIM0 TRIM1 TRIM2 IB_OTA IB_BUF
 * input: IBIAS into two cascoded unit cells, diode taken at the top (IBIAS = gate of every MB)
 XMBI1 bI1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt

@@ -1,20 +1,4 @@
-* buffer: rail-to-rail unity-gain buffer from the hold capacitor (0.5 pF) to the ADC input (2 pF).
-* buffer_amp is the open-loop amplifier: body-tied PMOS and NMOS input pairs in weak inversion, a folded
-* cascode summing stage with an NMOS cascode-mirror load, a class-A NMOS common-source output with a PMOS
-* current-source load, and Miller compensation (1.5 pF MIM with a triode-NMOS zero resistor). buffer is one
-* buffer_amp with INN tied to OUT. Tail steering: one 2 uA PMOS tail feeds the PMOS pair and a PMOS steering
-* pair (XMSA/XMSB, gate on vsw = VDD - Vsg of the small diode XMB10); as the input nears vsw the tail moves
-* into the steering pair, whose drain current is mirrored 1:1 into the NMOS tail; a ~35 nA bleed (XMB11) keeps
-* that mirror from starving. So the PMOS pair alone works (the NMOS pair holds a constant ~2% share, the bleed)
-* from 0.3 V up to the handover (half the tail at ~0.87 V at ss_cold, ~1.1 V at tt and ss_hot, ~1.38 V at
-* ff_hot) and only the NMOS pair above it: the reset level and the injection span (0.40..0.80 V) see one pair
-* (at ss_cold the NMOS pair takes ~25% by 0.80 V), and the PMOS tail never starves (the steering clamps its
-* drain). Bias: the bias mirror sinks IB_BUF = 1 uA out of IB from the PMOS diode XMB0; every other current
-* is mirrored from it (no self-biasing). Nominal currents: diode 1, bias legs 5 x 0.5, tail 2 (PMOS pair or,
-* through the steering mirror, NMOS pair), fold sources 2 x 3, output 8 uA: ~19.5 uA nominal, 16-17 uA as
-* simulated. Designed against the SKY130 tt/ss/ff models at 1.71..1.89 V, -20..85 C, for open-loop gain
-* >= 60 dB over IN = 0.3..1.5 V at 1.71 V, ss, -20 C, an offset flat over 0.40..0.80 V (the range-ratio
-* calibration) and unity-gain phase margin >= 60 deg into 2 pF.
+* buffer: rail-to-rail unity-gain buffer from the hold capacitor to the ADC input (doc/buffer.md)
 .subckt buffer_amp VDD VSS INP INN OUT IB
 * bias: PMOS diode on IB and its legs
 XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bias diode: IB 1 uA, Vov ~0.15 V, L=2 for mirror accuracy
