@@ -1,8 +1,6 @@
 * fixture: the channel's bench around it, shared by the whole-channel decks (doc/benches.md)
-* Integration: the hold node floats in hold, and whatever error the solver leaves on it at a hold edge stays in the
-* sample; at ngspice's default (trapezoidal, reltol 1e-3) that was up to 0.1 mV a frame with the transmission-gate
-* S/H (ratio 0.32% at ff_hot against 0.09% here). Gear with reltol 1e-4 costs ~25% more time.
 .option reltol=1e-4 method=gear
+* (the hold node floats in hold: the solver's error at a hold edge stays in the sample; doc/benches.md)
 .param vtest_ac=0
 .param vtest=0.40
 Vdd   vdd 0 {vdd}

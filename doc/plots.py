@@ -6,7 +6,7 @@ RUN_FOLDER is the out folder of `signoff run signoff/houlux.toml` (build/signoff
 tables that the function bench (tt) and the swing bench (ss_cold) left in their run folders, and draws:
   doc/frame_tt.png      the two function frames at tt: CTIA output, hold node and buffer output against time
   doc/swing_ss_cold.png the swing staircase at ss_cold: each step against the reference step, by level
-Generated files: rerun after a sign-off run and commit the PNGs with it. Needs matplotlib.
+Generated files: rerun after a sign-off run and commit the PNGs with it. Needs matplotlib (pip install matplotlib).
 """
 
 import sys
@@ -36,7 +36,7 @@ def frame_plot(folder):
             ax.axvline(when * 1e6, color="grey", lw=0.5)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("function bench, tt, schematic: high gain 25 nA x 2 us, then low gain 0.5 uA x 2 us", fontsize=9)
+    ax.set_title("function bench, tt, extracted core: high gain 25 nA x 2 us, then low gain 0.5 uA x 2 us", fontsize=9)
     ax.legend(fontsize=8, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -54,7 +54,7 @@ def swing_plot(folder):
     ax.axvline(top, color="red", lw=1, label=f"linear swing {top:.3f} V")
     ax.set_xlabel("level above reset at the step's start (V)")
     ax.set_ylabel("step / reference - 1 (%)")
-    ax.set_title(f"swing bench, ss_cold (1.71 V, -20 C), schematic: packets of {ref * 1e3:.1f} mV", fontsize=9)
+    ax.set_title(f"swing bench, ss_cold (1.71 V, -20 C), extracted core: packets of {ref * 1e3:.1f} mV", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()

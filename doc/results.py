@@ -41,12 +41,15 @@ def table(folder, run):
             values.setdefault(entry["row"], []).append(entry)
     items = {item["name"]: item for item in json.loads(Path(folder, "report.json").read_text())["checks"]["spec"]["items"]}
     pending = pending_reasons()
-    lines = [f"Figures from {run}. Every figure is from a schematic simulation (no block is drawn yet); "
-             "the noise figure is a .noise estimate; rows with mismatch samples show their worst sample. "
-             "Met: within the limit at every corner that ran; "
-             "pending: listed in signoff/pending, with its reason.", "",
-             "| row | limit | " + " | ".join(("tt", "ss_cold", "ss_hot", "ff_hot")) + " | status |",
-             "|---|---|---|---|---|---|---|"]
+    lines = [f"Figures from {run}. Netlist: \"extracted\" rows ran the whole channel with the drawn core "
+             "(layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "
+             "\"schematic\" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it "
+             "wires the schematic OTA, bank and test unit). The noise figure is a .noise estimate; rows with mismatch "
+             "samples show their worst sample; a row held at one corner with another supply shows it in that "
+             "corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that "
+             "ran; pending: listed in signoff/pending, with its reason.", "",
+             "| row | limit | " + " | ".join(("tt", "ss_cold", "ss_hot", "ff_hot")) + " | netlist | status |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         found = {}  # corner: its worst value (over mismatch samples, where the row has them)
         for entry in values.get(row["name"], []):
@@ -68,7 +71,9 @@ def table(folder, run):
             word = "pending: " + pending[key]
         else:
             word = "FAILED"
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {word} |")
+        bench = row["figure"].split(".")[0]
+        netlist = "-" if not found else "schematic" if bench == "stability" else "extracted"
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {netlist} | {word} |")
     return "\n".join(lines)
 
 

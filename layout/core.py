@@ -97,19 +97,7 @@ def logic_block(ly, top, devs, x0, y_nrail, n_up, columns, inputs):
     for net in inputs:
         add(net, x0 - 1.0)
     # tracks: left-edge packing of the nets' x intervals
-    order = sorted(nets, key=lambda n: min(nets[n]))
-    tracks, ends = {}, []
-    for net in order:
-        lo, hi = min(nets[net]), max(nets[net])
-        for k, e in enumerate(ends):
-            if e + 0.6 < lo:
-                tracks[net] = k
-                ends[k] = hi
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(hi)
-    ntr = len(ends)
+    tracks, ntr = dv.pack({net: (min(xs), max(xs)) for net, xs in nets.items()}, 0.6)
     wn = max(w for _, k, w, *_ in devs if k == "n")
     wp = max(w for _, k, w, *_ in devs if k == "p")
     sgn = 1.0 if n_up else -1.0

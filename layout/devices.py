@@ -43,6 +43,8 @@ box(cell, layer, x0, y0, x1, y1) -> None
     A rectangle.
 label(cell, layer, x, y, text) -> None
     A port label on the metal's label purpose (layer, 5).
+pack(intervals, gap, first=()) -> ({net: track}, number of tracks)
+    Left-edge packing of nets' x intervals onto the tracks of a routing channel.
 place(parent, cell, pins, x, y, mirror_x=False, mirror_y=False) -> pins
     Places cell with its origin at (x, y) (mirror_x flips across the y axis, mirror_y across the x axis, both
     before the move) and returns its pins moved: points, lists of points, x lists and bboxes alike.
@@ -285,6 +287,28 @@ def mim(layout, stub=1.0, nvia=2, tie=False):
     pins = {"top": (-stub + 0.15, yc), "bot": (UNIT / 2.0, -0.07), "capm": (0, 0, UNIT, UNIT)}
     _mim_cache[key] = (cell, pins)
     return cell, pins
+
+
+def pack(intervals, gap, first=()):
+    """Left-edge packing of {net: (lo, hi)} onto routing tracks, nets in the order of their left ends: a net goes
+    on the first track whose last net ends more than `gap` before it starts. Nets in `first` take a track each,
+    alone, before the others. Returns ({net: track}, number of tracks)."""
+    tracks, ends = {}, []
+    for net in sorted(intervals, key=lambda n: (n not in first, intervals[n][0])):
+        lo, hi = intervals[net]
+        if net in first:
+            tracks[net] = len(ends)
+            ends.append(float("inf"))
+            continue
+        for k, end in enumerate(ends):
+            if end + gap < lo:
+                tracks[net] = k
+                ends[k] = hi
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(hi)
+    return tracks, len(ends)
 
 
 def _tp(t, p):

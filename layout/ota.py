@@ -206,26 +206,6 @@ def _choose_x(target, lo, hi, avoid, taken):
     raise SystemExit("ota.py: no room for a column near x = %.2f" % target)
 
 
-def _pack(nets):
-    """Left-edge packing of {net: (lo, hi)} onto tracks; FIRST nets take track 0 alone."""
-    tracks, ends = {}, []
-    for net in sorted(nets, key=lambda n: (n not in FIRST, nets[n][0])):
-        lo, hi = nets[net]
-        if net in FIRST:
-            tracks[net] = len(ends)
-            ends.append(1e9)
-            continue
-        for k, e in enumerate(ends):
-            if e + 0.8 < lo:
-                tracks[net] = k
-                ends[k] = hi
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(hi)
-    return tracks, len(ends)
-
-
 # ---------------------------------------------------------------------------------------- drawing
 def _stub(cell, x, y0, y1):
     """met2 from a met1 terminal at (x, y0) to a met1 track at y1."""
@@ -278,7 +258,7 @@ def draw_ota(ly, name="ota"):
             if net in EDGE and EDGE[net][:2] == key:
                 xs.append(EDGE[net][2])
             span[net] = (min(xs), max(xs))
-        tracks[key] = (_pack(span), span)
+        tracks[key] = (dv.pack(span, 0.8, FIRST), span)
 
     # heights: bottom rails near y = 1.25; channel C's first track (INN) at Y_INN
     ys = []

@@ -33,32 +33,42 @@ and `channel.sp` (the whole channel). Ports are in each file's `.subckt` line.
 ## Results
 
 <!-- results: begin (doc/results.py) -->
-Figures from signoff run signoff/houlux.toml of 2026-12-20 20:30 UTC on this commit's circuits and benches (schematic). Every figure is from a schematic simulation (no block is drawn yet); the noise figure is a .noise estimate; rows with mismatch samples show their worst sample. Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
+Figures from signoff run signoff/houlux.toml of 2026-12-21 00:10 UTC on commit 7c89354. Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| function_typical | <= 2 % | 0.09686 | - | - | - | met |
-| function | <= 3 % | 0.09686 | 0.05916 | 0.08316 | 0.1306 | met |
-| ratio_match | <= 0.5 % | 0.003778 | 0.1112 | 0.01569 | 0.03198 | met |
-| linearity | <= 0.5 % of 1.0 V | 0.02254 | 0.01121 | 0.02526 | 0.04522 | met |
-| linear_swing | >= 1 V | - | 1.113 | - | - | met |
-| noise | <= 1000 e- rms | 855.5 | 850.4 | 850.4 | 863.6 | met |
-| reset_offset | <= 10 mV | 3.324 | - | - | - | met |
-| pm_reset | >= 55 deg | 80.19 | 83.12 | 80 | 78.52 | met |
-| pm_high_gain | >= 55 deg | 83.67 | 79.56 | 85.44 | 82.31 | met |
-| pm_low_gain | >= 55 deg | 78.19 | 73.56 | 75.63 | 82.31 | met |
-| pm_buffer | >= 55 deg | 81.95 | 95.59 | 90.91 | 76.93 | met |
-| power | <= 160 uW | 92.95 | - | - | - | met |
-| model_agreement | <= 1 % | - | - | - | - | pending: the real-number SystemVerilog model is not built yet (third step of the plan) |
-| logic_bench | <= 0 failures | - | - | - | - | pending: the sequencer and its self-checking bench are not built yet (third step) |
-| logic_reset | <= 0 outputs | - | - | - | - | pending: the sequencer's Icarus reset test is not built yet (third step) |
-| logic_setup_slack | >= 0 ns | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
-| logic_hold_slack | >= 0 ns | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
-| logic_route_violations | <= 0 violations | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
-| noise_stretch | <= 650 e- rms | 855.5 | 850.4 | 850.4 | 863.6 | stretch (gates nothing): not met |
-| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.02229 | 0.01036 | 0.02529 | 0.04361 | stretch (gates nothing): met |
-| ratio_match_mismatch | <= 0.5 % | 0.21 | - | - | - | met |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|
+| function_typical | <= 2 % | 0.4717 | - | - | - | extracted | met |
+| function | <= 3 % | 0.4717 | 0.3536 | 0.422 | 0.5709 | extracted | met |
+| ratio_match | <= 0.5 % | 0.009489 | 0.01989 | 0.0365 | 0.09264 | extracted | met |
+| linearity | <= 0.5 % of 1.0 V | 0.02168 | 0.01093 | 0.0272 | 0.04632 | extracted | met |
+| linear_swing | >= 1 V | - | 1.066 | - | - | extracted | met |
+| noise | <= 1000 e- rms | 736.1 | 738.3 | 738.3 | 736.6 | extracted | met |
+| reset_offset | <= 10 mV | 3.846 | - | - | - | extracted | met |
+| pm_reset | >= 55 deg | 77.37 | 77.61 | 76.23 | 76.11 | schematic | met |
+| pm_high_gain | >= 55 deg | 82.24 | 87.64 | 83.85 | 81.02 | schematic | met |
+| pm_low_gain | >= 55 deg | 80.39 | 81.29 | 80.02 | 79.42 | schematic | met |
+| pm_buffer | >= 55 deg | 81.93 | 93.3 | 90.98 | 77.19 | schematic | met |
+| power | <= 160 uW | 90.89 | - | - | - | extracted | met |
+| model_agreement | <= 1 % | - | - | - | - | - | pending: the real-number SystemVerilog model is not built yet (third step of the plan) |
+| logic_bench | <= 0 failures | - | - | - | - | - | pending: the sequencer and its self-checking bench are not built yet (third step) |
+| logic_reset | <= 0 outputs | - | - | - | - | - | pending: the sequencer's Icarus reset test is not built yet (third step) |
+| logic_setup_slack | >= 0 ns | - | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
+| logic_hold_slack | >= 0 ns | - | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
+| logic_route_violations | <= 0 violations | - | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
+| noise_stretch | <= 650 e- rms | 736.1 | 738.3 | 738.3 | 736.6 | extracted | stretch (gates nothing): not met |
+| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.02125 | 0.01005 | 0.05565 | 0.04774 | extracted | stretch (gates nothing): met |
+| ratio_match_mismatch | <= 0.5 % | 0.07629 | - | - | - | extracted | met |
+| ratio_match_vtest020 | <= 0.5 % | 0.007551 | 0.02757 | 0.03683 | 0.1277 | extracted | met |
+| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.05679 | extracted | met |
 <!-- results: end -->
+
+The drawn core alone, `signoff run signoff/core.toml` of the same commit: **SIGNOFF PASS**: zero errors in Magic's
+and KLayout's DRC decks, LVS match (98 devices, 10 ports), area 25,450 um^2; its own row core_ratio_match (the ratio
+read at the core's output with the S/H as its load, extracted) 0.0021% at tt, 0.0022% at ss_cold, 0.039% at ff_hot
+(limit 0.5%); the loop's step responses there (extracted, tt): overshoot 0.17% in reset, none in high and low gain,
+settling to 0.1% of the step in 875 ns (reset), 968 ns (high gain, 0.4 V) and 196 ns (low gain). The floor plan and
+its extracted couplings are in doc/core_layout.md; the drawing is doc/core_layout.png. Open items: signoff/pending
+(the model, the sequencer and its flow, their two planted faults, and the buffer's settling budget).
 
 ## Using the channel
 

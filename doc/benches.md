@@ -17,6 +17,11 @@ default 3), and places the channel on the nodes named there.
 - The photodiode: 2 pF on PD and a current source pulling its current out of PD; Vpd_meter reads it
   (i(vpd_meter) > 0: current leaving SUM).
 - OUT loaded with the ADC's 2 pF input.
+- Integration: Gear with reltol 1e-4 (`.option` in the fixture). The hold node floats while the S/H holds, so
+  whatever error the solver leaves on it at a hold edge stays in the sample. At ngspice's default (trapezoidal,
+  reltol 1e-3) that was up to 0.1 mV from frame to frame with the transmission-gate S/H: the ratio bench read
+  0.317% at ff_hot against 0.093% with Gear at reltol 1e-4 (signoff sim, extracted core), and 0.083% at reltol
+  1e-5 (doc/sh.md). Gear at reltol 1e-4 costs ~25% more time (2 min 35 s against 2 min 6 s for the ratio bench).
 
 ## Whole-channel benches
 - **function**: one high-gain frame (25 nA x 2 us) and one low-gain frame (0.5 uA x 2 us). gain_err_pct is the

@@ -29,7 +29,7 @@ calibration procedure with the sequencer, more curves) comes with the model and 
 | charge gain, high gain | 1 / 0.1 pF = 10 V/pC (1.6 uV/e-); full scale 0.1 pC = 1.0 V above reset |
 | charge gain, low gain | 1 / 2.1 pF = 0.476 V/pC; full scale 2.1 pC |
 | frame | RST falls at 0; samples at SH's falling edges, 2.0 us and 4.5 us + T; light between 2.5 and 2.5 + T us; RST rises at 4.6 + T; reset >= 1 us |
-| calibration | per range: a falling (TEST 1 -> 0 at 2.5 us) and a rising (0 -> 1 at 2.5 us, after a pre-step at 0.1 us) injection; D = falling - rising; range ratio D_high / D_low (average 1024 frames of each, doc/review.md C2) |
+| calibration | per range: a falling (TEST 1 -> 0 at 2.5 us) and a rising (0 -> 1 at 2.5 us, after a pre-step at 0.1 us) injection; D = falling - rising; range ratio D_high / D_low (average 1024 frames of each, doc/design_review.rst C2) |
 | supply current | about 50 uA at TRIM 3 (power bench: README) |
 
 ## Curves

@@ -161,3 +161,29 @@ OTA), and Magic's C-only extraction of those runs.
 29. **Block runs collided in one run folder.** run.sh deletes and reuses build/blocks/CORNER/DECK, and two workers
    ran the same deck at the same corner at once: the first ss_cold OTA figures of the crossings were mixed and
    were thrown away. Fix: the crossings ran from snapshot copies under build/ with the circuit files' md5 recorded.
+
+## S/H as a transmission gate (block benches sh_track, sh_frame; whole channel)
+30. **No dummies: pedestal 0.22 to 0.30 mV off its line** over 0.4 to 1.4 V (tt, ss_cold, ff_hot; budget 0.1). Cause:
+   the NMOS's and the PMOS's channel charges add rather than cancel (electrons fewer, holes more as the level
+   rises), and the slope bends where each device turns on or off. Fix: half-size dummies driven by the opposite
+   phase: 0.014 to 0.041 mV.
+31. **Gate-drive order bent the pedestal** (0.07 to 0.11 mV) with the PMOS turning off first, or three stages after
+   the NMOS. Fix: XMP turns off one short, 3x stage after XMN.
+32. **A separate minimum inverter for the dummy PMOS overshot VDD by 0.17 V** at ss_cold (Miller coupling of a fast
+   edge). Fix: XDP's gate on GN.
+33. **GP 0.10 V past VDD at ss_cold** at the track edge, through XI3's Miller capacitance. Fix: minimum pull-up in
+   XI2 (0.06 V at most).
+34. **Channel benches at ngspice's default tolerance misread the ratio with this S/H**: ratio 0.317% at ff_hot and
+   0.274% worst of the 10 mismatch samples, against 0.083% and 0.034% with reltol 1e-5 and Gear; the held level
+   carried 0.05 to 0.1 mV of integration error that changed from frame to frame (the bootstrapped switch's error had
+   been the same in every frame, so it cancelled). Two S/H variants (slower hold edge, no dummies) stayed at ~0.34%
+   at the default tolerance. Fix: the fixture integrates with Gear at reltol 1e-4 (+25% time): 0.093% at ff_hot.
+35. **Scratch-bench slips** while building the S/H benches: a node named GND is ground; `ne` is an operator in
+   ngspice expressions; a `define` argument named `c` is the speed of light; `.param wn` / `ln` collide with the
+   kit's model parameters; `meas ... failed` strings trip run.sh's error check.
+
+## Core layout, the OTA (layout/ota.py)
+36. **IB and VREF coupled 8.4 fF**: both pins first left the OTA's middle channel on its lower half, their tracks side
+   by side for ~90 um. Fix: IB's pin on the upper half (y 46.3): 1.1 fF; DRC and LVS stayed clean.
+37. **The first OTA floor plan was 80.6 um tall** (over the 80 um region; found by arithmetic before drawing): XM18
+   drawn 4 x 5 and 2.2 um between double rows. Fix: XM18 5 x 4 and 2.0 um (nwells still 1.4 um apart): 75.5 um.
