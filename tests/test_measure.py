@@ -166,8 +166,8 @@ def test_swing_rejects_reversed_or_short_staircase():
         measure.swing(_staircase(0.05, 2))
 
 
-# Noise breakdown: tests/cases/noise_breakdown.raw holds onoise_total = 1 mV rms and five generators of known share.
-NOISE_RAW = CASES / "noise_breakdown.raw"
+# Noise breakdown: tests/cases/noise_breakdown.txt holds onoise_total = 1 mV rms and five generators of known share.
+NOISE_RAW = CASES / "noise_breakdown.txt"
 
 
 def test_noise_breakdown_known_shares_largest_first():

@@ -13,7 +13,7 @@ output follows it while SH is high and holds while SH is low. The gains are chos
   ratio_reversed.txt the same run with the test injection's sign reversed (as if TEST were inverted in the deck)
   function_a.txt     the function frames with the high-gain result +0.8% and the low-gain result -1.5% off
   function_b.txt     the same with the errors the other way round (-1.5% high, +0.8% low)
-  noise_breakdown.raw  an integrated-noise plot as ngspice's `write` puts it in ASCII: onoise_total 1 mV rms and
+  noise_breakdown.txt  an integrated-noise plot as ngspice's `write` puts it in ASCII: onoise_total 1 mV rms and
                      five generators of four devices whose powers are 36% (xm6 thermal), 26% (xmb0 thermal),
                      25% (xm4 thermal), 9% (xm6 flicker) and 4% (xm1 thermal) of it, with a device's own total
                      and an input-referred vector beside them, which the breakdown must not count
@@ -102,7 +102,7 @@ def main():
     pins = function_pins()
     write("function_a.txt", simulate(pins, high=1.008, low_pulse=0.985))
     write("function_b.txt", simulate(pins, high=0.985, low_pulse=1.008))
-    write_noise_raw("noise_breakdown.raw")
+    write_noise_raw("noise_breakdown.txt")
 
 
 if __name__ == "__main__":
