@@ -56,8 +56,8 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 | OTA | high-gain settling time constant tau_h (third cut) | 216 ns (ff_hot) |
 | OTA | offset sigma, 10 mismatch samples at tt (second cut; not rerun) | 1.59 mV |
 | bank | reset / range switch at 0.40 V, ss_cold | 1.46 / 1.21 kOhm |
-| S/H | on-resistance over 0.3 to 1.5 V, ss_cold | 5.11 kOhm |
-| S/H | pedestal span over 0.3 to 1.5 V, 200 kOhm source | 0.071 mV |
+| S/H | on-resistance over 0.3 to 1.5 V (transmission gate), worst at ss_cold | 97 kOhm; settles to 0.1 mV in 472 ns |
+| S/H | pedestal departure from its own line over 0.4 to 1.4 V | 0.041 mV (ff_hot) |
 | buffer | open-loop gain over 0.3 to 1.5 V | 78.2 dB (ff_hot); 86.6 dB at ss_cold |
 | buffer | calibration slope error (offset slope at 0.40 V less its mean over 0.40 to 0.80 V) | 0.065 mV/V (ss_cold) |
 | buffer | 5 mV settling to 50 uV / 1 V recovery / output noise | 453 ns / 1.48 us / 227 uV (ss_hot): over budget, listed in signoff/pending |
