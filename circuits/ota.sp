@@ -9,8 +9,8 @@ XM3 vbn IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58
 XM4 f1 INP tail tail sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ pair (INP): 8 uA, weak inversion, gm/Id ~ 17 at 27 C
 XM5 f2 INN tail tail sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ pair (INN): 8 uA, weak inversion, gm/Id ~ 17 at 27 C
 * NMOS sinks and boosted cascodes
-XM6 f1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=8 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sink: 10 uA; W/L 2.25 for a low gm/Id (noise), L=8 for 1/f and offset, Vdsat within the 0.26 V fold
-XM7 f2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=8 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sink: 10 uA; W/L 2.25 for a low gm/Id (noise), L=8 for 1/f and offset, Vdsat within the 0.26 V fold
+XM6 f1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=8 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sink: 10 uA; W/L 2.25 for a low gm/Id (noise), L=8 for 1/f and offset, Vdsat within the 0.26..0.34 V fold
+XM7 f2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=8 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sink: 10 uA; W/L 2.25 for a low gm/Id (noise), L=8 for 1/f and offset, Vdsat within the 0.26..0.34 V fold
 XM8 g b1 f1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NMOS cascode: 2 uA, weak inversion; short for a low Cgs; gate from booster 1
 XM9 OUT b2 f2 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NMOS cascode: 2 uA, weak inversion; short for a low Cgs; gate from booster 2
 * PMOS cascode mirror (wide swing); the tops' gate is the diode-side cascode drain
@@ -21,14 +21,14 @@ XM13 OUT vcp t2 VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58
 * NMOS sink bias: diode through its own cascode, so it sees the sinks' Vds; nbs is the boosters' fold reference
 XM14 vbn vcn nbs VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bias cascode: density of XM8 (2 uA each)
 XM15 nbs vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=8 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ sink bias: 2/10 of a sink
-* NMOS cascode bias: low-W/L diode; nbs sits at Vgs(XM16) - Vgs(XM14) ~ 0.20 V (0.18..0.23 V over corners)
-XM16 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ cascode bias diode: low W/L lifts the fold level (nbs ~0.26 V) so the sinks stay saturated
+* NMOS cascode bias: low-W/L diode; nbs sits at Vgs(XM16) - Vgs(XM14): 0.26..0.34 V over the locked corners
+XM16 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ cascode bias diode: low W/L lifts the fold level (nbs 0.26..0.34 V) so the sinks stay saturated
 * PMOS cascode bias: diode under a triode device, sunk by a x1 NMOS leg
 XM17 vcp vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=8 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ leg: 2 uA out of the PMOS cascode bias (copy of XM15)
 XM18 vcp vcp py VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode replica: density of XM12 (2 uA each)
 XM19 py vcp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode: 0.19..0.24 V across the tops (W 3: leaves the PMOS cascode room at OUT 1.45 V)
 * Gain boosters of the NMOS cascodes: PMOS pair (f_i against nbs), NMOS mirror load; the output on the f_i side
-* drives that cascode's gate (0.77..0.83 V), holding f_i at nbs. Booster gain ~ 40 dB; pair sources 1.1..1.3 V.
+* drives that cascode's gate (0.88..0.94 V), holding f_i at nbs. Booster gain ~ 40 dB; pair sources 1.2..1.4 V.
 XM20 bt1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ booster 1 tail: x1/2 of the diode, ~1.2 uA at its Vsd
 XM21 b1 f1 bt1 bt1 sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ booster 1 input (f1): weak inversion for gm, ~17 fF on the fold node
 XM22 bd1 nbs bt1 bt1 sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ booster 1 reference (nbs)

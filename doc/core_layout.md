@@ -71,7 +71,8 @@ an x range of its own, so stubs never meet.
 
 - Sources on a rail are tied with met1 to the device's own body tap, and the taps lie on the met1 rails.
 - The bank block lies below SUM and is mirrored: VSS rail on top, next to the switches. The refresh
-  transmission gate (MFN, MFP) is in its rows.
+  transmission gate (MFN, MFP) is in its rows; MFP is L 0.35 since the crossings (doc/crossings.md), redrawn and
+  passed by both DRC decks and LVS again.
 - The test block lies above SUM, with its VSS rail next to the upper shield. The test switches (MSV, MSG) are in
   its NMOS row.
 - RST, LOWG, TEST and VTEST are labelled on their tracks at the blocks' left end.
@@ -82,7 +83,8 @@ an x range of its own, so stubs never meet.
 ## The OTA (`layout/ota.py`)
 
 `draw_ota(layout)` draws `circuits/ota.sp` (30 devices) as one cell, 119.6 x 75.5 um inside its 120 x 80 region,
-with the device and wiring functions of `layout/devices.py` (nothing was added to them). Every schematic device
+with the device and wiring functions of `layout/devices.py` (its routing-track packing, first written in
+core.py and ota.py alike, is now `devices.pack`, shared by both; the drawn GDS stayed identical, by XOR). Every schematic device
 keeps its W and L; the larger ones are split into segments of equal fingers, which LVS merges again.
 
 ### Three double rows

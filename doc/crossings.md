@@ -142,7 +142,7 @@ Every figure of the second cut was within its target at every crossing (its 49.9
 Works, with the thinnest margins:
 - OTA third cut at fs_hot: open-loop gain 85.8 dB at OUT 0.40 V (target 80; 97.5 dB with the second cut). Cause, by
   estimate from the fold level that doc/ota.md gives (no operating point printed): the third cut raised the fold
-  level to ~0.26 V, so at OUT 0.40 V the NMOS output cascode has ~0.14 V, near its saturation voltage when hot (the
+  level to 0.26..0.34 V (0.34 V at ss_hot), so at OUT 0.40 V the NMOS output cascode has 0.07..0.14 V, near its saturation voltage when hot (the
   same drop shows at ss_hot, 86.1 dB in benches/blocks/ota.md, and at ff_lowv_hot / sf_hot, 91.6 dB). Row it would
   threaten: ratio_match (the high-gain error 26/A differs between the injection region near the reset level and the
   slope region; 26/A is 0.13% at 85.8 dB against 0.03% at 0.80 V), then function.

@@ -119,7 +119,7 @@ more than the pair's 129 uS.
    replica and its copy scaled with them: 775 e- at tt. Narrower still (W 12.5 / L 8, and W 16 / L 12): 1014 and
    1082 e-: the sinks' Vdsat passed the 0.22 V fold level and they left saturation. Not met.
 21. **Attempt 2: a higher fold level** so narrower sinks stay saturated: the NMOS cascode-bias diode XM16 W 2 -> 1.2
-   (nbs 0.22 -> ~0.26 V) with sinks W 25 / L 8: 743 e-; W 18 / L 8: 721 e-. XM16 W 0.8 read 582..589 e- but with
+   (nbs 0.22 V -> 0.26..0.34 V over the locked corners, measured on the kept third cut) with sinks W 25 / L 8: 743 e-; W 18 / L 8: 721 e-. XM16 W 0.8 read 582..589 e- but with
    a charge gain 8 to 10% low (1.44 to 1.47 uV/e- against 1.60): the NMOS cascode left saturation at the reset
    level, so the OTA's gain at OUT = 0.40 V collapsed; rejected. Not met.
 22. **Attempt 3: less current in the sinks**: cascode branches 3 -> 2 uA (sink bias 2/10 of a sink, so the sinks

@@ -32,9 +32,10 @@ sinks gave 67% of the output noise power (56% thermal, 11% flicker), the pair 14
 (schematic). The sinks' gm (176 uS) was larger than the pair's (129 uS), and that gm is what their thermal noise
 follows. Three attempts, recorded in doc/failures.md (noise), lowered it: a narrower sink at the same area, a
 higher fold level so the narrower sink stays saturated, and 2 uA rather than 3 uA in the cascode branches, so
-the sinks carry 10 uA. The result, 697 e- at tt and 702 e- worst (ff_hot), schematic, misses the 650 e- stretch:
-the sinks still give ~47% (their Vdsat must stay below the fold level, ~0.26 V, which must stay ~0.14 V below
-the reset level for the NMOS cascode), and the pair's own thermal noise is ~17%. A lower fold level costs the
+the sinks carry 10 uA. The result, 697 e- at tt and 702 e- worst (ff_hot), schematic, misses the 650 e- stretch (on the extracted core, the sign-off run of 2026-12-21 00:10 UTC reads 736 e- at tt and 738 e-
+worst):
+the sinks still give ~47% (their Vdsat must stay below the fold level, 0.26 to 0.34 V over the corners, which must stay
+below the reset level by the NMOS cascode's saturation voltage for the NMOS cascode), and the pair's own thermal noise is ~17%. A lower fold level costs the
 OTA's gain at the reset level (a run with XM16 W 0.8 read a charge gain 10% low).
 
 ## What the benches show

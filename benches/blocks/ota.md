@@ -7,7 +7,7 @@ up and back down, error 2 us after each edge against the level 8 us after it; re
 a transient; loop gain of the reset, high-gain and low-gain loops by Tian's method, each at the reset level and at
 mid-scale). Run with `benches/blocks/run.sh CORNER benches/blocks/DECK.sp` (SEED=N for mismatch).
 
-## Third cut (lower noise): sinks W 18 / L 8 at 10 uA, cascode branches 2 uA, fold level ~0.26 V
+## Third cut (lower noise): sinks W 18 / L 8 at 10 uA, cascode branches 2 uA, fold level 0.26..0.34 V
 Runs of 2026-12-20 on the committed ota.sp, four locked corners (run.sh's resistor and MIM corners included).
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_hot | target |
@@ -23,6 +23,11 @@ Runs of 2026-12-20 on the committed ota.sp, four locked corners (run.sh's resist
 | pm_deg_lr / lm, low gain (ota_step) | 83.0 / 83.2 | 83.3 / 83.4 | 82.6 / 82.9 | 82.1 / 82.4 | >= 60 |
 | idd_ua (ota_step, transient) | 32.2 | 32.8 | 32.3 | 31.6 | <= ~40 |
 | offset_mv, nominal models (ota_step) | 0.003 | 0.001 | 0.004 | 0.005 | |
+
+Operating point (scratch transient, unity feedback at 0.40 V, IB 2 uA, 2026-12-21): fold level nbs 0.288 / 0.264 /
+0.336 / 0.316 V, cascode gates 0.91 / 0.94 / 0.94 / 0.88 V, booster tails 1.30 / 1.37 / 1.26 / 1.22 V (tt / ss_cold /
+ss_hot / ff_hot): at ss_hot the NMOS output cascode keeps only ~0.07 V at OUT 0.40 V, which is why its gain there
+(86.1 dB) is the lowest.
 
 The whole channel's noise row with this cut (benches/noise.sp, 85 C, schematic): 697 / 695 / 695 / 702 e- at tt /
 ss_cold / ss_hot / ff_hot, against 853 / 850 / 850 / 864 with the second cut. The mismatch table below is the
