@@ -6,6 +6,10 @@
 #   make blocks    block benches at the four corners (not in CI; results recorded in benches/blocks/*.md)
 #   make stim      regenerates the benches' pin stimuli (benches/stim/) from benches/frames.py
 #   make cases     regenerates the measurement tests' synthetic waveforms (tests/cases/)
+#   make model-params  the model bench at tt (signoff sim), its parameter file copied to tests/cases/ for the
+#                  sequencer's bench (a generated file, committed)
+#   make model-records records too long for CI, on the model: the full low-gain linearity curve and the
+#                  calibration's spread over 100 seeds, written into doc/model_records.md (not in CI)
 PYTHON ?= python3
 CONFIG = signoff/houlux.toml
 CONFIGS = signoff/houlux.toml signoff/core.toml
@@ -14,7 +18,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNERS = tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES = $(sort $(wildcard benches/blocks/*.sp))
 
-.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases
+.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases model-params model-records
 
 # Python packages the measurement code and its tests import (ngspice, the kit and signoff come with the machine).
 deps:
@@ -51,3 +55,11 @@ stim:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+model-params: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	cp build/signoff/houlux.sim.model/spec/model/tt/channel_model.params tests/cases/channel_model_tt.params
+
+model-records:
+	$(PYTHON) -m houlux.records linearity tests/cases/channel_model_tt.params
+	$(PYTHON) -m houlux.records spread tests/cases/channel_model_tt.params 100

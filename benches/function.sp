@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) i(vcref) v(xchan.ctia) v(xchan.hold)
-tran 2n $&tstop
+tran 2n $&tstop 0 20n
 meas tran cunit_q integ i(vcref) from=0 to=1u
 let cunit = -cunit_q
 print cunit

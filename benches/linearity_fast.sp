@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
-tran 2n $&tstop
+tran 2n $&tstop 0 20n
 echo trim = 7
 wrdata linearity_fast.txt v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
 .endc

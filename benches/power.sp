@@ -11,7 +11,7 @@ save v(vdd) i(vdd)
 foreach code 0 7 3
   alterparam trim=$code
   reset
-  tran 2n $&tstop
+  tran 2n $&tstop 0 20n
   let p = -v(vdd)*i(vdd)
   meas tran pavg avg p from=3u to=35u
   let uw = pavg*1e6

@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold) v(vtest)
-tran 2n $&tstop
+tran 2n $&tstop 0 20n
 meas tran vtest_pin_v find v(vtest) at=1u
 wrdata ratio.txt v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
 .endc

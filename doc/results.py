@@ -16,6 +16,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- results: begin (doc/results.py) -->", "<!-- results: end -->"
+# what each bench simulates, where it is not the whole channel with the extracted core
+NETLIST = {"stability": "schematic", "model": "model vs extracted", "sequencer": "RTL (Icarus)",
+           "flow": "routed (OpenROAD)"}
 
 
 def limit(row):
@@ -44,7 +47,9 @@ def table(folder, run):
     lines = [f"Figures from {run}. Netlist: \"extracted\" rows ran the whole channel with the drawn core "
              "(layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "
              "\"schematic\" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it "
-             "wires the schematic OTA, bank and test unit). The noise figure is a .noise estimate; rows with mismatch "
+             "wires the schematic OTA, bank and test unit); model_agreement compares the real-number model with the "
+             "extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the "
+             "flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch "
              "samples show their worst sample; a row held at one corner with another supply shows it in that "
              "corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that "
              "ran; pending: listed in signoff/pending, with its reason.", "",
@@ -72,7 +77,7 @@ def table(folder, run):
         else:
             word = "FAILED"
         bench = row["figure"].split(".")[0]
-        netlist = "-" if not found else "schematic" if bench == "stability" else "extracted"
+        netlist = "-" if not found else NETLIST.get(bench, "extracted")
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {netlist} | {word} |")
     return "\n".join(lines)
 

@@ -413,3 +413,71 @@ def grouped_breakdown(shares, tables):
         key = (device_label(device, tables), kind)
         totals[key] = totals.get(key, 0.0) + share
     return sorted(((d, k, s) for (d, k), s in totals.items()), key=lambda row: -row[2])
+
+
+def time_constant(t, v, edge, end, low=0.005, high=0.2):
+    """First-order time constant (s) of a node that steps at `edge` and rests at v(end): the least-squares slope
+    of ln|v(end) - v| over the tail where that residual lies between `low` and `high` of the step (slewing and
+    the edge's own transient are above `high`, the solver's noise below `low`). Fewer than five points in that
+    tail, a residual that grows, a tail that never starts, or one that departs from the fitted exponential by more
+    than a factor of 1.5 anywhere (not a first-order settling), fail."""
+    t, v = np.asarray(t), np.asarray(v)
+    if not t[0] < edge - 5e-9 < edge < end <= t[-1]:
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us to {end * 1e6:.3f} us is not inside the table")
+    start, final = value_at(t, v, edge - 5e-9), value_at(t, v, end)
+    step = final - start
+    if abs(step) < 1e-6:
+        raise WaveformError(f"no step at {edge * 1e6:.3f} us ({step * 1e6:.2f} uV)")
+    window = (t > edge) & (t < end - 0.02 * (end - edge))
+    tw, rw = t[window], np.abs(final - v[window]) / abs(step)
+    above = np.nonzero(rw >= high)[0]
+    first = above[-1] + 1 if len(above) else 0
+    tail = np.nonzero(rw[first:] > low)[0]
+    if not len(tail):
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us has no tail between {low:g} and {high:g} of its size")
+    keep = slice(first, first + tail[-1] + 1)
+    tt, rr = tw[keep], rw[keep]
+    if len(tt) < 5 or np.any(rr <= 0):
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us: {len(tt)} points in its tail, too few for a fit")
+    slope, intercept = np.polyfit(tt, np.log(rr), 1)
+    if slope >= 0:
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us does not decay (its residual grows)")
+    misfit = float(np.max(np.abs(np.log(rr) - (slope * tt + intercept))))
+    if misfit > math.log(1.5):
+        raise WaveformError(f"the step at {edge * 1e6:.3f} us is not first order: its tail departs from an "
+                            f"exponential by a factor of {math.exp(misfit):.2f}")
+    return -1.0 / slope
+
+
+_VALUE = re.compile(r"^([0-9.]+(?:e[+-]?\d+)?)([a-z]*)$")
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def subckt_capacitors(text, subckt):
+    """{(net, net): farads} of the plain capacitors (C lines) in one subcircuit of a SPICE netlist, each pair in
+    name order and summed; nets keep their case. A missing subcircuit, or a value that can't be read, fails."""
+    body, inside, found = {}, False, False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == subckt.lower()
+            found |= inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and len(words) >= 4:
+            value = _VALUE.match(words[3].lower())
+            if not value or value.group(2)[:1] not in _SCALE:
+                raise WaveformError(f"capacitor {words[0]}: value {words[3]!r} can't be read")
+            pair = tuple(sorted(words[1:3]))
+            body[pair] = body.get(pair, 0.0) + float(value.group(1)) * _SCALE[value.group(2)[:1]]
+    if not found:
+        raise WaveformError(f"no subcircuit {subckt} in the netlist")
+    return body
+
+
+def between(capacitors, ones, others):
+    """The capacitance between any net of `ones` and any of `others` (F)."""
+    return sum(c for (a, b), c in capacitors.items() if (a in ones and b in others) or (b in ones and a in others))

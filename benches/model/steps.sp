@@ -1,0 +1,29 @@
+* model steps: the channel's loop levels and time constants, and one MIM unit, for the real-number model
+.param trim=3
+* 0-3 us reset; RST falls at 3 us (high gain); TEST falls at 6 us (0.4 V injection); RST rises at 12 us;
+* LOWG rises at 13 us and TEST at 13.1 us (mid-reset); RST falls at 15 us (low gain); TEST falls at 18 us;
+* RST rises at 22 us. SH stays high (tracking): the CTIA carries the S/H's load as in the frames' slopes.
+Vrst_drv  rst_drv  0 PWL(0 {vdd} 3u {vdd} 3.002u 0 12u 0 12.002u {vdd} 15u {vdd} 15.002u 0 22u 0 22.002u {vdd})
+Vlowg_drv lowg_drv 0 PWL(0 0 13u 0 13.002u {vdd})
+Vsh_drv   sh_drv   0 {vdd}
+Vtest_drv test_drv 0 PWL(0 {vdd} 6u {vdd} 6.002u 0 13.1u 0 13.102u {vdd} 18u {vdd} 18.002u 0)
+Ipd_src   pd_src   0 0
+.include ../fixture.sp
+Xchan vdd 0 ibias trim0 trim1 trim2 vref vtest pd rst lowg sh test out channel
+.include ../../circuits/channel.sp
+.include ../../circuits/core.sp
+* reference unit: C_unit = charge / 1 V
+XCref cref 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+Vcref cref 0 PWL(0 0 1u 1)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(xchan.ctia) v(rst) v(lowg) v(test) v(vref) i(vcref)
+tran 2n 24u
+meas tran cunit_q integ i(vcref) from=0 to=1u
+let cunit = -cunit_q
+print cunit
+wrdata steps.txt v(xchan.ctia) v(rst) v(lowg) v(test) v(vref)
+.endc

@@ -1,0 +1,259 @@
+// channel_model: real-number model of the Houlux channel on its pins
+//
+// The channel as its equations, with every number read from a parameter file that the model bench writes from
+// block benches at one corner (houlux/model.py; doc/model.md): nothing of the circuit is typed in here.
+//   gate open (RST low):  Q     = charge taken from SUM since the gate opened: the photocurrent's, and the test
+//                                 unit's, Q += C_test (v_bottom before - v_bottom after) at each TEST or VTEST step
+//                         C_f   = n C_unit + C_par            (n = 1 in high gain, units_low = 21 in low gain)
+//                         v_tgt = v_start + (VREF - v_ref0) + Q / (C_f + (C_f + C_in) / A)
+//                         the CTIA follows v_tgt, first order, with the range's tau_h or tau_l
+//   reset (RST high):     the CTIA follows v_reset + (VREF - v_ref0) with tau_r; Q = 0
+//   S/H:                  SH high: the hold node follows the CTIA with tau_sh; SH falling: the sample is held
+//                         with its pedestal, ped(v) = ped0 + ped1 (v - v_ref0) + ped2 (v - v_ref0)^2, and its noise
+//   buffer:               OUT follows g_buf hold + v_obuf with tau_buf, within 0 and VDD
+//   noise:                each held sample gets a normal draw of rms sigma_high or sigma_low (V), from .noise of
+//                         the channel at the corner plus kT/C_h, from a generator seeded by SEED (NOISE = 0: none)
+// The photocurrent ipd (A) is positive leaving SUM (OUT rises); inputs are piecewise constant between events and
+// the state is brought forward exactly (closed forms) at every event and time step. The model holds in the linear
+// range: it does not clip the CTIA at the top of its swing (the swing row gives the measured limit). For benches:
+// `vdd` holds the corner's supply, and ideal_ratio() the model's own range ratio C_f,eff(low) / C_f,eff(high).
+`timescale 1ns / 1ps
+
+module channel_model #(
+    parameter         PARAMS = "channel_model.params",  // (a string) written by the model bench (houlux/model.py)
+    parameter integer SEED   = 1,                       // seed of the sample-noise generator
+    parameter bit     NOISE  = 1                        // 0: noiseless samples (the model bench compares so)
+) (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input  real        ipd,    // photocurrent leaving SUM (A)
+    input  real        vtest,  // VTEST pin (V)
+    input  real        vref,   // VREF pin (V)
+    input  logic       rst,    // 1: reset switch closed
+    input  logic       lowg,   // 1: low gain (21 units)
+    input  logic       sh,     // 1: the S/H tracks
+    input  logic       test,   // 1: test unit's bottom plate on VTEST
+    input  logic [2:0] trim,   // OTA bias code (the parameters hold for one code)
+    output real        out     // buffer output (V)
+);
+  // ---- parameters, from the file (SI units)
+  real vdd, c_unit, c_par_high, c_par_low, c_in_high, c_in_low, c_test, a_ota;
+  real tau_h, tau_l, tau_r, v_start_high, v_start_low, v_reset, v_ref0;
+  real tau_sh, ped0, ped1, ped2, g_buf, v_obuf, tau_buf, sigma_high, sigma_low;
+  real units_low, step_ns;
+  integer trim_code;
+
+  // ---- state, and the inputs as they stood since the last event (the model's own copies)
+  real q, ctia, hold, vbuf;
+  real i_in, vtest_in, vref_in;
+  logic rst_in, lowg_in, sh_in, test_in;
+  realtime t_state;
+  integer seed;
+  bit ready = 0, constants_ready = 0;
+  event wake;
+
+  function automatic real read_param(input string name);
+    integer fd, got;
+    string line, key;
+    real value;
+    read_param = 0.0;
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "channel_model: can't open the parameter file %s", PARAMS);
+    got = 0;
+    while (!$feof(fd) && got == 0) begin
+      line = "";
+      void'($fgets(line, fd));
+      if (line.len() > 0 && line[0] != "#" && $sscanf(line, "%s %f", key, value) == 2 && key == name) begin
+        read_param = value;
+        got = 1;
+      end
+    end
+    $fclose(fd);
+    if (got == 0) $fatal(1, "channel_model: %s holds no parameter %s", PARAMS, name);
+  endfunction
+
+  // C_f + (C_f + C_in) / A: the feedback capacitance that the OTA's finite gain makes effective
+  function automatic real c_eff(input bit low);
+    real cf;
+    cf = low ? units_low * c_unit + c_par_low : c_unit + c_par_high;
+    c_eff = cf + (cf + (low ? c_in_low : c_in_high)) / a_ota;
+  endfunction
+
+  function automatic real ideal_ratio();
+    ideal_ratio = c_eff(1) / c_eff(0);
+  endfunction
+
+  // a standard normal draw (Box-Muller) from the seeded generator
+  function automatic real gauss();
+    real u1, u2;
+    u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    gauss = $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  function automatic real ped(input real v);
+    ped = ped0 + ped1 * (v - v_ref0) + ped2 * (v - v_ref0) * (v - v_ref0);
+  endfunction
+
+  initial begin
+    vdd = read_param("vdd");
+    c_unit = read_param("c_unit");
+    units_low = read_param("units_low");
+    c_par_high = read_param("c_par_high");
+    c_par_low = read_param("c_par_low");
+    c_in_high = read_param("c_in_high");
+    c_in_low = read_param("c_in_low");
+    c_test = read_param("c_test");
+    a_ota = read_param("a_ota");
+    tau_h = read_param("tau_h");
+    tau_l = read_param("tau_l");
+    tau_r = read_param("tau_r");
+    v_start_high = read_param("v_start_high");
+    v_start_low = read_param("v_start_low");
+    v_reset = read_param("v_reset");
+    v_ref0 = read_param("v_ref0");
+    tau_sh = read_param("tau_sh");
+    ped0 = read_param("ped0");
+    ped1 = read_param("ped1");
+    ped2 = read_param("ped2");
+    g_buf = read_param("g_buf");
+    v_obuf = read_param("v_obuf");
+    tau_buf = read_param("tau_buf");
+    sigma_high = read_param("sigma_high");
+    sigma_low = read_param("sigma_low");
+    step_ns = read_param("step_ns");
+    trim_code = $rtoi(read_param("trim"));
+    seed = SEED;
+    q = 0.0;
+    ctia = v_reset;
+    hold = v_reset;
+    vbuf = g_buf * hold + v_obuf;
+    out = vbuf;
+    i_in = ipd;  // the inputs as they stand at time zero (an unknown logic level reads as 0)
+    vtest_in = vtest;
+    vref_in = vref;
+    rst_in = rst === 1'b1;
+    lowg_in = lowg === 1'b1;
+    sh_in = sh === 1'b1;
+    test_in = test === 1'b1;
+    t_state = $realtime;
+    ready = 1;
+  end
+
+  // constants of the step, worked out once (Icarus spends far more on a function call than on arithmetic)
+  real ceff_h, ceff_l, t2s, t3s, k12[3], k13[3], k23;
+  // the CTIA's target, worked out again wherever q or an input changes: the reset level, or the start level
+  // plus the charge over the effective feedback capacitance
+  real tgt;
+  real tau_of[3];  // 0: reset, 1: high gain, 2: low gain
+
+  // two time constants too close for the closed forms below are kept 2% apart
+  function automatic real apart(input real tau, input real from);
+    apart = (tau > 0.98 * from && tau < 1.02 * from) ? 1.02 * from : tau;
+  endfunction
+
+  initial begin : constants
+    integer k;
+    wait (ready);
+    ceff_h = c_eff(0);
+    ceff_l = c_eff(1);
+    tau_of[0] = tau_r;
+    tau_of[1] = tau_h;
+    tau_of[2] = tau_l;
+    t3s = tau_buf;
+    t2s = apart(tau_sh, t3s);
+    for (k = 0; k < 3; k++) begin
+      tau_of[k] = apart(apart(tau_of[k], t2s), t3s);
+      k12[k] = tau_of[k] / (tau_of[k] - t2s);
+      k13[k] = tau_of[k] / (tau_of[k] - t3s);
+    end
+    k23 = t2s / (t2s - t3s);
+    tgt = rst_in ? v_reset + (vref_in - v_ref0)
+          : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
+    constants_ready = 1;
+  end
+
+
+  // brings the state from t_state to now, with the inputs held since then, exactly: the CTIA is first order,
+  // driven by a ramp while photocurrent flows, ctia(s) = a + b s + c e^(-s/tau); the hold node follows it
+  // (tau_sh) while SH is high, and the buffer follows the hold node (tau_buf); each a first-order lag of a
+  // ramp and exponentials, in closed form
+  task advance();
+    real dt, t1, a, b, c, d, p, e1, e2, e3, hold0, vbuf0;
+    integer m;
+    dt = ($realtime - t_state) * 1e-9;
+    t_state = $realtime;
+    if (dt <= 0.0) return;
+    m = rst_in ? 0 : (lowg_in ? 2 : 1);
+    t1 = tau_of[m];
+    b = rst_in ? 0.0 : i_in / (lowg_in ? ceff_l : ceff_h);
+    a = tgt - b * t1;
+    c = ctia - a;
+    e1 = $exp(-dt / t1);
+    ctia = a + b * dt + c * e1;
+    q = rst_in ? 0.0 : q + i_in * dt;  // the reset switch empties the feedback capacitors
+    hold0 = hold;
+    vbuf0 = vbuf;
+    e3 = $exp(-dt / t3s);
+    if (sh_in) begin
+      e2 = $exp(-dt / t2s);
+      d = hold0 - (a - b * t2s + c * k12[m]);
+      hold = a + b * (dt - t2s) + c * k12[m] * e1 + d * e2;
+      p = g_buf * (a - b * t2s) + v_obuf;
+      vbuf = p + g_buf * (b * (dt - t3s) + c * k12[m] * k13[m] * e1 + d * k23 * e2)
+             + (vbuf0 - p + g_buf * (b * t3s - c * k12[m] * k13[m] - d * k23)) * e3;
+    end else begin
+      vbuf = g_buf * hold0 + v_obuf + (vbuf0 - g_buf * hold0 - v_obuf) * e3;
+    end
+    out = vbuf > vdd ? vdd : (vbuf < 0.0 ? 0.0 : vbuf);
+    tgt = rst_in ? v_reset + (vref_in - v_ref0)
+          : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
+  endtask
+
+  // an input changed: the state is brought to now with the old inputs, then the new ones act
+  always @(ipd or vtest or vref or rst or lowg or sh or test) begin
+    if (constants_ready) begin
+      advance();
+      if (!rst_in && (test !== test_in || vtest != vtest_in))  // the test unit's bottom plate steps
+        q += c_test * ((test_in ? vtest_in : 0.0) - (test ? vtest : 0.0));
+      if (sh_in && !sh)  // the S/H opens: the sample is held with its pedestal and its noise
+        hold = hold + ped(hold) + (NOISE ? (lowg_in ? sigma_low : sigma_high) * gauss() : 0.0);
+      i_in = ipd;
+      vtest_in = vtest;
+      vref_in = vref;
+      rst_in = rst === 1'b1;
+      lowg_in = lowg === 1'b1;
+      sh_in = sh === 1'b1;
+      test_in = test === 1'b1;
+      tgt = rst_in ? v_reset + (vref_in - v_ref0)
+            : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
+      -> wake;
+    end
+  end
+
+  always @(trim)
+    if (ready && trim !== trim_code[2:0])
+      $warning("channel_model: TRIM = %0d, but the parameters in %s hold for TRIM %0d", trim, PARAMS, trim_code);
+
+  // time steps while anything moves. The state is exact at every step and every event whatever the step, so the
+  // step only sets how fresh OUT is between events: 4 step_ns while photocurrent flows or a stage is more than
+  // 1 mV from rest, 8 step_ns down to 10 uV, 32 step_ns down to 1 uV, then none until an input changes.
+  real unrest, gap;
+  always begin : stepping
+    wait (constants_ready);
+    unrest = ctia > tgt ? ctia - tgt : tgt - ctia;
+    if (sh_in) begin
+      gap = hold > ctia ? hold - ctia : ctia - hold;
+      if (gap > unrest) unrest = gap;
+    end
+    gap = vbuf - g_buf * hold - v_obuf;
+    if (gap > unrest || -gap > unrest) unrest = gap > 0.0 ? gap : -gap;
+    if (unrest < 1e-6 && i_in == 0.0) @(wake);
+    else if (unrest < 1e-5 && i_in == 0.0) #(32 * step_ns);
+    else if (unrest < 1e-3 && i_in == 0.0) #(8 * step_ns);
+    else #(4 * step_ns);
+    advance();
+  end
+endmodule

@@ -22,6 +22,14 @@ default 3), and places the channel on the nodes named there.
   reltol 1e-3) that was up to 0.1 mV from frame to frame with the transmission-gate S/H: the ratio bench read
   0.317% at ff_hot against 0.093% with Gear at reltol 1e-4 (signoff sim, extracted core), and 0.083% at reltol
   1e-5 (doc/sh.md). Gear at reltol 1e-4 costs ~25% more time (2 min 35 s against 2 min 6 s for the ratio bench).
+- Time step: `tran 2n TSTOP 0 20n`. ngspice caps the step at the print step (2 ns) unless a larger maximum is
+  given, which made the whole-channel decks take a point every 2 ns through microseconds of settled levels. With
+  the step capped at 20 ns instead (the solver still shortens it at every edge and breakpoint), `signoff sim ...
+  --corner tt --samples 0` of 2026-12-21 (extracted core) read: ratio match_err_pct 0.0095 (2 ns cap) / 0.0272
+  (10 ns) / 0.0211 (20 ns), ctia_match_err_pct 0.0021 / 0.0016 / 0.0018, d_low_mv 38.197 / 38.203 / 38.201;
+  function gain_err_high_pct -0.4486 / - / -0.4480, gain_err_low_pct -0.4717 / - / -0.4726; linearity err_pct
+  0.0217 / - / 0.0216. The ratio bench took 138 s / 61 s / 33 s of CPU. The differences (<= 0.02% of the ratio,
+  6 uV on a 38 mV low-gain result) are a twentieth of the rows' margins.
 
 ## Whole-channel benches
 - **function**: one high-gain frame (25 nA x 2 us) and one low-gain frame (0.5 uA x 2 us). gain_err_pct is the
