@@ -6,6 +6,8 @@
 #   make blocks    block benches at the four corners (not in CI; results recorded in benches/blocks/*.md)
 #   make stim      regenerates the benches' pin stimuli (benches/stim/) from benches/frames.py
 #   make cases     regenerates the measurement tests' synthetic waveforms (tests/cases/)
+#   make logic     the sequencer's Icarus reset test and self-checking bench around the model (build/sequencer)
+#   make flow      the sequencer through the stock OpenROAD flow, sky130hd, slow and fast corners (build/flow)
 #   make model-params  the model bench at tt (signoff sim), its parameter file copied to tests/cases/ for the
 #                  sequencer's bench (a generated file, committed)
 #   make model-records records too long for CI, on the model: the full low-gain linearity curve and the
@@ -18,7 +20,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNERS = tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES = $(sort $(wildcard benches/blocks/*.sp))
 
-.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases model-params model-records
+.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases model-params model-records logic flow
 
 # Python packages the measurement code and its tests import (ngspice, the kit and signoff come with the machine).
 deps:
@@ -63,3 +65,11 @@ model-params: layout
 model-records:
 	$(PYTHON) -m houlux.records linearity tests/cases/channel_model_tt.params
 	$(PYTHON) -m houlux.records spread tests/cases/channel_model_tt.params 100
+
+# tools: iverilog and vvp (Icarus)
+logic:
+	tests/run_sequencer.sh
+
+# tools: yosys, openroad, make; the flow at $(FLOW_HOME), the kit at $(PDK_ROOT)
+flow:
+	flow/run.sh

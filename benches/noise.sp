@@ -30,6 +30,11 @@ ac lin 1 1k 1k
 let const.gain_vv = mag(v(out)/v(vtest))
 let const.c_test = mag(i(vcref))/(2*pi*1k)
 noise v(out) vtest_src dec 20 1k 1G 1
+* the output noise density against frequency, for the datasheet's curve
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let const.v_out = onoise_total
 * every device's integrated contribution, for the breakdown that the post-script prints

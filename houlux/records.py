@@ -63,16 +63,19 @@ def spread(params, runs=100, jobs=None):
     run's D_high / D_low against the model's own ratio. Returns rows (seed, d_high, d_low, ratio, ideal)."""
     folder = BUILD / "spread"
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [ROOT / "rtl/sequencer.sv", ROOT / "rtl/channel_model.sv", ROOT / "tests/bench_adc.sv",
+    sources = [ROOT / "rtl/sequencer.sv", ROOT / "rtl/channel_model.sv", ROOT / "tests/sequencer_tb.sv",
                ROOT / "tests/calibration_tb.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "cal.vvp"), *map(str, sources)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()[:500]}")
 
     def one(seed):
-        done = subprocess.run(["vvp", "-n", str(folder / "cal.vvp"), f"+PARAMS={Path(params).resolve()}",
-                               f"+SEED={seed}"], capture_output=True, text=True, cwd=folder)
+        vvp = folder / f"cal{seed}.vvp"
+        compiled = subprocess.run(["iverilog", "-g2012", "-s", "calibration_tb", "-o", str(vvp),
+                                   f"-Pcalibration_tb.PARAMS=\"{Path(params).resolve()}\"",
+                                   f"-Pcalibration_tb.SEED={seed}", *map(str, sources)],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()[:500]}")
+        done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+        vvp.unlink()
         text = done.stdout + done.stderr
         found = dict(re.findall(r"(?m)^(d_high|d_low|ideal_ratio|flags) = (\S+)", text))
         if done.returncode != 0 or len(found) != 4 or found["flags"] != "0":
@@ -80,7 +83,7 @@ def spread(params, runs=100, jobs=None):
         d_high, d_low = int(found["d_high"]), int(found["d_low"])
         return seed, d_high, d_low, d_high / d_low, float(found["ideal_ratio"])
 
-    with concurrent.futures.ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs or min(4, os.cpu_count() or 1)) as pool:
         return list(pool.map(one, range(1, runs + 1)))
 
 
@@ -113,6 +116,8 @@ def main(argv):
                  "| I (nA) | Q (fC) | result (mV) | residual (uV) |", "|---:|---:|---:|---:|"]
         lines += [f"| {a * 1e9:.1f} | {q * 1e15:.2f} | {v * 1e3:.3f} | {r * 1e6:+.1f} |" for a, q, v, r in rows]
         record("Low-gain linearity curve", "\n".join(lines))
+        np.savetxt(BUILD / "linearity.csv", np.array(rows), delimiter=",", header="amps,charge,result,residual",
+                   comments="")
         print(f"err_pct = {err:.6g}")
     else:
         runs = int(argv[3]) if len(argv) > 3 else 100
@@ -127,6 +132,8 @@ def main(argv):
                  "|---:|---:|---:|---:|---:|"]
         lines += [f"| {s} | {h} | {l} | {r:.5f} | {e:+.4f} |" for (s, h, l, r, _), e in zip(rows, errors)]
         record("Calibration spread", "\n".join(lines))
+        np.savetxt(BUILD / "spread.csv", np.array(rows, dtype=float), delimiter=",",
+                   header="seed,d_high,d_low,ratio,ideal", comments="")
         print(f"rms_pct = {rms:.6g}")
 
 

@@ -187,3 +187,42 @@ OTA), and Magic's C-only extraction of those runs.
    by side for ~90 um. Fix: IB's pin on the upper half (y 46.3): 1.1 fF; DRC and LVS stayed clean.
 37. **The first OTA floor plan was 80.6 um tall** (over the 80 um region; found by arithmetic before drawing): XM18
    drawn 4 x 5 and 2.2 um between double rows. Fix: XM18 5 x 4 and 2.0 um (nwells still 1.4 um apart): 75.5 um.
+
+## Real-number model and its bench (rtl/channel_model.sv, houlux/model.py, benches/model/)
+38. **The gain servo at 0.9 V found a wrong operating point** (CTIA at -0.66 V, gain 0.36) in benches/model/ac.sp,
+   even with .nodeset; at 0.8 V it converges. The servo copies now sit at 0.5, 0.65 and 0.8 V (the high-gain
+   injection's span).
+39. **The noise deck ran no .noise**: its VTEST source had no AC value (`noise ... vtest_src` needs one), so the
+   noise plots were missing and the deck aborted. Fix: `AC 1` on Vtest_src.
+40. **Icarus 13 can't pass a typed string parameter** (`parameter string PARAMS` given through `#(.PARAMS(P))`:
+   "Unable to bind variable"), and a `case` on a string variable fails in vvp ("operand width mismatch"). Fix:
+   untyped parameters for file names, and if-else on string equality.
+41. **A first-order fit of the reset loop gave tau_r = 601 ns**: the reset settles in tens of ns, then a ~1 mV
+   undershoot recovers over ~1 us (a doublet), and the fit of the tail's 20% to 0.5% caught the doublet. Fix:
+   tau_r from the 5% settling time over ln 20 (14 ns at tt).
+42. **The buffer's and S/H's tails are not exponential at ff_hot** (the buffer rings a little on a 0.2 V step: the
+   log-residual left its fit by a factor of 29); the fit now refuses a tail that leaves a first-order shape by more
+   than a factor of 1.5, and tau_sh and tau_buf come from the 5% settling time over ln 20.
+43. **The model ran 35 us of CPU a time step** in Icarus (2.9 s a millisecond of frames; a 1024-pair calibration of
+   both ranges would take 95 s). Neither static tasks nor fewer function calls helped much: Icarus spends on each
+   real operation. Fix: exact closed-form updates (first-order lags of a ramp and of exponentials), so the step
+   only sets how fresh OUT is; steps of 20 / 40 / 160 ns as the stages near rest, and none at rest: 0.35 s a
+   millisecond, with the function frames' gains unchanged to 1e-6.
+
+## Sequencer, its benches and its flow (rtl/sequencer.sv, tests/sequencer_*.sv, flow/)
+44. **The reset test read 11 unknown outputs**: rst_n was initialised to 0 where it was declared, which gives Icarus
+   no negedge, so the asynchronous-reset flops never reset. The fault was in the bench: rst_n now starts unknown
+   and is driven low at 0.1 ns.
+45. **The stray-start case failed with equal results**: in Icarus 13, `$abs` of a signed 24-bit difference returned
+   the unsigned value (16777201 for -15). Fix: the bench compares reals with its own near().
+46. **The good case stopped after 71 frames**: the selected sequencer's frame count is a continuous assign that had
+   not updated in the time step where the run's cycle limit was computed. Fix: 40 cycles' wait after switching.
+47. **The mid-calibration reset hit an idle sequencer** (at cycle 20,000, after the 10,300-cycle FRAMES-16 run had
+   ended). Fix: reset at cycle 6,000, inside the low range's gate, and the case checks busy, lowg and rst there.
+48. **Names that are keywords**: `small` (a Verilog strength) and `before` (SystemVerilog) would not compile.
+49. **The first bench took 2 min 28 s of CPU**: two models, one for each sequencer length, both stepping throughout.
+   Fix: one model shared by both sequencers (1 min 33 s), then the model's event-driven steps (29 to 39 s).
+50. **The flow at its default 8 threads used 19 min 44 s of CPU** (global placement 350 s at 556%). Fix:
+   NUM_CORES = 2: 11 min 15 s.
+51. **Too many hold buffers**: the 0.25 ns uncertainty applied to hold as well made the flow add 189 buffers for 0.09 ns
+   of hold slack. Fix: 0.1 ns of hold uncertainty: 135 buffers, 0.185 ns.

@@ -1,0 +1,117 @@
+# The calibration sequencer
+
+`rtl/sequencer.sv` runs the channel's dark range-ratio calibration on its control pins from a 20 MHz clock and
+reads an external 12-bit ADC (code of OUT over 0 to VDD). Ports and reset values are the table in the plan
+(architecture, "Sequencer and model"); parameters FRAMES (frame pairs per range, 1024) and STUCK_MIN (16 codes a
+pair). This note says how it works, what its benches cover and what the flow gave.
+
+## Operation
+- `start` (a one-cycle pulse, ignored while `busy`) clears the results and flags, takes `pace`, raises `busy`, and
+  holds the channel in reset for 28 ticks (one whole reset, LOWG low for the high range) before the first frame.
+- For the high range (LOWG = 0) and then the low range (LOWG = 1) it runs 2 x FRAMES injection frames. Pairs
+  alternate falling-rising and rising-falling (F R R F F R R F ...), so a drift that is linear in time cancels
+  in every two pairs.
+- Each frame takes two conversions; each code is added to the range's sum with its sign: + for code 2 and - for
+  code 1 of a falling frame, the other way round in a rising frame. So `d_high` and `d_low` are the sums of
+  falling less rising results (code 2 - code 1), in codes: about +1820 codes a high-gain pair and +87 a low-gain
+  pair at VTEST = 0.40 V.
+- After the last frame, 32 cycles compute the window products (below), then `busy` falls and `done` rises; the
+  results and flags hold until the next `start`. `rst_n` low puts every output back to its reset value at once.
+
+## Frame table
+Ticks of 50 ns x 2^pace (pace 0: the times of the transistor benches, `benches/frames.py`), from the RST fall.
+
+| tick | us (pace 0) | event |
+|---|---|---|
+| 0 | 0 | RST falls: the gate opens |
+| 2 | 0.1 | rising frame only: TEST falls (the pre-step) |
+| 40 | 2.0 | SH falls: sample 1 |
+| 46 | 2.3 | adc_convert (one cycle); code 1 taken at adc_done |
+| 48 | 2.4 | SH rises |
+| 50 | 2.5 | TEST falls (falling frame) or rises (rising frame) |
+| 130 | 6.5 | SH falls: sample 2 |
+| 132 | 6.6 | RST rises |
+| 136 | 6.8 | adc_convert; code 2 taken at adc_done |
+| 138 | 6.9 | SH rises |
+| 146 | 7.3 | LOWG changes, only where the range does (after the last high frame; back to 0 after the last low one) |
+| 148 | 7.4 | TEST rises, in a falling frame (it ended low) |
+| 160 | 8.0 | next RST fall (1.4 us of reset) |
+
+A frame is 8 us at pace 0, so a whole calibration at FRAMES = 1024 is 4096 frames, 32.8 ms (x 2^pace). Pins are
+registers that follow the tick counter one clock later, so every edge keeps the table's spacing exactly.
+
+## ADC handshake
+`adc_convert` is a one-cycle pulse 6 ticks after each SH fall; the code is taken on the cycle where `adc_done` is
+high, whatever the latency. An `adc_done` that has not come 24 ticks after its `adc_convert` (1.2 us at pace 0,
+before the next conversion and before the frame ends) counts as a missing conversion: the code is left out of the
+sum and `stuck` is raised, and the frame goes on with its timing, so a silent ADC never hangs a calibration. A
+late `adc_done`, or one with no conversion out, is ignored.
+
+## Counters and widths
+| register | bits | why |
+|---|---|---|
+| pre | 3 | clock cycles in a tick, up to 2^3 at pace 3 |
+| t | 8 | tick in the frame, 0..159 (and 0..27 in the pre-reset) |
+| f | 11 | frame in the range, 0..2047 at FRAMES = 1024 ($clog2(2 FRAMES)) |
+| d_high, d_low | 24 signed | at most 2 FRAMES x 4095 = 8,386,560 < 2^23: FRAMES above 1024 is refused at elaboration |
+| prod | 41 signed | ratio x d_low, shift-and-add one ratio bit a cycle: |prod| < 2^16 x 2^23 |
+
+133 registers in all; one 24-bit adder serves both sums.
+
+## Flags
+- `stuck`: any code at 0 or 4095; a missing conversion; or, at the end, a range's sum below STUCK_MIN x FRAMES
+  (16,384 codes at the defaults; a negative sum is below it too).
+- `out_of_window`: 256 d_high < ratio_min d_low, or 256 d_high > ratio_max d_low, as full-width signed products
+  (no overflow). ratio_min and ratio_max are unsigned with 8 fraction bits (21.0 = 5376) and are read in the 32
+  cycles after the last frame: hold them steady through a calibration.
+
+## Benches (`make logic`, or `signoff sim signoff/houlux.toml sequencer`)
+`tests/run_sequencer.sh` compiles both with Icarus (iverilog -g2012) in $SIGNOFF_DIR or build/sequencer and
+prints their figures; it fails when a tool, a file or a figure is missing or a simulation stops.
+- **Reset test** (`tests/sequencer_reset_tb.sv`, FRAMES 4): rst_n low from power-up for 20 cycles, then 4000
+  cycles with a calibration started and the ADC silent; every output is looked at on every clock edge and between
+  edges. Prints `unknown_outputs` (output ports ever x or z; row logic_reset) and `reset_value_errors` (looks
+  with an output off its reset value while rst_n is low).
+- **Self-checking bench** (`tests/sequencer_tb.sv`): the channel's real-number model (`rtl/channel_model.sv`, its
+  tt parameter file `tests/cases/channel_model_tt.params`, noise on, seed 1) between two sequencers (FRAMES 1024
+  and 16, one selected at a time) and a bench ADC (floor(OUT / VDD x 4096) clipped to 0..4095, taken at
+  adc_convert, adc_done 2 to 7 cycles later by a seeded draw, the code x while adc_done is low). A checker looks
+  at every tick of every frame (RST, SH, TEST, LOWG against the table above, the frame kinds in F R R F order,
+  160 ticks between frames, at least 28 ticks of reset before the first, adc_convert one cycle at tick 46 or 136,
+  LOWG moving only with RST high), and each case checks busy's length against (28 + 640 FRAMES) x 2^pace + 32
+  cycles. Cases, each printed with pass or FAIL and its figures, then `failures` (row logic_bench):
+  good channel (FRAMES 1024, VTEST 0.40 V, VREF 0.40 V, TRIM 3, pace 0: no flag, d_high / d_low within 0.2% of
+  the model's `ideal_ratio()`); good channel at FRAMES 16 (the reference for the next case); start pulses while
+  busy (in the pre-reset, the first frame, the low range and the window products: the run ends as the
+  undisturbed one did); stuck channel (VTEST held at 0 V); ratio below and above the window; ADC codes stuck at 0
+  and at 4095; a silent ADC (stuck, and the run still ends on time); pace 2 (the table stretched x 4); and a reset
+  in mid-calibration (every output at its reset value through 100 cycles of reset and 100 after, then a whole
+  calibration).
+
+Run of `signoff sim signoff/houlux.toml sequencer` (no corners; model with the model bench's tt parameters of
+2026-12-21 01:17 UTC): failures = 0, unknown_outputs = 0, reset_value_errors = 0; good channel d_high 1,870,881,
+d_low 89,137, ratio 20.9888 against the model's 21.0028 (-0.067%); 39 s of CPU for both. The same bench with
+seeds 2 to 11 (model): good-channel error -0.0003% to +0.088%, failures 0 at every seed; with seed 1, -0.067% to
++0.088% over the eleven, 0.047% rms about zero, near the plan's 0.041% for 1024 pairs.
+
+Planted fault `tests/faults/sequencer_window_reversed.patch` (the window compared the wrong way round): the same
+run on a patched copy gave failures = 5 (the good channel at both lengths, the stray-start case, pace 2 and the
+run after the reset, all flagged out_of_window), so row logic_bench fails.
+
+## Flow (`make flow`, or `signoff sim signoff/houlux.toml flow`)
+`flow/run.sh` runs the stock OpenROAD flow ($FLOW_HOME, `make finish`) on `flow/config.mk` with its work folders
+in $SIGNOFF_DIR or build/flow. sky130hd; synthesis by read_slang; CORNERS = slow fast from the kit's Liberty
+(ss, 100 C, 1.60 V and ff, -40 C, 1.95 V: both beyond the channel's 1.71 to 1.89 V and -20 to 85 C); 35%
+utilisation; setup margin 0.5 ns and hold margin 0.1 ns in repair; two threads a tool. `flow/sequencer.sdc`:
+50 ns clock, 0.25 ns setup and 0.1 ns hold uncertainty, a 5% derate early and late on cells and nets, a
+sky130_fd_sc_hd__buf_2 driving each input, 50 fF on each output, and port budgets of 10 ns (a fifth of the
+period; 0 ns minimum) counted from the registers' mean clock arrival (`at_mean_arrival` of /opt/signoff/sdc.tcl).
+The clock-tree stage skips its own repair; `flow/post_cts.tcl` sources the SDC again with the tree built, then
+repairs setup and hold and legalises. The figures are the final report's worst slacks over both corners, on the
+routed block with its extracted parasitics, and the detailed router's violation count.
+
+Run of `signoff sim signoff/houlux.toml flow` (no corners): setup_slack_ns = 13.65 (slow corner, ratio_min[8] to
+out_of_window through the window product's adder and compare), hold_slack_ns = 0.185 (fast corner, a prod
+register's own loop), route_violations = 0. 1,946 cells besides fill (435 taps, 133 flip-flops, 135 repair
+buffers), 13,682 um^2 of cells on a 33,506 um^2 die. 7 min 4 s wall, 11 min 15 s of user CPU: global routing
+2 min 54 s and detailed routing 6 min 51 s of it, the detailed router's pin access about 2 min 45 s in each.
