@@ -6,6 +6,7 @@
 #   make blocks    block benches at the four corners (not in CI; results recorded in benches/blocks/*.md)
 #   make stim      regenerates the benches' pin stimuli (benches/stim/) from benches/frames.py
 #   make cases     regenerates the measurement tests' synthetic waveforms (tests/cases/)
+#   make trim-table supply power at each TRIM code at its pace, tt, schematic (not in CI; writes doc/trim.md's table)
 #   make logic     the sequencer's Icarus reset test and self-checking bench around the model (build/sequencer)
 #   make flow      the sequencer through the stock OpenROAD flow, sky130hd, slow and fast corners (build/flow)
 #   make model-params  the model bench at tt (signoff sim), its parameter file copied to tests/cases/ for the
@@ -20,7 +21,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNERS = tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES = $(sort $(wildcard benches/blocks/*.sp))
 
-.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases model-params model-records logic flow
+.PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases model-params model-records logic flow trim-table
 
 # Python packages the measurement code and its tests import (ngspice, the kit and signoff come with the machine).
 deps:
@@ -73,3 +74,6 @@ logic:
 # tools: yosys, openroad, make; the flow at $(FLOW_HOME), the kit at $(PDK_ROOT)
 flow:
 	flow/run.sh
+
+trim-table:
+	$(PYTHON) benches/trim_table.py

@@ -226,3 +226,21 @@ OTA), and Magic's C-only extraction of those runs.
    NUM_CORES = 2: 11 min 15 s.
 51. **Too many hold buffers**: the 0.25 ns uncertainty applied to hold as well made the flow add 189 buffers for 0.09 ns
    of hold slack. Fix: 0.1 ns of hold uncertainty: 135 buffers, 0.185 ns.
+
+## Trim codes and the frame's pace (benches/blocks/ota_trim.sp, benches/ratio_trim0.sp, doc/trim.md)
+52. **The first tau_h figures at every code carried a 0.04-0.06 mV "residue"**: the dark leakage into SUM (~0.4 pA at
+   tt) drifted the output after the step. Fix: each edge is read against a line through its own late level.
+53. **ngspice control-section names**: `$k.out` reads as a variable named `k.out` and `$k_$p` as `k_`; there is no
+   `sgn`. Fix: `{$k}`, and step/abs(step) for the sign.
+54. **TRIM 2 at pace 0 holds only 6.7 tau_h at ff_hot** (tau_h 282 ns against the plan's estimate, which put TRIM 2
+   at pace 0). Fix: pace 1 for TRIM 1 and 2 (doc/trim.md); the sequencer takes the pace as an input.
+55. **Codes 6 and 7 lose the high-gain loop's gain at 85 C**: the closed-loop step falls 5.2% (TRIM 6) and 15.2%
+   (TRIM 7) short at ss_hot, 3.6% (TRIM 7) at ff_hot (ota_trim, schematic). The fold level nbs, set by
+   Vgs(XM16) - Vgs(XM14) with both currents trimmed, rises with the bias (0.459 V at TRIM 7, ss_hot) above the
+   reset level (0.418 V), and the output's NMOS cascode loses its headroom. Not fixed in this build: the fix (a
+   fold reference from an untrimmed current) changes the drawn OTA. Open in signoff/pending; the datasheet gives
+   high gain at TRIM 0 to 5 only.
+56. **A planted pace slip was not caught**: the TRIM 0 ratio bench at pace 0 (the fixed frame) read 0.439% at tt
+   and 0.352% at ff_hot, inside the 0.5% limit, because the unsettled injection (~4% short on the rising frame)
+   and the light slopes (~1.3% low) partly cancel; the plan's estimate of ~1.2% was not reproduced. That slip was
+   not kept as a fault.
