@@ -31,6 +31,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(ctia) v(rst) v(sh) v(lowg) v(test) i(vpd_meter)
-tran 2n $&tstop 0 20n
+tran 2n $&tstop
 wrdata core.txt v(ctia) v(rst) v(sh) v(lowg) v(test) i(vpd_meter)
 .endc

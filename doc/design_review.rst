@@ -2,17 +2,19 @@ Design review: findings, severity, fix and the run that covers each
 ====================================================================
 
 The plan's first review found twelve faults (R1 to R12); a second review of the plan found three cases (C1 to C3);
-the review of the first build found five (D1 to D5). Each row gives the failing case, its severity, the fix (or
+the review of the first build found five (D1 to D5); the plan's second version found two (S1, S2); the model's and the sequencer's runs gave M1 to M4 and L1, L2. Each row gives the failing case, its severity, the fix (or
 the reason for none), and the test or run that covers it, with its figure.
 
 Severity: **high**, a locked row of the specification fails or a device is overstressed; **medium**, a row's
 margin or a block budget erodes, or a figure misleads; **low**, documentation or measurement form only.
 
-Runs named here: "the sign-off run" is ``signoff run signoff/houlux.toml`` of 2026-12-21 00:10 UTC on commit 7c89354 (README's results table: the
-core extracted from ``layout/core.py``, capacitance only; the S/H, buffer and bias mirror schematic); "the core
-run" is ``signoff run signoff/core.toml`` of the same commit (DRC, LVS, extraction, the core's own bench, extracted);
-block benches are ``benches/blocks/run.sh CORNER DECK`` (schematic; results in ``benches/blocks/*.md``, crossings in
-``doc/crossings.md``). Noise is a .noise estimate.
+Runs named here. R1 to R12, C1 to C3 and D1 to D5: "the sign-off run" is ``signoff run signoff/houlux.toml`` of
+2026-12-21 00:10 UTC on commit 7c89354 (the core extracted from ``layout/core.py``, capacitance only; the S/H, buffer
+and bias mirror schematic; transients with a 2 ns step cap); "the core run" is ``signoff run signoff/core.toml`` of
+the same commit. S1, S2, M1 to M4, L1 and L2: "the sign-off run" is ``signoff run signoff/houlux.toml`` of
+2026-12-21 01:54 UTC on commit c2ab879 (SIGNOFF PASS; README's results table; the same netlists, whole-channel
+transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/blocks/run.sh CORNER DECK``
+(schematic; results in ``benches/blocks/*.md``, crossings in ``doc/crossings.md``). Noise is a .noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +125,46 @@ block benches are ``benches/blocks/run.sh CORNER DECK`` (schematic; results in `
      - medium
      - benches/stability.sp includes ota.sp, bank.sp and testunit.sp itself (it says so) and its rows are marked schematic; the drawn loop is shown by the core's own bench on the extracted core.
      - stability rows, sign-off run (schematic): worst 76.1 / 81.0 / 79.4 deg. The core run (extracted), tt: overshoot 0.17% (reset), 0% (high), 0.00002% (low); settling to 0.1% of the step in 875 ns (reset), 968 ns (high, 0.4 V step), 196 ns (low); worst 0.36% overshoot and 1.05 us settling at ff_hot.
+   * - S1
+     - The sequencer bench's good-channel case held to 0.05% of the model's ratio: after 1024 pairs the ratio's noise is ~0.041% rms, so a correct sequencer fails about one seed in five; with the model's noise off, ADC rounding alone moves D_low by up to 1.2%.
+     - medium
+     - The case checks D_high / D_low within 0.2% (about 4 sigma) of the model's own ratio (``ideal_ratio()``), with the model's noise on (it dithers the ADC); the spread over 100 seeds is a make target recorded against the 0.05% target.
+     - Sequencer bench (model, tt parameters), sign-off run: failures 0, good channel -0.067% at seed 1; seeds 2 to 11 (doc/sequencer.md): -0.0003% to +0.088%. ``make model-records`` (doc/model_records.md, model): 100 seeds, rms 0.0465% about the model's ratio (target 0.05%).
+   * - S2
+     - TRIM 0 with the fixed frame: a quarter of the bias makes tau_h ~0.7 us, so the rising frame's pre-step is far from settled by sample 1.
+     - high
+     - The sequencer's pace input stretches the frame table by 2^pace; tau_h measured at every code through the bias mirror, and the pace chosen to hold 8 tau_h (plus 3 sigma of mismatch) in the shortest window at the worst corner: TRIM 0 pace 2, TRIM 1 and 2 pace 1, TRIM 3 to 7 pace 0 (doc/trim.md). The plan put TRIM 2 at pace 0; at pace 0 it holds only 6.7 tau_h at ff_hot. A project row runs the ratio bench at TRIM 0 with the stretched frame at every corner.
+     - ota_trim block bench (schematic): tau_h at TRIM 0 720 ns (tt), 688 ns (ss_hot), 769 ns worst (ff_hot). ratio_match_trim0, sign-off run (extracted): 0.022% (tt), 0.017% (ss_cold), 0.034% (ss_hot), 0.147% (ff_hot); limit 0.5. At pace 0 (scratch run, not kept) 0.439% at tt and 0.352% at ff_hot, so the plan's ~1.2% was not reproduced, but the margin was thin.
+   * - M1
+     - Does the real-number model agree with the transistors on each range's charge gain at every corner (the row model_agreement)?
+     - high
+     - The model bench takes C_unit, the drawn feedback parasitics, the OTA's gain in the drawn core, SUM's capacitance, each range's settling, the S/H's pedestal, the buffer's gain and offset and each range's noise from block benches at the corner, then runs the function frames on both (doc/model.md).
+     - model_agreement, sign-off run (model against extracted): 0.077% (tt), 0.029% (ss_cold), 0.099% (ss_hot), 0.106% (ff_hot); limit 1. Planted fault bank_unit_on_out (a low-gain unit on OUT, 20 of 21 working): 4.67% at tt (scratch run of the patched copy), caught.
+   * - M2
+     - A first-order fit of the reset loop's tail read tau_r = 601 ns, from a ~1 mV doublet that follows a settling of tens of ns; the S/H's and buffer's tails ring at ff_hot and left a first-order fit by a factor of 29.
+     - low
+     - The fit refuses a tail that departs from an exponential by more than 1.5x; tau_r, tau_sh and tau_buf come from the 5% settling time over ln 20 (they set how fast OUT follows between samples, not the held values).
+     - pytest test_model.py (a ramp and a ringing step are refused); model bench at the four corners (tau_r 14 ns at tt).
+   * - M3
+     - The model cost 35 us of CPU a time step in Icarus: a 1024-pair calibration of both ranges would take 95 s, and the 100-seed record hours.
+     - low
+     - Exact closed-form updates at every event and step (first-order lags of a ramp and of exponentials), steps of 20, 40 and 160 ns as the stages near rest, none at rest.
+     - Function frames' gains unchanged to 1e-6 of the fixed-step model; a calibration in ~21 s of CPU (``make model-records``).
+   * - M4
+     - TRIM 6 and 7 at 85 C: the high-gain loop's step falls 5.2% (TRIM 6) and 15.2% (TRIM 7) short at ss_hot, 3.6% (TRIM 7) at ff_hot: the OTA's fold level (Vgs(XM16) - Vgs(XM14), both trimmed) rises above the reset level and the output's NMOS cascode loses its headroom.
+     - medium
+     - Not fixed in this build: the fix (a fold reference from an untrimmed current) changes the drawn OTA and its pins. The datasheet gives high gain at TRIM 0 to 5; signoff/pending lists it. No locked row runs high gain above TRIM 3.
+     - ota_trim block bench (schematic, benches/blocks/ota_trim.md): step_err_pct at TRIM 0 to 5 within 0.22% at every corner; at TRIM 6 and 7 as above.
+   * - L1
+     - Sequencer cases: a good channel, a start while busy, a stuck channel (VTEST held at 0 V), a ratio below and above the window, ADC codes at 0 and at 4095, a silent ADC, pace 2, a reset in mid-calibration; every frame's pins tick by tick against the table.
+     - high
+     - rtl/sequencer.sv as doc/sequencer.md; a missing adc_done after 24 ticks raises stuck and the frame keeps its timing, so a silent ADC cannot hang a calibration.
+     - Sequencer bench (model), sign-off run: failures 0 over the eleven cases (each printed pass with its figures); reset test: unknown_outputs 0, reset_value_errors 0. Planted fault sequencer_window_reversed: failures 5 (patched copy), caught.
+   * - L2
+     - The routed sequencer must hold setup and hold at the kit's slow and fast corners with a 5% derate, routed with no violation.
+     - high
+     - flow/ over the stock OpenROAD flow: CORNERS slow fast, SDC read again after the clock tree (flow/post_cts.tcl), 0.1 ns hold uncertainty.
+     - Flow bench, sign-off run: setup slack 13.65 ns (slow), hold slack 0.185 ns (fast), 0 route violations.
 
 The second review's design changes against the plan, and what stands of them: the S/H went back to a
 transmission gate (D1), so the plan's "no device beyond VDD on any terminal pair" holds without the bootstrap's

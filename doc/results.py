@@ -5,10 +5,13 @@
 RUN_FOLDER is the out folder of `signoff run signoff/houlux.toml` (build/signoff/houlux): its spec/values.csv
 (every figure at every corner) and report.json (each row's verdict). The limits come from the locked
 signoff/houlux.limits.toml; the pending reasons from signoff/pending. The table replaces what stands between the
-two marker lines in README.md. Generated text: rerun this after a sign-off run and commit README.md with it.
+two marker lines in README.md. It also writes doc/datasheet.md's electrical characteristics (from what each bench
+printed at each corner of the same run) and its trim table (paces from benches/frames.py, power from doc/trim.md),
+and doc/trim.csv for the plot. Generated text: rerun this after a sign-off run and commit it with the run's files.
 """
 
 import csv
+import re
 import json
 import sys
 import tomllib
@@ -82,6 +85,130 @@ def table(folder, run):
     return "\n".join(lines)
 
 
+FIGURE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def printed(folder, bench):
+    """{corner: {figure: value}} of what a bench printed at each corner of a run (its deck's, post-script's or
+    command's log); runs at a temperature of the row's own keep their corner's name, mismatch samples and other
+    supplies are left out (the rows' table has them)."""
+    found = {}
+    for run in sorted(Path(folder, "spec", bench).glob("*")):
+        name = run.name.replace("_temp_85", "")
+        if name not in CORNER_ORDER:
+            continue
+        figures = {}
+        for log in ("run.log", "post.log", "command.log"):
+            if (run / log).is_file():
+                figures |= {k: float(v) for k, v in FIGURE.findall((run / log).read_text(errors="replace"))}
+        found[name] = figures
+    return found
+
+
+def samples_worst(folder, bench, figure):
+    values = []
+    for run in Path(folder, "spec", bench).glob("tt_sample_*"):
+        values += [float(v) for k, v in FIGURE.findall((run / "run.log").read_text(errors="replace")) if k == figure]
+    return max(values) if values else None
+
+
+# datasheet rows: label, bench, figure, scale, unit, what ran
+SHEET = [
+    ("Charge gain, high gain", "model", "gain_high_tran_v_per_pc", 1, "V/pC", "extracted (model bench's transistor run)"),
+    ("Charge gain, low gain", "model", "gain_low_tran_v_per_pc", 1, "V/pC", "extracted (model bench's transistor run)"),
+    ("MIM unit C_unit (kit model at the corner)", "model", "c_unit_ff", 1, "fF", "kit model"),
+    ("Charge gain against Q / (n C_unit), worse range", "function", "gain_err_pct", 1, "%", "extracted"),
+    ("Range ratio from injection, D_high / D_low (VTEST 0.40 V)", "ratio", "inj", 1, "", "extracted"),
+    ("Range ratio from light slopes (25% and 75% of full scale)", "ratio", "slope", 1, "", "extracted"),
+    ("Ratio match, injection against light", "ratio", "match_err_pct", 1, "%", "extracted"),
+    ("Ratio match at VTEST 0.20 V", "ratio_vtest020", "match_err_pct", 1, "%", "extracted"),
+    ("Ratio match at TRIM 0, pace 2", "ratio_trim0", "match_err_pct", 1, "%", "extracted"),
+    ("Low-gain linearity, 50 nA to 1 uA x 2 us", "linearity", "err_pct", 1, "% of 1 V", "extracted"),
+    ("Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7)", "linearity_fast", "err_pct", 1, "% of 1 V", "extracted"),
+    ("Linear swing above reset (1.71 V, -20 C)", "swing", "linear_v", 1, "V", "extracted"),
+    ("Input-referred noise, high gain, 85 C", "noise", "electrons", 1, "e- rms", "extracted, .noise"),
+    ("High-gain loop time constant tau_h (0.4 V step)", "model", "tau_h_ns", 1, "ns", "extracted"),
+    ("Phase margin, reset loop", "stability", "pm_reset_deg", 1, "deg", "schematic"),
+    ("Phase margin, high gain", "stability", "pm_high_deg", 1, "deg", "schematic"),
+    ("Phase margin, low gain", "stability", "pm_low_deg", 1, "deg", "schematic"),
+    ("Phase margin, buffer", "stability", "pm_buffer_deg", 1, "deg", "schematic"),
+    ("Supply power, TRIM 3 (whole frames)", "power", "supply_uw", 1, "uW", "extracted"),
+    ("Supply power, TRIM 0", "power", "supply_uw_trim0", 1, "uW", "extracted"),
+    ("Supply power, TRIM 7", "power", "supply_uw_trim7", 1, "uW", "extracted"),
+    ("Model against transistors, charge gain, worse range", "model", "gain_err_pct", 1, "%", "model vs extracted"),
+    ("Model sample noise, high gain (at OUT)", "model", "sigma_high_uv", 1, "uV rms", "model (.noise + kT/C_h)"),
+    ("Model sample noise, low gain (at OUT)", "model", "sigma_low_uv", 1, "uV rms", "model (.noise + kT/C_h)"),
+]
+
+
+def characteristics(folder, run):
+    lines = [f"From {run}: least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the "
+             "noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst "
+             "of 30 mismatch samples at tt.", "",
+             "| quantity | least | typical (tt) | greatest | unit | netlist |", "|---|---|---|---|---|---|"]
+    for label, bench, figure, scale, unit, what in SHEET:
+        got = {c: f[figure] * scale for c, f in printed(folder, bench).items() if figure in f}
+        if not got:
+            raise SystemExit(f"results.py: {bench} printed no {figure} in {folder}")
+        if len(got) == 1:  # a row of one corner: its value under typical, with the corner where it is not tt
+            (corner, value), = got.items()
+            cells = ["-", f"{value:.4g}" + ("" if corner == "tt" else f" ({corner})"), "-"]
+        else:
+            cells = [f"{min(got.values()):.4g}", f"{got['tt']:.4g}" if "tt" in got else "-", f"{max(got.values()):.4g}"]
+        lines.append(f"| {label} | {' | '.join(cells)} | {unit} | {what} |")
+    worst = samples_worst(folder, "offset", "detector_mv")
+    if worst is None:
+        raise SystemExit(f"results.py: the offset bench printed no detector_mv in {folder}")
+    lines.append(f"| Reset offset, \\|SUM - VREF\\|, worst of 30 samples | - | - | {worst:.3g} | mV | extracted |")
+    logic = printed(folder, "sequencer").get("tt", {}) | printed(folder, "flow").get("tt", {})
+    for label, figure, unit, what in (("Sequencer bench failures", "failures", "", "RTL (Icarus) around the model"),
+                                      ("Unknown outputs after reset", "unknown_outputs", "", "RTL (Icarus)"),
+                                      ("Sequencer setup slack, slow corner, 20 MHz, 5% derate", "setup_slack_ns", "ns", "routed (OpenROAD)"),
+                                      ("Sequencer hold slack, fast corner", "hold_slack_ns", "ns", "routed (OpenROAD)"),
+                                      ("Sequencer route violations", "route_violations", "", "routed (OpenROAD)")):
+        if figure not in logic:
+            raise SystemExit(f"results.py: no {figure} in {folder}")
+        lines.append(f"| {label} | - | {logic[figure]:.4g} | - | {unit} | {what} |")
+    spread = ROOT / "build/records/spread.csv"
+    if spread.is_file():
+        rows = [list(map(float, line.split(","))) for line in spread.read_text().splitlines()[1:] if line.strip()]
+        errs = [100.0 * (r[3] / r[4] - 1.0) for r in rows]
+        rms = (sum(e * e for e in errs) / len(errs)) ** 0.5
+        lines.append(f"| Calibration: D_high / D_low against the model's ratio, {len(errs)} seeds, rms | - | {rms:.3g} "
+                     f"| {max(abs(e) for e in errs):.3g} (worst) | % | model (make model-records) |")
+    return "\n".join(lines)
+
+
+def trim_table():
+    """The trim table of the datasheet: pace from benches/frames.py, power from doc/trim.md's generated table."""
+    sys.path.insert(0, str(ROOT))
+    from benches.frames import PACE  # noqa: E402
+    power = dict(re.findall(r"(?m)^\| (\d) \| [0-9.]+ \| \d \| ([0-9.]+) \|$", (ROOT / "doc/trim.md").read_text()))
+    if len(power) != 8:
+        raise SystemExit("results.py: doc/trim.md's table does not give the power at the eight codes")
+    lines = ["| TRIM | IB_OTA (uA) | pace | tick (ns) | frame (us) | supply power (uW, tt, schematic) | high gain |",
+             "|---|---|---|---|---|---|---|"]
+    with open(ROOT / "doc/trim.csv", "w") as out:
+        out.write("trim,ib_ota_ua,pace,supply_uw\n")
+        for code in range(8):
+            pace = PACE[code]
+            lines.append(f"| {code} | {0.5 * (1 + code):g} | {pace} | {50 * 2 ** pace} | {8 * 2 ** pace} | {power[str(code)]} "
+                         f"| {'yes' if code <= 5 else 'no at 85 C (below)'} |")
+            out.write(f"{code},{0.5 * (1 + code):g},{pace},{power[str(code)]}\n")
+    return "Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the " \
+           "same table for the plot.\n\n" + "\n".join(lines)
+
+
+def replace(text, name, body):
+    begin, end = f"<!-- {name}: begin (doc/results.py) -->", f"<!-- {name}: end -->"
+    if begin not in text or end not in text:
+        raise SystemExit(f"results.py: no {name} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + body + "\n" + end + tail
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -92,6 +219,9 @@ def main():
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     readme.write_text(head + BEGIN + "\n" + table(sys.argv[1], sys.argv[2]) + "\n" + END + tail)
+    sheet = ROOT / "doc/datasheet.md"
+    text = replace(sheet.read_text(), "characteristics", characteristics(sys.argv[1], sys.argv[2]))
+    sheet.write_text(replace(text, "trim", trim_table()))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,13 @@ input. A 0.1 pF test unit injects a dark, known charge when TEST steps its plate
 ranges' injection results gives the range ratio, so firmware can stitch the ranges after a production
 calibration without light. A 3-bit trimmed bias mirror sets the OTA's current from one 1 uA reference.
 
+Beside the circuits: the core (OTA, bank, test unit) is drawn (`layout/core.py`) and signed off extracted; a
+real-number SystemVerilog model of the channel (`rtl/channel_model.sv`) takes its parameters from block benches
+at each corner and agrees with the transistors on each range's charge gain within 0.11%; a calibration sequencer
+(`rtl/sequencer.sv`, 20 MHz) runs the dark injection calibration through both ranges, averages 1024 frame pairs
+a range and flags a stuck or out-of-window result, and goes through the stock OpenROAD flow (sky130hd). The
+datasheet is `doc/datasheet.md`.
+
 ## Block diagram
 
 ```
@@ -24,6 +31,9 @@ calibration without light. A 3-bit trimmed bias mirror sets the OTA's current fr
                   +------------------------------------------------------------+
  IBIAS (1 uA) -> biasmirror -> IB_OTA = 0.5 uA x (1 + TRIM) (x8 in the OTA), IB_BUF = 1 uA
  Controls RST, LOWG, SH, TEST, TRIM0..2: 1.8 V logic pins; each block makes its own complements and non-overlap.
+
+ sequencer (rtl/sequencer.sv, 20 MHz) --RST, LOWG, SH, TEST--> channel --OUT--> 12-bit ADC --code, done--> sequencer
+   start, pace, ratio_min/max in; busy, done, d_high, d_low, stuck, out_of_window out
 ```
 
 Blocks, one file each in `circuits/`: `ota.sp`, `bank.sp`, `testunit.sp`, `sh.sp`, `buffer.sp` (with its
@@ -33,14 +43,14 @@ and `channel.sp` (the whole channel). Ports are in each file's `.subckt` line.
 ## Results
 
 <!-- results: begin (doc/results.py) -->
-Figures from signoff run signoff/houlux.toml of 2026-12-21 00:10 UTC on commit 7c89354. Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
+Figures from signoff run signoff/houlux.toml of 2026-12-21 01:54 UTC on commit c2ab879 (SIGNOFF PASS). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 2 % | 0.4717 | - | - | - | extracted | met |
-| function | <= 3 % | 0.4717 | 0.3536 | 0.422 | 0.5709 | extracted | met |
-| ratio_match | <= 0.5 % | 0.009489 | 0.01989 | 0.0365 | 0.09264 | extracted | met |
-| linearity | <= 0.5 % of 1.0 V | 0.02168 | 0.01093 | 0.0272 | 0.04632 | extracted | met |
+| function_typical | <= 2 % | 0.4726 | - | - | - | extracted | met |
+| function | <= 3 % | 0.4726 | 0.3535 | 0.4218 | 0.5706 | extracted | met |
+| ratio_match | <= 0.5 % | 0.02107 | 0.01331 | 0.02884 | 0.08477 | extracted | met |
+| linearity | <= 0.5 % of 1.0 V | 0.02155 | 0.01037 | 0.02727 | 0.04646 | extracted | met |
 | linear_swing | >= 1 V | - | 1.066 | - | - | extracted | met |
 | noise | <= 1000 e- rms | 736.1 | 738.3 | 738.3 | 736.6 | extracted | met |
 | reset_offset | <= 10 mV | 3.846 | - | - | - | extracted | met |
@@ -49,26 +59,32 @@ Figures from signoff run signoff/houlux.toml of 2026-12-21 00:10 UTC on commit 7
 | pm_low_gain | >= 55 deg | 80.39 | 81.29 | 80.02 | 79.42 | schematic | met |
 | pm_buffer | >= 55 deg | 81.93 | 93.3 | 90.98 | 77.19 | schematic | met |
 | power | <= 160 uW | 90.89 | - | - | - | extracted | met |
-| model_agreement | <= 1 % | - | - | - | - | - | pending: the real-number SystemVerilog model is not built yet (third step of the plan) |
-| logic_bench | <= 0 failures | - | - | - | - | - | pending: the sequencer and its self-checking bench are not built yet (third step) |
-| logic_reset | <= 0 outputs | - | - | - | - | - | pending: the sequencer's Icarus reset test is not built yet (third step) |
-| logic_setup_slack | >= 0 ns | - | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
-| logic_hold_slack | >= 0 ns | - | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
-| logic_route_violations | <= 0 violations | - | - | - | - | - | pending: the sequencer has not been through the OpenROAD flow yet (third step) |
+| model_agreement | <= 1 % | 0.07656 | 0.02878 | 0.09882 | 0.1064 | model vs extracted | met |
+| logic_bench | <= 0 failures | 0 | - | - | - | RTL (Icarus) | met |
+| logic_reset | <= 0 outputs | 0 | - | - | - | RTL (Icarus) | met |
+| logic_setup_slack | >= 0 ns | 13.65 | - | - | - | routed (OpenROAD) | met |
+| logic_hold_slack | >= 0 ns | 0.1852 | - | - | - | routed (OpenROAD) | met |
+| logic_route_violations | <= 0 violations | 0 | - | - | - | routed (OpenROAD) | met |
 | noise_stretch | <= 650 e- rms | 736.1 | 738.3 | 738.3 | 736.6 | extracted | stretch (gates nothing): not met |
-| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.02125 | 0.01005 | 0.05565 | 0.04774 | extracted | stretch (gates nothing): met |
-| ratio_match_mismatch | <= 0.5 % | 0.07629 | - | - | - | extracted | met |
-| ratio_match_vtest020 | <= 0.5 % | 0.007551 | 0.02757 | 0.03683 | 0.1277 | extracted | met |
-| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.05679 | extracted | met |
+| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.02123 | 0.01035 | 0.05574 | 0.0475 | extracted | stretch (gates nothing): met |
+| ratio_match_mismatch | <= 0.5 % | 0.07193 | - | - | - | extracted | met |
+| ratio_match_vtest020 | <= 0.5 % | 0.005486 | 0.02688 | 0.03454 | 0.1252 | extracted | met |
+| ratio_match_trim0 | <= 0.5 % | 0.02187 | 0.0169 | 0.03363 | 0.1468 | extracted | met |
+| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.05705 | extracted | met |
 <!-- results: end -->
 
-The drawn core alone, `signoff run signoff/core.toml` of the same commit: **SIGNOFF PASS**: zero errors in Magic's
-and KLayout's DRC decks, LVS match (98 devices, 10 ports), area 25,450 um^2; its own row core_ratio_match (the ratio
+The drawn core alone, `signoff run signoff/core.toml` of 2026-12-21 02:19 UTC (on the tree of the commit that
+follows c2ab879, which restores the core bench's 2 ns step cap): **SIGNOFF PASS**: zero errors in Magic's and
+KLayout's DRC decks, LVS match (98 devices, 10 ports), area 25,450 um^2; its own row core_ratio_match (the ratio
 read at the core's output with the S/H as its load, extracted) 0.0021% at tt, 0.0022% at ss_cold, 0.039% at ff_hot
 (limit 0.5%); the loop's step responses there (extracted, tt): overshoot 0.17% in reset, none in high and low gain,
-settling to 0.1% of the step in 875 ns (reset), 968 ns (high gain, 0.4 V) and 196 ns (low gain). The floor plan and
-its extracted couplings are in doc/core_layout.md; the drawing is doc/core_layout.png. Open items: signoff/pending
-(the model, the sequencer and its flow, their two planted faults, and the buffer's settling budget).
+settling to 0.1% of the step in 875 ns (reset), 968 ns (high gain, 0.4 V) and 196 ns (low gain). The
+floor plan and its extracted couplings are in doc/core_layout.md; the drawing is doc/core_layout.png. Open items
+(signoff/pending, printed by CI): the buffer's settling budget (a block budget, out of reach after three recorded
+attempts) and high gain at TRIM 6 and 7 at 85 C (a block figure, not fixed in this build). No locked row is open.
+Records too long for CI, on the model (`make model-records`, doc/model_records.md): the low-gain line over 21
+points departs from its fit by 0.0013% of 1 V; 100 seeded calibrations with the sequencer give D_high / D_low
+within 0.0465% rms of the model's own ratio (the plan's target 0.05%).
 
 ## Using the channel
 
@@ -77,7 +93,10 @@ tracks again at 2.4 us; the LED pulse (T = 2 us) from 2.5 us; sample 2 when SH f
 0.1 us later; reset lasts at least 1 us. The result is sample 2 less sample 1: Q / C_f. Range changes (LOWG) only
 in reset. Injection frames keep TEST high through reset: a falling frame drops TEST at 2.5 us (+Q/C_f),
 a rising frame drops it at 0.1 us and raises it at 2.5 us (-Q/C_f); D = falling - rising in each range, and the
-range ratio is D_high / D_low.
+range ratio is D_high / D_low. The frame stretches by 2^pace at low trim codes (TRIM 0: pace 2; TRIM 1 and 2:
+pace 1; TRIM 3 to 7: pace 0; doc/trim.md); high gain holds at TRIM 0 to 5. The sequencer runs the calibration
+(doc/sequencer.md); the model (doc/model.md) stands for the channel in a chip's top-level simulation. Pins, timing,
+characteristics and curves: doc/datasheet.md.
 
 ## Tools the project needs
 
@@ -89,6 +108,9 @@ range ratio is D_high / D_low.
   failed is on the list in `signoff/pending`, which CI prints.
 - ngspice 45, Magic, netgen, KLayout's Python module (`$PYTHON_EXE`) and the SKY130 kit under
   `$PDK_ROOT/sky130A` (models from `libs.tech/combined`).
+- Icarus Verilog 13 (iverilog, vvp: the model, the sequencer's benches), Yosys with read_slang and OpenROAD with
+  the stock OpenROAD-flow-scripts at `$FLOW_HOME` (the sequencer's layout, sky130hd); the flow's SDC takes its port
+  budgets from signoff's SDC procedures (/opt/signoff/sdc.tcl).
 - Python 3 with numpy and pytest (the measurement code `houlux/` and its tests).
 
 ## Commands
@@ -105,6 +127,12 @@ Both first install the Python packages they import (numpy, pytest; `make deps`);
 come with the machine. `.ci/run` also installs the Debian packages it uses, then calls `make test`.
 - `make blocks` runs the block benches (`benches/blocks/`) at the four corners; they are not in CI. Their results
   are in `benches/blocks/*.md`.
+- `make logic` runs the sequencer's reset test and self-checking bench (Icarus); `make flow` runs the sequencer
+  through the OpenROAD flow (build/flow).
+- `make model-params` runs the model bench at tt and copies its parameter file to `tests/cases/` (the sequencer
+  bench's input); `make model-records` runs the records too long for CI on the model (the full linearity curve,
+  the calibration's spread over 100 seeds) into doc/model_records.md; `make trim-table` the power at each trim
+  code into doc/trim.md. None of them is in CI.
 - `make stim` and `make cases` regenerate the benches' pin stimuli (`benches/frames.py`) and the measurement
   tests' synthetic waveforms (`tests/cases/make_cases.py`).
 
@@ -113,12 +141,15 @@ come with the machine. `.ci/run` also installs the Debian packages it uses, then
 | path | what |
 |---|---|
 | `circuits/` | the blocks and the two levels above, hand-written SPICE with the reason for each size |
-| `benches/*.sp` | whole-channel benches: function, ratio, ratio_vtest020, linearity, linearity_fast, swing, noise, offset, stability, power; and the core's own bench, core (doc/benches.md) |
+| `benches/*.sp` | whole-channel benches: function, ratio, ratio_vtest020, ratio_trim0, linearity, linearity_fast, swing, noise, offset, stability, power; and the core's own bench, core (doc/benches.md) |
+| `benches/model/` | the model bench's decks (steps, ac, noise, sh) and `frames_tb.sv`, which drives the model with a bench's stimuli |
+| `rtl/` | `channel_model.sv` (the real-number model) and `sequencer.sv` (the calibration sequencer) |
+| `flow/` | the sequencer through the stock OpenROAD flow: `run.sh`, `config.mk`, `sequencer.sdc`, `post_cts.tcl` |
 | `benches/fixture.sp`, `benches/stim/` | the channel on the bench; the pin stimuli made by `benches/frames.py` |
 | `benches/blocks/` | block benches (switch conductance, OTA gain and step, buffer gain and step, S/H, bias mirror) |
-| `houlux/` | measurement code: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing |
-| `tests/` | pytest tests of the measurement code; `tests/cases/` holds its synthetic waveforms and their generator |
+| `houlux/` | measurement code (`measure.py`: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing, time constants), the benches' post-scripts (`post.py`), the model bench (`model.py`) and the model's records (`records.py`) |
+| `tests/` | pytest tests of the measurement code and the model bench; the sequencer's benches (`sequencer_tb.sv`, `sequencer_reset_tb.sv`, `run_sequencer.sh`, `calibration_tb.sv`); `tests/cases/` holds the synthetic waveforms with their generator and the model's tt parameter file (written by `make model-params`) |
 | `layout/` | `core.py` (the script that draws the core), `devices.py` (its device and wiring functions), `ota.py` (the OTA's part), `render.py` (doc/core_layout.png) |
 | `signoff/` | `houlux.toml` (cells and benches), `houlux.limits.toml` (the locked limits, an unchanged copy), `core.toml` (the drawn core), `pending` |
 | `tests/faults/` | the planted faults: patches that a [[fault]] entry applies to a copy of the project |
-| `doc/` | design notes per block, `design_review.rst` (review findings and the runs that close them), `failures.md`, `crossings.md`, `datasheet.md`, `results.py`, `plots.py` |
+| `doc/` | design notes per block, `model.md`, `sequencer.md`, `trim.md`, `design_review.rst` (review findings and the runs that close them), `failures.md`, `crossings.md`, `datasheet.md`, `model_records.md`, `results.py` (README's and the datasheet's tables), `plots.py` (the datasheet's curves) |

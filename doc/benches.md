@@ -29,7 +29,10 @@ default 3), and places the channel on the nodes named there.
   (10 ns) / 0.0211 (20 ns), ctia_match_err_pct 0.0021 / 0.0016 / 0.0018, d_low_mv 38.197 / 38.203 / 38.201;
   function gain_err_high_pct -0.4486 / - / -0.4480, gain_err_low_pct -0.4717 / - / -0.4726; linearity err_pct
   0.0217 / - / 0.0216. The ratio bench took 138 s / 61 s / 33 s of CPU. The differences (<= 0.02% of the ratio,
-  6 uV on a 38 mV low-gain result) are a twentieth of the rows' margins.
+  6 uV on a 38 mV low-gain result) are a twentieth of the rows' margins. The core's own bench (benches/core.sp,
+  signoff/core.toml) keeps the 2 ns cap: it reads the CTIA output directly, 10 ns before each SH edge, and with
+  the 20 ns cap its low-gain falling injection read 16 uV off (19.082 against 19.098 mV at tt; core_ratio_match
+  0.041% against 0.0021%; the reset step's overshoot 0.61% against 0.17%), in a bench that takes under a minute.
 
 ## Whole-channel benches
 - **function**: one high-gain frame (25 nA x 2 us) and one low-gain frame (0.5 uA x 2 us). gain_err_pct is the

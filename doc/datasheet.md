@@ -1,10 +1,20 @@
-# Houlux photodiode channel: datasheet (drawn core, extracted)
+# Houlux photodiode channel: datasheet
 
-The core (OTA, bank, test unit) is drawn (layout/core.py) and its rows are simulated on its extracted netlist
-(Magic, capacitance); the S/H, the buffer and the bias mirror are schematic. The signed-off figures, row by row
-and corner by corner, are README's results table, which names its run and says schematic or extracted. The
-curves below come from that same run (`python3 doc/plots.py build/signoff/houlux`). The full datasheet (model,
-calibration procedure with the sequencer, more curves) comes with the model and the sequencer.
+Houlux is a photodiode front-end channel for wearable pulse-oximetry and near-infrared tissue-sensing chips on
+SKY130 (nfet_01v8, pfet_01v8, cap_mim_m3_1; one supply of 1.71 to 1.89 V; -20 to 85 C). A gated capacitive
+transimpedance amplifier (CTIA) integrates the photodiode's current while the LED is on, in one of two charge
+ranges built from one 0.1 pF MIM unit: high gain (1 unit, 10 V/pC) and low gain (21 units, 0.476 V/pC). The output
+is sampled after reset release and again after the light (correlated double sampling), held on 0.5 pF by a
+transmission-gate sample-and-hold and buffered into a 2 pF ADC input. A 0.1 pF test unit injects a known dark
+charge, so the two ranges' ratio can be calibrated in production without light, to within 0.5% of the ratio that
+light sees. A 3-bit trimmed bias mirror sets the OTA's current from one 1 uA reference. The deliverables beside the
+circuits: the drawn core (OTA, bank, test unit; `layout/core.py`), a real-number SystemVerilog model
+(`rtl/channel_model.sv`) and a calibration sequencer (`rtl/sequencer.sv`, through the stock OpenROAD flow).
+
+Every figure below says where it comes from: **extracted** (the whole channel with the drawn core extracted by
+Magic, capacitance only, and the S/H, buffer and bias mirror as schematics), **schematic** (schematics only, with
+junction areas and estimated wire loads), or **model** (the real-number model), and names its run. Noise figures
+are .noise estimates: ngspice has no periodic noise analysis, and its devices are silent in a transient.
 
 ## Pins
 
@@ -12,35 +22,142 @@ calibration procedure with the sequencer, more curves) comes with the model and 
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply |
 | IBIAS | in | 1 uA drawn from VDD | bias reference, into an NMOS diode |
-| TRIM0..2 | in | 1.8 V logic | OTA bias: IB_OTA = 0.5 uA x (1 + code); default code 3 |
-| VREF | in | ~0.40 V | CTIA reference (non-inverting input); decouple at the pin |
-| VTEST | in | <= 0.40 V | test-injection step; decouple at the pin |
-| PD | in | ~VREF | photodiode cathode (anode on VSS); photocurrent leaves PD |
-| RST | in | 1.8 V logic | 1: reset (switch across the feedback capacitor) |
-| LOWG | in | 1.8 V logic | 1: low gain (2.1 pF), 0: high gain (0.1 pF); change in reset only |
+| TRIM0..2 | in | 1.8 V logic | OTA bias IB_OTA = 0.5 uA x (1 + code); default code 3; see the trim table |
+| VREF | in | 0.40 V | the CTIA's reference (non-inverting input); decouple at the pin (10 nF) |
+| VTEST | in | 0 to 0.40 V | the test injection's step; decouple at the pin (10 nF) |
+| PD | in | at VREF | photodiode cathode (anode on VSS); the photocurrent leaves PD; 2 pF of photodiode assumed |
+| RST | in | 1.8 V logic | 1: reset (a switch across the feedback capacitance) |
+| LOWG | in | 1.8 V logic | 1: low gain (2.1 pF), 0: high gain (0.1 pF); change it in reset only |
 | SH | in | 1.8 V logic | 1: track, 0: hold |
-| TEST | in | 1.8 V logic | test unit's plate: 1 on VTEST, 0 on VSS |
+| TEST | in | 1.8 V logic | the test unit's plate: 1 on VTEST, 0 on VSS |
 | OUT | out | 0.3 to 1.5 V | buffer output into a 2 pF ADC input |
 
-## Operation
+The control pins are plain logic: each block makes its own complements and non-overlap. The sequencer drives RST,
+LOWG, SH and TEST (below); TRIM0..2 are static.
 
-| quantity | value |
+## Operating the channel
+
+**A frame** (times from RST falling; the sequencer's tick is 50 ns x 2^pace, and every time stretches with it):
+
+| time (pace 0) | event |
 |---|---|
-| charge gain, high gain | 1 / 0.1 pF = 10 V/pC (1.6 uV/e-); full scale 0.1 pC = 1.0 V above reset |
-| charge gain, low gain | 1 / 2.1 pF = 0.476 V/pC; full scale 2.1 pC |
-| frame | RST falls at 0; samples at SH's falling edges, 2.0 us and 4.5 us + T; light between 2.5 and 2.5 + T us; RST rises at 4.6 + T; reset >= 1 us |
-| calibration | per range: a falling (TEST 1 -> 0 at 2.5 us) and a rising (0 -> 1 at 2.5 us, after a pre-step at 0.1 us) injection; D = falling - rising; range ratio D_high / D_low (average 1024 frames of each, doc/design_review.rst C2) |
-| supply current | about 50 uA at TRIM 3 (power bench: README) |
+| 0 | RST falls: the gate opens |
+| 2.0 us | SH falls: sample 1; the ADC reads OUT 0.3 us later |
+| 2.4 us | SH rises: tracks again before any light |
+| 2.5 us to 2.5 us + T | the LED pulse (T = 2 us in the benches), or the TEST edge of an injection frame |
+| 4.5 us + T | SH falls: sample 2; the ADC reads 0.3 us later |
+| 4.6 us + T | RST rises (the hold capacitor keeps sample 2); SH rises after the ADC's read |
+| 1.4 us | of reset before the next frame (at least 1 us) |
+
+The result is sample 2 less sample 1: Q / C_f, with Q the light's charge (photocurrent out of PD) between the two
+samples. Reset level: VREF plus the OTA's offset (3.8 mV worst of 30 mismatch samples, extracted). Full scale is
+1.0 V above reset: 0.1 pC in high gain, 2.1 pC in low gain.
+
+**Trim code and pace.** A lower code saves power and slows the high-gain loop (tau_h), so the frame must stretch.
+The pace for each code holds 8 tau_h in the frame's shortest window at the worst corner, with tau_h 9.2% longer
+for mismatch (doc/trim.md). High gain holds its gain at TRIM 0 to 5 only: at codes 6 and 7 the OTA's fold level
+rises above the reset level at 85 C and the high-gain loop loses its gain (listed under "Not met", below).
+
+<!-- trim: begin (doc/results.py) -->
+Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the same table for the plot.
+
+| TRIM | IB_OTA (uA) | pace | tick (ns) | frame (us) | supply power (uW, tt, schematic) | high gain |
+|---|---|---|---|---|---|---|
+| 0 | 0.5 | 2 | 200 | 32 | 48.7 | yes |
+| 1 | 1 | 1 | 100 | 16 | 63.2 | yes |
+| 2 | 1.5 | 1 | 100 | 16 | 77.5 | yes |
+| 3 | 2 | 0 | 50 | 8 | 91.8 | yes |
+| 4 | 2.5 | 0 | 50 | 8 | 105.9 | yes |
+| 5 | 3 | 0 | 50 | 8 | 120.0 | yes |
+| 6 | 3.5 | 0 | 50 | 8 | 134.0 | no at 85 C (below) |
+| 7 | 4 | 0 | 50 | 8 | 148.0 | no at 85 C (below) |
+<!-- trim: end -->
+
+**Calibration.** In each range, a falling injection frame (TEST high through reset, falling at 2.5 us: +C_test
+VTEST / C_f) and a rising one (TEST falling at 0.1 us, the pre-step, and rising at 2.5 us: -C_test VTEST / C_f);
+D = falling - rising, so the dark charge and the release transient cancel. The range ratio is D_high / D_low
+(about 21.00); the raw ratio falling_high / falling_low is also available. One frame pair's D_low carries ~1.2% rms
+of noise (hold kT/C, buffer and ADC rounding on a 38 mV result), so the sequencer averages: `rtl/sequencer.sv`, from
+a 20 MHz clock, runs FRAMES = 1024 pairs per range (high, then low), interleaved falling-rising and rising-falling
+so a linear drift cancels, reads a 12-bit ADC (code of OUT over 0 to VDD) 0.3 us after each SH fall, and sums
+falling less rising into d_high and d_low (24-bit signed). It flags **stuck** (a range's sum below STUCK_MIN =
+16 codes a pair, any code at 0 or 4095, or a conversion that never came) and **out_of_window** (d_high / d_low
+outside [ratio_min, ratio_max] / 256). One calibration takes 4096 frames, 32.8 ms at pace 0 (x 2^pace). The
+calibration's spread on the model: see the curves. Ports, frame table and flags: doc/sequencer.md.
+
+**The model.** `rtl/channel_model.sv` is the channel on the same pins (real photocurrent, VTEST, VREF and OUT;
+logic RST, LOWG, SH, TEST, TRIM), for a chip's top-level simulation (VDD and VSS under `ifdef USE_POWER_PINS`). It
+reads its parameters from a file that the model bench writes at a corner (`tests/cases/channel_model_tt.params` is
+tt's); it holds for one trim code, in the linear range. doc/model.md gives its equations and limits.
+
+## Electrical characteristics
+
+<!-- characteristics: begin (doc/results.py) -->
+From signoff run signoff/houlux.toml of 2026-12-21 01:54 UTC on commit c2ab879 (SIGNOFF PASS): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
+
+| quantity | least | typical (tt) | greatest | unit | netlist |
+|---|---|---|---|---|---|
+| Charge gain, high gain | 8.701 | 9.958 | 11.48 | V/pC | extracted (model bench's transistor run) |
+| Charge gain, low gain | 0.4142 | 0.4741 | 0.5468 | V/pC | extracted (model bench's transistor run) |
+| MIM unit C_unit (kit model at the corner) | 86.6 | 99.97 | 114.5 | fF | kit model |
+| Charge gain against Q / (n C_unit), worse range | 0.3535 | 0.4726 | 0.5706 | % | extracted |
+| Range ratio from injection, D_high / D_low (VTEST 0.40 V) | 20.99 | 21 | 21 |  | extracted |
+| Range ratio from light slopes (25% and 75% of full scale) | 21 | 21 | 21.01 |  | extracted |
+| Ratio match, injection against light | 0.01331 | 0.02107 | 0.08477 | % | extracted |
+| Ratio match at VTEST 0.20 V | 0.005486 | 0.005486 | 0.1252 | % | extracted |
+| Ratio match at TRIM 0, pace 2 | 0.0169 | 0.02187 | 0.1468 | % | extracted |
+| Low-gain linearity, 50 nA to 1 uA x 2 us | 0.01037 | 0.02155 | 0.04646 | % of 1 V | extracted |
+| Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7) | 0.01035 | 0.02123 | 0.05574 | % of 1 V | extracted |
+| Linear swing above reset (1.71 V, -20 C) | - | 1.066 (ss_cold) | - | V | extracted |
+| Input-referred noise, high gain, 85 C | 736.1 | 736.1 | 738.3 | e- rms | extracted, .noise |
+| High-gain loop time constant tau_h (0.4 V step) | 119 | 119 | 134.2 | ns | extracted |
+| Phase margin, reset loop | 76.11 | 77.37 | 77.61 | deg | schematic |
+| Phase margin, high gain | 81.02 | 82.24 | 87.64 | deg | schematic |
+| Phase margin, low gain | 79.42 | 80.39 | 81.29 | deg | schematic |
+| Phase margin, buffer | 77.19 | 81.93 | 93.3 | deg | schematic |
+| Supply power, TRIM 3 (whole frames) | - | 90.89 | - | uW | extracted |
+| Supply power, TRIM 0 | - | 48.5 | - | uW | extracted |
+| Supply power, TRIM 7 | - | 146.6 | - | uW | extracted |
+| Model against transistors, charge gain, worse range | 0.02878 | 0.07656 | 0.1064 | % | model vs extracted |
+| Model sample noise, high gain (at OUT) | 647.1 | 804.8 | 963.7 | uV rms | model (.noise + kT/C_h) |
+| Model sample noise, low gain (at OUT) | 230.7 | 244.2 | 280.3 | uV rms | model (.noise + kT/C_h) |
+| Reset offset, \|SUM - VREF\|, worst of 30 samples | - | - | 3.85 | mV | extracted |
+| Sequencer bench failures | - | 0 | - |  | RTL (Icarus) around the model |
+| Unknown outputs after reset | - | 0 | - |  | RTL (Icarus) |
+| Sequencer setup slack, slow corner, 20 MHz, 5% derate | - | 13.65 | - | ns | routed (OpenROAD) |
+| Sequencer hold slack, fast corner | - | 0.1852 | - | ns | routed (OpenROAD) |
+| Sequencer route violations | - | 0 | - |  | routed (OpenROAD) |
+| Calibration: D_high / D_low against the model's ratio, 100 seeds, rms | - | 0.0465 | 0.125 (worst) | % | model (make model-records) |
+<!-- characteristics: end -->
 
 ## Curves
 
-The two function frames at tt (vertical lines: the ADC's reads):
+The two function frames at tt (extracted): CTIA output, hold node and buffer output; vertical lines at the ADC's
+reads.
 
 ![function frames at tt](frame_tt.png)
 
-The swing staircase at ss_cold (1.71 V, -20 C): each 50 mV packet's step against the reference step:
+The low-gain line's residuals at the four corners (linearity bench, extracted; the model's 21-point curve at tt
+dashed, where `make model-records` has run):
+
+![linearity residuals](linearity.png)
+
+The output noise density at tt, 85 C, high gain, S/H tracking (noise bench, .noise, extracted):
+
+![noise spectrum](noise_tt.png)
+
+The swing staircase at ss_cold (1.71 V, -20 C; extracted): each 50 mV packet's step against the reference step:
 
 ![swing staircase at ss_cold](swing_ss_cold.png)
+
+Supply power against the trim code at tt, each code at its pace (`make trim-table`, schematic):
+
+![power against trim code](power_trim.png)
+
+The calibration's spread on the model (tt parameters, noise on): D_high / D_low of 100 seeded calibrations with
+the sequencer, 1024 frame pairs a range, against the model's own ratio (`make model-records`, doc/model_records.md):
+
+![calibration spread](calibration_spread.png)
 
 The drawn core (build/layout/core.gds rendered by `layout/render.py`): the OTA on the left, the switches and their
 logic in the middle (test unit above SUM's shielded line, bank below), the 7 x 7 MIM array on the right (unit 0
@@ -52,13 +169,34 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 
 | block | figure | worst corner |
 |---|---|---|
-| OTA | DC gain over OUT 0.40 to 1.20 V (third cut) | 86.1 dB (ss_hot); 85.8 dB at the crossing fs_hot |
-| OTA | high-gain settling time constant tau_h (third cut) | 216 ns (ff_hot) |
+| OTA | DC gain over OUT 0.40 to 1.20 V | 86.1 dB (ss_hot); 85.8 dB at the crossing fs_hot |
+| OTA | high-gain settling time constant tau_h at TRIM 3 | 216 ns (ff_hot) |
+| OTA | tau_h at TRIM 0 / 1 / 2 | 769 / 410 / 282 ns (ff_hot; benches/blocks/ota_trim.md) |
 | OTA | offset sigma, 10 mismatch samples at tt (second cut; not rerun) | 1.59 mV |
 | bank | reset / range switch at 0.40 V, ss_cold | 1.46 / 1.21 kOhm |
 | S/H | on-resistance over 0.3 to 1.5 V (transmission gate), worst at ss_cold | 97 kOhm; settles to 0.1 mV in 472 ns |
 | S/H | pedestal departure from its own line over 0.4 to 1.4 V | 0.041 mV (ff_hot) |
 | buffer | open-loop gain over 0.3 to 1.5 V | 78.2 dB (ff_hot); 86.6 dB at ss_cold |
 | buffer | calibration slope error (offset slope at 0.40 V less its mean over 0.40 to 0.80 V) | 0.065 mV/V (ss_cold) |
-| buffer | 5 mV settling to 50 uV / 1 V recovery / output noise | 453 ns / 1.48 us / 227 uV (ss_hot): over budget, listed in signoff/pending |
+| buffer | 5 mV settling to 50 uV / 1 V recovery / output noise | 453 ns / 1.48 us / 227 uV (ss_hot): over budget (below) |
 | bias mirror | trim error against the ideal code | 0.066% (ff_hot) |
+
+## Not met, and not measured
+
+Not met:
+- **Noise, stretch row**: 650 e- asked; the extracted channel gives ~736 e- at 85 C (three recorded attempts on the
+  OTA, doc/failures.md 20 to 22). The locked row (1000 e-) is met.
+- **High gain at TRIM 6 and 7 at 85 C**: the high-gain loop's step falls 5.2% (TRIM 6) and 15.2% (TRIM 7) short at
+  ss_hot, 3.6% (TRIM 7) at ff_hot (block bench, schematic): the OTA's fold level follows the trimmed bias above the
+  reset level. Use TRIM 0 to 5 for high gain; codes 6 and 7 serve low gain (the linearity_fast stretch row runs
+  TRIM 7 in low gain). Not fixed in this build (signoff/pending).
+- **Buffer settling budget**: a 5 mV step settles to 50 uV in 324 to 459 ns (budget 300 ns) and 1 V recovers in
+  1.17 to 1.60 us (budget 1 us); the frame's 0.3 us ADC read and 1.4 us reset leave the rows met, but a faster ADC
+  read would not (signoff/pending, three recorded attempts).
+
+Not measured (no bench in this build): supply rejection and supply noise; the photodiode's own dark current and
+shot noise (the benches model it as a current source with 2 pF); ESD and the pads; temperature drift between the
+corners; mismatch at corners other than tt (mismatch samples run at tt); the channel's start-up from a supply ramp
+(every bias derives from IBIAS, so no self-biased block needs a start-up row); the four-channel version with
+ambient-light skimming. Flicker noise's correlation between a frame's two samples is not in the noise estimate,
+which counts both samples' noise in full (conservative).

@@ -244,3 +244,8 @@ OTA), and Magic's C-only extraction of those runs.
    and 0.352% at ff_hot, inside the 0.5% limit, because the unsettled injection (~4% short on the rising frame)
    and the light slopes (~1.3% low) partly cancel; the plan's estimate of ~1.2% was not reproduced. That slip was
    not kept as a fault.
+57. **The 20 ns step cap misread the core's own bench**: with `tran 2n TSTOP 0 20n` the core bench (the CTIA output
+   read directly, 10 ns before each SH edge) gave core_ratio_match 0.041% at tt against 0.0021% with the 2 ns cap,
+   its low-gain falling injection 16 uV off and the reset step's overshoot 0.61% against 0.17% (sign-off run of
+   01:54 UTC). The whole-channel benches, read at the buffer output, moved by at most 0.02% of the ratio
+   (doc/benches.md). Fix: the core bench keeps the 2 ns cap (it runs in under a minute).
