@@ -106,7 +106,7 @@ def noise_plot(folder):
 
 
 def power_plot():
-    rows = np.genfromtxt(DOCS / "trim.csv", delimiter=",", names=True)
+    rows = np.genfromtxt(DOCS / "trim.csv", delimiter=",", names=True, skip_header=1)
     fig, ax = plt.subplots(figsize=(7, 3.0), dpi=100)
     ax.plot(rows["trim"], rows["supply_uw"], "o-")
     for code, uw, pace in zip(rows["trim"], rows["supply_uw"], rows["pace"]):
