@@ -316,11 +316,9 @@ def noise_breakdown(values, total="onoise_total"):
     return sorted(((d, k, s) for (d, k), s in shares.items()), key=lambda row: -row[2])
 
 
-def step_response(t, v, edge, end, tolerance=1e-3):
-    """Overshoot (% of the step) and settling time (s, to within `tolerance` of the step) of a node that steps at
-    `edge` and rests at v(end). The step runs from v 5 ns before the edge to v(end); overshoot is the largest
-    excursion past the final level, in the step's direction. A node still outside the tolerance in the last
-    tenth of the window has not settled, and fails."""
+def _step(t, v, edge, end):
+    """(t, v, final level, step size) of a node that steps at `edge` and rests at v(end); the step runs from v 5 ns
+    before the edge. A window outside the table, or no step, fails."""
     t, v = np.asarray(t), np.asarray(v)
     if not t[0] < edge - 5e-9 < edge < end <= t[-1]:
         raise WaveformError(f"the step at {edge * 1e6:.3f} us to {end * 1e6:.3f} us is not inside the table")
@@ -328,6 +326,15 @@ def step_response(t, v, edge, end, tolerance=1e-3):
     step = final - start
     if abs(step) < 1e-6:
         raise WaveformError(f"no step at {edge * 1e6:.3f} us ({step * 1e6:.2f} uV)")
+    return t, v, final, step
+
+
+def step_response(t, v, edge, end, tolerance=1e-3):
+    """Overshoot (% of the step) and settling time (s, to within `tolerance` of the step) of a node that steps at
+    `edge` and rests at v(end). The step runs from v 5 ns before the edge to v(end); overshoot is the largest
+    excursion past the final level, in the step's direction. A node still outside the tolerance in the last
+    tenth of the window has not settled, and fails."""
+    t, v, final, step = _step(t, v, edge, end)
     after = (t >= edge) & (t <= end)
     past = (v[after] - final) * np.sign(step)
     overshoot = max(0.0, float(np.max(past))) / abs(step) * 100.0
@@ -363,16 +370,21 @@ def core_steps(table, found, out="v(ctia)", rst="v(rst)", test="v(test)"):
     return figures
 
 
+def _netlist_lines(text):
+    """(first word in lower case, words) of each line of a SPICE netlist, continuation lines joined, comments left
+    out."""
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            yield words[0].lower(), words
+
+
 def spice_instances(text):
     """{subcircuit name (lower case, "" for the top level): {instance name: (kind, nets, model)}} from a SPICE
     netlist's X and M lines (continuation lines joined; parameters dropped). kind is "mos" for a device of a
     model named *fet*, else "x"; nets are the instance's nodes; model is the last word before the parameters."""
     tables, current = {"": {}}, ""
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
+    for head, words in _netlist_lines(text):
         if head == ".subckt" and len(words) > 1:
             current = words[1].lower()
             tables.setdefault(current, {})
@@ -421,13 +433,7 @@ def time_constant(t, v, edge, end, low=0.005, high=0.2):
     the edge's own transient are above `high`, the solver's noise below `low`). Fewer than five points in that
     tail, a residual that grows, a tail that never starts, or one that departs from the fitted exponential by more
     than a factor of 1.5 anywhere (not a first-order settling), fail."""
-    t, v = np.asarray(t), np.asarray(v)
-    if not t[0] < edge - 5e-9 < edge < end <= t[-1]:
-        raise WaveformError(f"the step at {edge * 1e6:.3f} us to {end * 1e6:.3f} us is not inside the table")
-    start, final = value_at(t, v, edge - 5e-9), value_at(t, v, end)
-    step = final - start
-    if abs(step) < 1e-6:
-        raise WaveformError(f"no step at {edge * 1e6:.3f} us ({step * 1e6:.2f} uV)")
+    t, v, final, step = _step(t, v, edge, end)
     window = (t > edge) & (t < end - 0.02 * (end - edge))
     tw, rw = t[window], np.abs(final - v[window]) / abs(step)
     above = np.nonzero(rw >= high)[0]
@@ -457,11 +463,7 @@ def subckt_capacitors(text, subckt):
     """{(net, net): farads} of the plain capacitors (C lines) in one subcircuit of a SPICE netlist, each pair in
     name order and summed; nets keep their case. A missing subcircuit, or a value that can't be read, fails."""
     body, inside, found = {}, False, False
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
+    for head, words in _netlist_lines(text):
         if head == ".subckt" and len(words) > 1:
             inside = words[1].lower() == subckt.lower()
             found |= inside

@@ -97,6 +97,17 @@ module channel_model #(
     ped = ped0 + ped1 * (v - v_ref0) + ped2 * (v - v_ref0) * (v - v_ref0);
   endfunction
 
+  // the model's own copies of the inputs, which hold until the next event (an unknown logic level reads as 0)
+  task take_inputs();
+    i_in = ipd;
+    vtest_in = vtest;
+    vref_in = vref;
+    rst_in = rst === 1'b1;
+    lowg_in = lowg === 1'b1;
+    sh_in = sh === 1'b1;
+    test_in = test === 1'b1;
+  endtask
+
   initial begin
     vdd = read_param("vdd");
     c_unit = read_param("c_unit");
@@ -131,13 +142,7 @@ module channel_model #(
     hold = v_reset;
     vbuf = g_buf * hold + v_obuf;
     out = vbuf;
-    i_in = ipd;  // the inputs as they stand at time zero (an unknown logic level reads as 0)
-    vtest_in = vtest;
-    vref_in = vref;
-    rst_in = rst === 1'b1;
-    lowg_in = lowg === 1'b1;
-    sh_in = sh === 1'b1;
-    test_in = test === 1'b1;
+    take_inputs();  // the inputs as they stand at time zero
     t_state = $realtime;
     ready = 1;
   end
@@ -220,13 +225,7 @@ module channel_model #(
         q += c_test * ((test_in ? vtest_in : 0.0) - (test ? vtest : 0.0));
       if (sh_in && !sh)  // the S/H opens: the sample is held with its pedestal and its noise
         hold = hold + ped(hold) + (NOISE ? (lowg_in ? sigma_low : sigma_high) * gauss() : 0.0);
-      i_in = ipd;
-      vtest_in = vtest;
-      vref_in = vref;
-      rst_in = rst === 1'b1;
-      lowg_in = lowg === 1'b1;
-      sh_in = sh === 1'b1;
-      test_in = test === 1'b1;
+      take_inputs();
       tgt = rst_in ? v_reset + (vref_in - v_ref0)
             : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
       -> wake;
