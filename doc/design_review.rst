@@ -139,7 +139,7 @@ transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/b
      - Does the real-number model agree with the transistors on each range's charge gain at every corner (the row model_agreement)?
      - high
      - The model bench takes C_unit, the drawn feedback parasitics, the OTA's gain in the drawn core, SUM's capacitance, each range's settling, the S/H's pedestal, the buffer's gain and offset and each range's noise from block benches at the corner, then runs the function frames on both (doc/model.md).
-     - model_agreement, sign-off run (model against extracted): 0.077% (tt), 0.029% (ss_cold), 0.099% (ss_hot), 0.106% (ff_hot); limit 1. Planted fault bank_unit_on_out (a low-gain unit on OUT, 20 of 21 working): 4.67% at tt (scratch run of the patched copy), caught.
+     - model_agreement, sign-off run (model against extracted): 0.077% (tt), 0.029% (ss_cold), 0.099% (ss_hot), 0.106% (ff_hot); limit 1. Planted fault bank_unit_on_out (a low-gain unit on OUT, 20 of 21 working): 4.67% at tt in a scratch run of the patched copy, and caught by the sign-off run's faults check (3 of 3 faults caught).
    * - M2
      - A first-order fit of the reset loop's tail read tau_r = 601 ns, from a ~1 mV doublet that follows a settling of tens of ns; the S/H's and buffer's tails ring at ff_hot and left a first-order fit by a factor of 29.
      - low
@@ -159,7 +159,7 @@ transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/b
      - Sequencer cases: a good channel, a start while busy, a stuck channel (VTEST held at 0 V), a ratio below and above the window, ADC codes at 0 and at 4095, a silent ADC, pace 2, a reset in mid-calibration; every frame's pins tick by tick against the table.
      - high
      - rtl/sequencer.sv as doc/sequencer.md; a missing adc_done after 24 ticks raises stuck and the frame keeps its timing, so a silent ADC cannot hang a calibration.
-     - Sequencer bench (model), sign-off run: failures 0 over the eleven cases (each printed pass with its figures); reset test: unknown_outputs 0, reset_value_errors 0. Planted fault sequencer_window_reversed: failures 5 (patched copy), caught.
+     - Sequencer bench (model), sign-off run: failures 0 over the eleven cases (each printed pass with its figures); reset test: unknown_outputs 0, reset_value_errors 0. Planted fault sequencer_window_reversed: failures 5 in a run of a patched copy, and caught by the sign-off run's faults check.
    * - L2
      - The routed sequencer must hold setup and hold at the kit's slow and fast corners with a 5% derate, routed with no violation.
      - high

@@ -73,8 +73,8 @@ Figures from signoff run signoff/houlux.toml of 2026-12-21 01:54 UTC on commit c
 | linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.05705 | extracted | met |
 <!-- results: end -->
 
-The drawn core alone, `signoff run signoff/core.toml` of 2026-12-21 02:19 UTC (on the tree of the commit that
-follows c2ab879, which restores the core bench's 2 ns step cap): **SIGNOFF PASS**: zero errors in Magic's and
+The drawn core alone, `signoff run signoff/core.toml` of 2026-12-21 02:16 UTC (on the tree committed as 571ecda,
+which restores the core bench's 2 ns step cap): **SIGNOFF PASS**: zero errors in Magic's and
 KLayout's DRC decks, LVS match (98 devices, 10 ports), area 25,450 um^2; its own row core_ratio_match (the ratio
 read at the core's output with the S/H as its load, extracted) 0.0021% at tt, 0.0022% at ss_cold, 0.039% at ff_hot
 (limit 0.5%); the loop's step responses there (extracted, tt): overshoot 0.17% in reset, none in high and low gain,
