@@ -23,5 +23,5 @@ calibration) and unity-gain phase margin >= 60 deg into 2 pF.
 
 Open: its 5 mV settling (324 to 459 ns against 300), its 1 V recovery (1.17 to 1.60 us against 1 us) and its
 output noise (161 to 227 uV against ~130) miss their budgets at the locked corners and the crossings (no locked
-row; listed in signoff/pending as buffer_settling). A 1.0 pF Miller capacitor meets the settling at ss_cold but
+row; listed in signoff/pending as blocks:buffer_settling). A 1.0 pF Miller capacitor meets the settling at ss_cold but
 leaves 56.8 deg of margin at ff, 1.71 V, 85 C (doc/failures.md 28).

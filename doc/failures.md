@@ -157,7 +157,7 @@ OTA), and Magic's C-only extraction of those runs.
    (~16 ns). Kept as the project row linearity_ff_lowv (the linearity row at ff, 1.71 V, 85 C).
 28. **Buffer compensation at 1.0 pF trades margin for speed** (scratch run, not kept): settling 264 ns and recovery
    1048 ns at ss_cold, but 56.8 deg of margin at ff_lowv_hot (target 60). The buffer's settling and recovery
-   misses stay open (signoff/pending: buffer_settling).
+   misses stay open (signoff/pending: blocks:buffer_settling).
 29. **Block runs collided in one run folder.** run.sh deletes and reuses build/blocks/CORNER/DECK, and two workers
    ran the same deck at the same corner at once: the first ss_cold OTA figures of the crossings were mixed and
    were thrown away. Fix: the crossings ran from snapshot copies under build/ with the circuit files' md5 recorded.
