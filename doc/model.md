@@ -41,10 +41,13 @@ cached: each figure comes from a simulation that the bench ran at that corner.
 The charge gain's main terms in the model are C_unit and the drawn parasitics (SUM-OUT 0.34 fF plus SUM-Y 0.10 fF
 in high gain: 0.44%; Y-OUT 9.8 fF in low gain: 0.48%), then the finite gain, (1 + C_in / C_f) / A = 26 / 82,000 =
 0.03% in high gain at tt. The S/H pedestal's slope (-140 ppm at tt) and the buffer's gain (1.0009) are a common
-factor of both ranges. Run of 2026-12-21 (`signoff sim signoff/houlux.toml model --corner tt`, extracted core):
-model 9.9648 / transistors 9.9583 V/pC in high gain (+0.066%), 0.47445 / 0.47409 V/pC in low gain (+0.076%).
-The remaining 0.07% is within what a first-order model of the CTIA leaves out: the high-gain loop speeds up as
-it settles (its tail's time constant runs from 132 to 107 ns) and keeps a ~30 uV doublet tail for microseconds.
+factor of both ranges. Sign-off run of 2026-12-21 01:54 UTC on c2ab879 (`signoff run signoff/houlux.toml`, the
+model against the extracted channel): at tt, model 9.9648 / transistors 9.9583 V/pC in high gain (+0.066%) and
+0.47445 / 0.47409 V/pC in low gain (+0.077%); gain_err_pct 0.077% (tt), 0.029% (ss_cold), 0.099% (ss_hot),
+0.106% (ff_hot), the limit 1%. The remaining ~0.1% is within what a first-order model of the CTIA leaves out: the
+high-gain loop speeds up as it settles (its tail's time constant runs from 132 to 107 ns at tt) and keeps a ~30 uV
+doublet tail for microseconds. With one low-gain unit of the drawn bank placed on OUT (the planted fault
+bank_unit_on_out: 20 working units of 21), the same bench reads 4.67% at tt, and the row fails.
 
 ## Where it stops
 - Linear range only: the CTIA is not clipped at the top of its swing (the swing row, on transistors, gives
@@ -61,5 +64,6 @@ The model is event driven: at every input change and every time step it brings i
 (the CTIA is first order, driven by a ramp while photocurrent flows; the hold node and the buffer are first-order
 lags of it), so the step only sets how fresh OUT is between events. It steps every 20 ns while light flows or a
 stage is more than 1 mV from rest, 40 ns down to 10 uV, 160 ns down to 1 uV, and then sleeps until an input
-changes (step_ns = 5 in the parameter file). Icarus then runs ~2.9 ms of frames a second (a 1024-pair
-calibration of both ranges, 33 ms, in ~12 s).
+changes (step_ns = 5 in the parameter file). Icarus then runs ~2.9 ms of frames a second on the model alone; a
+1024-pair calibration of both ranges (33 ms) with the sequencer and its 20 MHz clock takes ~21 s of CPU
+(tests/calibration_tb.sv).
