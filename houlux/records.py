@@ -45,8 +45,7 @@ def linearity(params, points=21):
     amps = [50e-9 + k * (1e-6 - 50e-9) / (points - 1) for k in range(points)]
     for a in amps:
         pins.frame("pulse", True, a)
-    frames.OUT = folder
-    pins.write("stim", f"low gain: {points} pulses of 50 nA to 1 uA for 2 us (houlux/records.py)")
+    pins.write("stim", f"low gain: {points} pulses of 50 nA to 1 uA for 2 us (houlux/records.py)", folder=folder)
     table = model.run_model(folder / "run", Path(params).resolve(), model.stim_events(folder / "stim.sp"))
     found = [f for f in measure.frames(table) if f.low_gain]
     if len(found) != points:

@@ -110,7 +110,7 @@ Run of 2026-12-21 01:40 UTC: `python3 -m houlux.records spread tests/cases/chann
 | 100 | 1870810 | 89037 | 21.01160 | +0.0418 |
 
 ## Low-gain linearity curve
-Run of 2026-12-21 01:40 UTC: `python3 -m houlux.records linearity tests/cases/channel_model_tt.params` (channel_model parameters at corner tt, model bench run of 2026-12-21 01:17 UTC).
+Run of 2026-12-21 03:00 UTC: `python3 -m houlux.records linearity tests/cases/channel_model_tt.params` (channel_model parameters at corner tt, model bench run of 2026-12-21 01:17 UTC).
 21 low-gain frames of the function frames' timing, 50 nA to 1 uA for 2 us, model noise off. Fit: 0.47447 V/pC, offset -0.017 mV; largest residual 0.0013% of 1.0 V (the specification's row: at most 0.5%, on transistors).
 
 | I (nA) | Q (fC) | result (mV) | residual (uV) |
