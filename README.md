@@ -11,8 +11,8 @@ calibration without light. A 3-bit trimmed bias mirror sets the OTA's current fr
 
 Beside the circuits: the core (OTA, bank, test unit) is drawn (`layout/core.py`) and signed off extracted; a
 real-number SystemVerilog model of the channel (`rtl/channel_model.sv`) takes its parameters from block benches
-at each corner and agrees with the transistors on each range's charge gain within 0.11%; a calibration sequencer
-(`rtl/sequencer.sv`, 20 MHz) runs the dark injection calibration through both ranges, averages 1024 frame pairs
+at each corner and agrees with the extracted channel on each range's charge gain within 0.11% (the sign-off
+run of the results table); a calibration sequencer (`rtl/sequencer.sv`, 20 MHz) runs the dark injection calibration through both ranges, averages 1024 frame pairs
 a range and flags a stuck or out-of-window result, and goes through the stock OpenROAD flow (sky130hd). The
 datasheet is `doc/datasheet.md`.
 
