@@ -20,6 +20,8 @@ CONFIGS = signoff/houlux.toml signoff/core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNERS = tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES = $(sort $(wildcard benches/blocks/*.sp))
+# the drawn core: every target that simulates it reads this file, so it depends on it
+GDS = build/layout/core.gds
 
 .PHONY: deps typical test pytest layout layout-png signoff pending blocks stim cases model-params model-records logic flow trim-table
 
@@ -27,7 +29,7 @@ BLOCK_BENCHES = $(sort $(wildcard benches/blocks/*.sp))
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
-typical: deps
+typical: deps $(GDS)
 	signoff sim $(CONFIG) function ratio power --corner tt --samples 0 -j 3
 
 test: deps pytest layout
@@ -36,13 +38,18 @@ test: deps pytest layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# make layout always draws (a planted layout fault's build runs it on a patched copy); the file target draws when
+# the GDS is missing or older than its scripts
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
 
-layout-png: layout
+$(GDS): $(wildcard layout/*.py)
+	$(KLAYOUT_PYTHON) layout/core.py
+
+layout-png: $(GDS)
 	$(KLAYOUT_PYTHON) layout/render.py
 
-signoff: layout
+signoff: $(GDS)
 	@rc=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || rc=1; done; exit $$rc
 
 pending:
@@ -59,7 +66,7 @@ stim:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
-model-params: layout
+model-params: $(GDS)
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	cp build/signoff/houlux.sim.model/spec/model/tt/channel_model.params tests/cases/channel_model_tt.params
 

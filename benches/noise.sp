@@ -24,6 +24,7 @@ let tkelvin = 0
 let gain_vv = 0
 let c_test = 0
 let v_out = 0
+let v_hold = 0
 op
 let const.tkelvin = v(tprobe) + 273.15
 ac lin 1 1k 1k
@@ -37,15 +38,20 @@ set wr_vecnames
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let const.v_out = onoise_total
-* every device's integrated contribution, for the breakdown that the post-script prints
+* every device's integrated contribution at OUT: the post-script takes the buffer's own noise from it
 set filetype=ascii
 write noise_breakdown.raw
+* the hold node in track (what the S/H holds): CTIA, S/H switches and bias, before the buffer
+noise v(xchan.hold) vtest_src dec 20 1k 1G 1
+setplot noise4
+let const.v_hold = onoise_total
+write noise_hold_breakdown.raw
 setplot const
 let kt = 1.380649e-23*tkelvin
-let hold_v2 = 2*kt/(5*c_test)
+let hold_ktc_v2 = 2*kt/(5*c_test)
 let uv_per_e = 1e6*1.602176634e-19*gain_vv/c_test
-let electrons = sqrt(2*v_out^2 + hold_v2)/(uv_per_e*1e-6)
 let v_out_uv = 1e6*v_out
-let hold_uv = 1e6*sqrt(hold_v2)
-print tkelvin gain_vv uv_per_e v_out_uv hold_uv electrons
+let v_hold_uv = 1e6*v_hold
+let hold_ktc_uv = 1e6*sqrt(hold_ktc_v2)
+print tkelvin gain_vv uv_per_e v_out_uv v_hold_uv hold_ktc_uv
 .endc

@@ -12,6 +12,5 @@ set wr_vecnames
 option numdgt=10
 save v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
 tran 2n $&tstop 0 20n
-echo trim = 3
 wrdata ratio.txt v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
 .endc

@@ -3,8 +3,8 @@
 .param case=0
 .param rstv={case<2 ? vdd : 0}
 .param lowgv={(case==1 || case>=4) ? vdd : 0}
-.param rdc={(case==3 || case==5) ? 1G : 1}
-.param idc={(case==3 || case==5) ? 0.5n : 0}
+.param rdc={(case==3 || case>=5) ? 1G : 1}
+.param idc={(case==3 || case==5) ? 0.5n : (case==6 ? 1n : 0)}
 Vrst_drv  rst_drv  0 {rstv}
 Vlowg_drv lowg_drv 0 {lowgv}
 Vsh_drv   sh_drv   0 {vdd}
@@ -18,7 +18,7 @@ Rhold lhold ctia {rdc}
 .include ../circuits/ota.sp
 .include ../circuits/bank.sp
 .include ../circuits/testunit.sp
-Xota  vdd 0 vref pd ota_x ib_ota ota
+Xota  vdd 0 vref pd ota_x ib_ota ib_ref ota
 Xbank vdd 0 pd ctia rst lowg bank
 Xtest vdd 0 pd vtest test testunit
 cw_sum pd   0 25f
@@ -26,16 +26,17 @@ cw_out ctia 0 15f
 cw_fb  pd   ctia 0.1f
 Xsh   vdd 0 ctia hold sh sh
 Xbuf  vdd 0 hold out ib_buf buffer
-Xbias vdd 0 ibias trim0 trim1 trim2 ib_ota ib_buf biasmirror
+Xbias vdd 0 ibias trim0 trim1 trim2 ib_ota ib_buf ib_ref biasmirror
 cw_ctia ctia   0 10f
 cw_hold hold   0 5f
 cw_ibo  ib_ota 0 10f
 cw_ibb  ib_buf 0 10f
+cw_ibr  ib_ref 0 10f
 * the buffer's loop: its amplifier, its own bias mirror (its OTA leg sinks from VDD) and ADC load
 Ibiasl vdd ibiasl_src 1u
 Rbiasl ibiasl_src ibiasl 1k
 Cbiasl ibiasl 0 2p
-Xbiasl vdd 0 ibiasl trim0 trim1 trim2 vdd ib_bufl biasmirror
+Xbiasl vdd 0 ibiasl trim0 trim1 trim2 vdd ib_bufl vdd biasmirror
 Xbufl vdd 0 hold outl bufl_x ib_bufl buffer_amp
 cw_ibl  ib_bufl 0 10f
 Cadcl outl 0 2p
@@ -46,9 +47,9 @@ Vpb outl bufl_x DC 0 AC 0
 Ipb 0 bufl_x DC 0 AC 0
 .control
 set num_threads=1
-let pm_ota = vector(6)
-let pm_buf = vector(6)
-foreach c 0 1 2 3 4 5
+let pm_ota = vector(7)
+let pm_buf = vector(7)
+foreach c 0 1 2 3 4 5 6
   alterparam case=$c
   reset
   * OTA loop
@@ -83,7 +84,7 @@ end
 setplot const
 let pm_reset_deg = minimum(pm_ota[0,1])
 let pm_high_deg = minimum(pm_ota[2,3])
-let pm_low_deg = minimum(pm_ota[4,5])
+let pm_low_deg = minimum(pm_ota[4,6])
 let pm_buffer_deg = minimum(pm_buf)
 print pm_ota pm_buf
 print pm_reset_deg pm_high_deg pm_low_deg pm_buffer_deg

@@ -1,5 +1,5 @@
 * biasmirror: 3-bit binary-weighted NMOS cascode mirror for the OTA and the buffer (doc/biasmirror.md)
-.subckt biasmirror VDD VSS IBIAS TRIM0 TRIM1 TRIM2 IB_OTA IB_BUF
+.subckt biasmirror VDD VSS IBIAS TRIM0 TRIM1 TRIM2 IB_OTA IB_BUF IB_REF
 * input: IBIAS into two cascoded unit cells, diode taken at the top (IBIAS = gate of every MB)
 XMBI1 bI1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt
 XMSI1 cI1 VDD bI1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input: series switch, ~mV drop at 0.5 uA, hidden by the cascode
@@ -39,6 +39,19 @@ XMCB1 IB_BUF NC cB1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XMBB2 bB2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buf: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt
 XMSB2 cB2 VDD bB2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buf: series switch, ~mV drop at 0.5 uA, hidden by the cascode
 XMCB2 IB_BUF NC cB2 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buf: cascode, weak inversion, output >= ~0.4 V
+* IB_REF: four unit cells, always on (2 uA, untrimmed): the OTA's fold reference
+XMBR1 bR1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt
+XMSR1 cR1 VDD bR1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ref: series switch (always on), as in the trimmed cells
+XMCR1 IB_REF NC cR1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: cascode, weak inversion, output >= ~0.4 V
+XMBR2 bR2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt
+XMSR2 cR2 VDD bR2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ref: series switch (always on), as in the trimmed cells
+XMCR2 IB_REF NC cR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: cascode, weak inversion, output >= ~0.4 V
+XMBR3 bR3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt
+XMSR3 cR3 VDD bR3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ref: series switch (always on), as in the trimmed cells
+XMCR3 IB_REF NC cR3 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: cascode, weak inversion, output >= ~0.4 V
+XMBR4 bR4 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: unit sink 0.5 uA, L=4 for matching and ro, Vgs ~0.63 V tt
+XMSR4 cR4 VDD bR4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ref: series switch (always on), as in the trimmed cells
+XMCR4 IB_REF NC cR4 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ref: cascode, weak inversion, output >= ~0.4 V
 * cascode bias NC: plain leg of the IBIAS diode -> PMOS mirror -> long NMOS diode
 XMF PD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feed leg: ~0.5 uA from the IBIAS diode (not cascoded, so NC starts from IBIAS)
 XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS diode of the feed, long for matching

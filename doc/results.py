@@ -22,6 +22,8 @@ BEGIN, END = "<!-- results: begin (doc/results.py) -->", "<!-- results: end -->"
 # what each bench simulates, where it is not the whole channel with the extracted core
 NETLIST = {"stability": "schematic", "model": "model vs extracted", "sequencer": "RTL (Icarus)",
            "flow": "routed (OpenROAD)"}
+# rows whose bench runs both netlists, by row
+ROW_NETLIST = {"pm_booster_schematic": "schematic", "pm_booster_extracted": "extracted"}
 
 
 def limit(row):
@@ -50,11 +52,13 @@ def table(folder, run):
     lines = [f"Figures from {run}. Netlist: \"extracted\" rows ran the whole channel with the drawn core "
              "(layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "
              "\"schematic\" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it "
-             "wires the schematic OTA, bank and test unit); model_agreement compares the real-number model with the "
+             "wires the schematic OTA, bank and test unit; the boosters bench runs each booster's loop on both the "
+             "schematic and the extracted core, one row each); model_agreement compares the real-number model with the "
              "extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the "
              "flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch "
              "samples show their worst sample; a row held at one corner with another supply shows it in that "
-             "corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that "
+             "corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the others at TRIM 3 "
+             "(TRIM 0 where named). Met: within the limit at every corner that "
              "ran; pending: listed in signoff/pending, with its reason.", "",
              "| row | limit | " + " | ".join(("tt", "ss_cold", "ss_hot", "ff_hot")) + " | netlist | status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -80,7 +84,7 @@ def table(folder, run):
         else:
             word = "FAILED"
         bench = row["figure"].split(".")[0]
-        netlist = "-" if not found else NETLIST.get(bench, "extracted")
+        netlist = "-" if not found else ROW_NETLIST.get(row["name"], NETLIST.get(bench, "extracted"))
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {netlist} | {word} |")
     return "\n".join(lines)
 
@@ -89,13 +93,18 @@ FIGURE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
-def printed(folder, bench):
+def printed(folder, bench, at=""):
     """{corner: {figure: value}} of what a bench printed at each corner of a run (its deck's, post-script's or
-    command's log); runs at a temperature of the row's own keep their corner's name, mismatch samples and other
-    supplies are left out (the rows' table has them)."""
+    command's log); runs at a temperature of the row's own keep their corner's name; with `at` (a run folder's
+    suffix, "_trim_7.0"), only the runs at that setting; mismatch samples and other supplies are left out (the
+    rows' table has them)."""
     found = {}
     for run in sorted(Path(folder, "spec", bench).glob("*")):
         name = run.name.replace("_temp_85", "")
+        if at:
+            if not name.endswith(at):
+                continue
+            name = name[: -len(at)]
         if name not in CORNER_ORDER:
             continue
         figures = {}
@@ -113,7 +122,7 @@ def samples_worst(folder, bench, figure):
     return max(values) if values else None
 
 
-# datasheet rows: label, bench, figure, scale, unit, what ran
+# datasheet rows: label, bench, figure, scale, unit, what ran (and the run folders' suffix of an `at` setting)
 SHEET = [
     ("Charge gain, high gain", "model", "gain_high_tran_v_per_pc", 1, "V/pC", "extracted (model bench's transistor run)"),
     ("Charge gain, low gain", "model", "gain_low_tran_v_per_pc", 1, "V/pC", "extracted (model bench's transistor run)"),
@@ -124,6 +133,9 @@ SHEET = [
     ("Ratio match, injection against light", "ratio", "match_err_pct", 1, "%", "extracted"),
     ("Ratio match at VTEST 0.20 V", "ratio_vtest020", "match_err_pct", 1, "%", "extracted"),
     ("Ratio match at TRIM 0, pace 2", "ratio_trim0", "match_err_pct", 1, "%", "extracted"),
+    ("Ratio match at TRIM 7, pace 0", "ratio", "match_err_pct", 1, "%", "extracted", "_trim_7.0"),
+    ("Charge gain against Q / (n C_unit) at TRIM 7, worse range", "function", "gain_err_pct", 1, "%", "extracted",
+     "_trim_7.0"),
     ("Low-gain linearity, 50 nA to 1 uA x 2 us", "linearity", "err_pct", 1, "% of 1 V", "extracted"),
     ("Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7)", "linearity_fast", "err_pct", 1, "% of 1 V", "extracted"),
     ("Linear swing above reset (1.71 V, -20 C)", "swing", "linear_v", 1, "V", "extracted"),
@@ -133,6 +145,8 @@ SHEET = [
     ("Phase margin, high gain", "stability", "pm_high_deg", 1, "deg", "schematic"),
     ("Phase margin, low gain", "stability", "pm_low_deg", 1, "deg", "schematic"),
     ("Phase margin, buffer", "stability", "pm_buffer_deg", 1, "deg", "schematic"),
+    ("Phase margin, gain boosters' loops (worse booster)", "boosters", "pm_booster_schematic_deg", 1, "deg", "schematic"),
+    ("Phase margin, gain boosters' loops (worse booster)", "boosters", "pm_booster_extracted_deg", 1, "deg", "extracted"),
     ("Supply power, TRIM 3 (whole frames)", "power", "supply_uw", 1, "uW", "extracted"),
     ("Supply power, TRIM 0", "power", "supply_uw_trim0", 1, "uW", "extracted"),
     ("Supply power, TRIM 7", "power", "supply_uw_trim7", 1, "uW", "extracted"),
@@ -147,8 +161,8 @@ def characteristics(folder, run):
              "noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst "
              "of 30 mismatch samples at tt.", "",
              "| quantity | least | typical (tt) | greatest | unit | netlist |", "|---|---|---|---|---|---|"]
-    for label, bench, figure, scale, unit, what in SHEET:
-        got = {c: f[figure] * scale for c, f in printed(folder, bench).items() if figure in f}
+    for label, bench, figure, scale, unit, what, *at in SHEET:
+        got = {c: f[figure] * scale for c, f in printed(folder, bench, *at).items() if figure in f}
         if not got:
             raise SystemExit(f"results.py: {bench} printed no {figure} in {folder}")
         if len(got) == 1:  # a row of one corner: its value under typical, with the corner where it is not tt
@@ -195,7 +209,7 @@ def trim_table():
         for code in range(8):
             pace = PACE[code]
             lines.append(f"| {code} | {0.5 * (1 + code):g} | {pace} | {50 * 2 ** pace} | {8 * 2 ** pace} | {power[str(code)]} "
-                         f"| {'yes' if code <= 5 else 'no at 85 C (below)'} |")
+                         "| yes |")
             out.write(f"{code},{0.5 * (1 + code):g},{pace},{power[str(code)]}\n")
     return "Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the " \
            "same table for the plot.\n\n" + "\n".join(lines)

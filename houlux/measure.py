@@ -316,6 +316,28 @@ def noise_breakdown(values, total="onoise_total"):
     return sorted(((d, k, s) for (d, k), s in shares.items()), key=lambda row: -row[2])
 
 
+def path_share(shares, prefix):
+    """The summed share (percent of the output noise power) of every noise_breakdown row whose device path starts
+    with `prefix` (a block's instance path with its dot, "xchan.xbuf."). A prefix that holds no device fails."""
+    found = [share for device, _, share in shares if device.lower().startswith(prefix.lower())]
+    if not found:
+        raise WaveformError(f"no noise source under {prefix!r}")
+    return sum(found)
+
+
+def noise_electrons(hold_uv, buffer_uv, hold_ktc_uv, uv_per_e):
+    """Input-referred noise in electrons rms of the two-sample (CDS) result: each sample holds the hold node's noise
+    in track and the buffer adds its own when the ADC reads (uncorrelated), so one sample carries
+    hold_uv^2 + buffer_uv^2 and the difference twice that; hold_ktc_uv is the rms of 2 kT/C_h (both samples'
+    hold capacitor), added once; uv_per_e is the charge gain at the ADC input. All in uV (rms) and uV per e-."""
+    parts = (hold_uv, buffer_uv, hold_ktc_uv, uv_per_e)
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in parts):
+        raise WaveformError(f"noise parts {parts}: not all finite numbers")
+    if min(hold_uv, buffer_uv, hold_ktc_uv) < 0 or uv_per_e <= 0:
+        raise WaveformError(f"noise parts {parts}: a negative rms or a gain that is not positive")
+    return math.sqrt(2.0 * (hold_uv ** 2 + buffer_uv ** 2) + hold_ktc_uv ** 2) / uv_per_e
+
+
 def _step(t, v, edge, end):
     """(t, v, final level, step size) of a node that steps at `edge` and rests at v(end); the step runs from v 5 ns
     before the edge. A window outside the table, or no step, fails."""

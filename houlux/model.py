@@ -2,18 +2,25 @@
 transistors on each range's charge gain.
 
     python3 -m houlux.model            (a signoff command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
+    python3 -m houlux.model params [--against FILE]
+                                       the parameter step alone (the sequencer's bench: tests/run_sequencer.sh)
 
 At the corner that signoff gives, in $SIGNOFF_DIR, one ngspice run each (doc/model.md):
   benches/model/steps.sp   C_unit (one MIM unit), the CTIA's reset and start levels, tau_h, tau_l, tau_r
   benches/model/ac.sp      the OTA's open-loop gain in the drawn core (CTIA at 0.5, 0.65, 0.8 V), SUM's capacitance
+  benches/model/vref.sp    the CTIA's gain from VREF with the gate open, in each range
   benches/model/noise.sp   each range's output noise (.noise, S/H tracking)
   benches/model/sh.sp      the S/H's pedestal against level, the buffer's gain, offset and settling
 and the netlist's capacitors between SUM, the range node Y and OUT in the drawn core (the feedback parasitic).
-It writes channel_model.params, then runs the function bench's frames on the transistors (benches/function.sp, as
-the row's bench runs them) and on the model (Icarus, rtl/channel_model.sv with its noise off, driven by the same
-stimuli), measures both tables alike (houlux.measure.frames) and prints each range's two charge gains and
-gain_err_pct, the worse range's |model / transistors - 1| in percent. Every figure comes from a simulation run here,
-at this corner; nothing is cached. Any failure exits non-zero.
+It writes channel_model.params (the parameter step ends here; with --against, each parameter is compared with
+FILE's to its printed precision, and any difference fails, naming the parameter), then runs the function bench's
+frames on the transistors (benches/function.sp, as the row's bench runs them) and on the model (Icarus,
+rtl/channel_model.sv with its noise off, driven by the same stimuli), measures both tables alike
+(houlux.measure.frames) and prints each range's two charge gains and gain_err_pct, the worse range's
+|model / transistors - 1| in percent. Then benches/model/gate.sp (VREF steps inside a gate in each range, and
+LOWG falling with the gate open) on the transistors and the model, with the same stimuli: vref_step_err_pct and
+lowg_fall_err_pct. Every figure comes from a simulation run here, at this corner; nothing is cached. Any failure
+exits non-zero.
 """
 
 from __future__ import annotations
@@ -39,6 +46,7 @@ UNITS_LOW = measure.UNITS_LOW
 HOLD_UNITS = 5  # the S/H's C_h: five MIM units (circuits/sh.sp)
 K_BOLTZMANN = 1.380649e-23
 STEP_NS = 5.0  # the model's time step
+AC_LEVELS = {"a": 0.5, "b": 0.65, "c": 0.8, "h": 0.6, "l": 0.6}  # benches/model/ac.sp: each channel's CTIA level
 
 
 class BenchError(RuntimeError):
@@ -90,7 +98,8 @@ def printed(log, name):
 def feedback_parasitics(netlist_text):
     """The drawn core's capacitors that act as feedback or injection, from the extracted netlist (F):
     high gain: SUM-OUT and SUM-Y (Y follows OUT through the refresh switch); low gain: SUM-OUT and Y-OUT (Y is
-    SUM); test unit: its bottom plate to SUM, beside the MIM unit."""
+    SUM); test unit: its bottom plate to SUM, beside the MIM unit; c_y: Y to every net but SUM and OUT (the charge
+    it carries onto SUM when LOWG rises with the gate open)."""
     caps = measure.subckt_capacitors(netlist_text, "core")
     if not caps:
         raise BenchError("the core in the netlist has no capacitors: not the extracted core")
@@ -100,7 +109,8 @@ def feedback_parasitics(netlist_text):
     sum_out = measure.between(caps, {SUM}, {OUT})
     return {"c_par_high": sum_out + measure.between(caps, {SUM}, {Y}),
             "c_par_low": sum_out + measure.between(caps, {Y}, {OUT}),
-            "c_test_par": measure.between(caps, {SUM}, {TEST_PLATE})}
+            "c_test_par": measure.between(caps, {SUM}, {TEST_PLATE}),
+            "c_y": measure.between(caps, {Y}, nets - {Y, SUM, OUT})}
 
 
 def steps_parameters(folder, log):
@@ -118,7 +128,28 @@ def steps_parameters(folder, log):
         "tau_r": measure.step_response(t, v, 12.0e-6, 14.9e-6, tolerance=0.05)[1] / math.log(20.0),
         "v_start_low": at(17.9e-6),
         "tau_l": measure.time_constant(t, v, 18.0e-6, 21.9e-6),
+        # a low-gain gate with no charge, LOWG falling at 26 us and rising at 28 us: the CTIA's levels between
+        "lowg_levels": (at(25.9e-6), at(27.9e-6), at(29.9e-6)),
     }
+
+
+def c_eff(p, low):
+    """C_f + (C_f + C_in) / A of a range, as rtl/channel_model.sv's c_eff()."""
+    cf = p["units_low"] * p["c_unit"] + p["c_par_low"] if low else p["c_unit"] + p["c_par_high"]
+    return cf + (cf + p["c_in_low" if low else "c_in_high"]) / p["a_ota"]
+
+
+def lowg_charges(p, levels):
+    """The charge that each LOWG edge with the gate open puts into SUM beyond the model's charge sharing (the
+    switches' channel charge, mostly), from steps.sp's levels in a low-gain gate with no charge at VREF = v_ref0:
+    falling, the CTIA's move times C_eff,high; rising, its move beyond unit 0's charge, less Y's to the rest
+    (c_y), shared over the 21 units, times C_eff,low (rtl/channel_model.sv's equations at a LOWG edge, solved for
+    the charge)."""
+    before, mid, after = levels
+    zero = p["v_reset"]  # VREF + the OTA's offset, where the feedback holds no charge
+    fall = (mid - before) * c_eff(p, False)
+    rise = (after - zero) * c_eff(p, True) - (mid - zero) * (c_eff(p, False) - p["c_y"])
+    return fall, rise
 
 
 def sh_parameters(folder):
@@ -154,13 +185,25 @@ def write_params(path, params, corner):
 
 
 def stim_events(stim, vtest=0.40, vref=0.40, substep=0.5e-9):
-    """Pin events for the model's bench from a benches/stim file: each logic edge at its midpoint, the
-    photocurrent as a staircase whose steps hold the ramp's midpoint values (its charge exact), and a stop."""
+    """Pin events for the model's bench from a benches/stim file (or a deck written alike): each logic edge at its
+    midpoint, the photocurrent as a staircase whose steps hold the ramp's midpoint values (its charge exact), VREF
+    from the file's `Vref_src vref_src 0 PWL(...)` if it has one (each edge at its midpoint, else `vref`), and a
+    stop."""
     text = Path(stim).read_text()
     stop = re.search(r"(?m)^\.param tstop=(\S+)", text)
     if not stop:
         raise BenchError(f"{stim}: no tstop")
-    events = [(0.0, "vtest", vtest), (0.0, "vref", vref)]
+    events = [(0.0, "vtest", vtest)]
+    found = re.search(r"(?m)^Vref_src vref_src 0 PWL\((.*)\)$", text)
+    if found:
+        words = [float(w) for w in found.group(1).split()]
+        if len(words) < 2 or len(words) % 2:
+            raise BenchError(f"{stim}: the VREF PWL can't be read")
+        points = list(zip(words[0::2], words[1::2]))
+        events.append((0.0, "vref", points[0][1]))
+        events += [(0.5 * (t0 + t1), "vref", v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+    else:
+        events.append((0.0, "vref", vref))
     for pin in ("rst", "lowg", "sh", "test"):
         found = re.search(rf"(?m)^V{pin}_drv {pin}_drv 0 PWL\((.*)\)$", text)
         if not found:
@@ -222,19 +265,23 @@ def pulse_gains(found):
     return gains
 
 
-def main():
-    env = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "CORNER")}
+def signoff_env():
+    """The command bench's environment: header, netlist, folder and corner."""
+    env = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD")}
     if missing := [name for name, value in env.items() if not value]:
         raise BenchError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set: run as a signoff command bench")
     if not shutil.which("iverilog") or not shutil.which("vvp") or not shutil.which("ngspice"):
         raise BenchError("ngspice, iverilog and vvp are needed")
-    work = Path(env["DIR"]).resolve()
-    header, netlist = Path(env["HEADER"]).resolve(), Path(env["NETLIST"]).resolve()
+    return (Path(env["HEADER"]).resolve(), Path(env["NETLIST"]).resolve(), Path(env["DIR"]).resolve(),
+            env["CORNER"], float(env["VDD"]))
 
-    # ---- block benches at this corner
-    params = {"vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+
+def make_params(header, netlist, work, corner, vdd):
+    """The parameter step: the block benches at this corner and the netlist's capacitors; writes
+    work/channel_model.params and returns (params, its path)."""
+    params = {"vdd": vdd}
     runs = {}
-    for name in ("noise", "ac", "steps", "sh"):
+    for name in ("noise", "ac", "vref", "steps", "sh"):
         runs[name] = ngspice(deck(ROOT / f"benches/model/{name}.sp", header, netlist, work / name))
     params |= steps_parameters(work / "steps", runs["steps"])
     par = feedback_parasitics(netlist.read_text())
@@ -242,10 +289,17 @@ def main():
     params["units_low"] = UNITS_LOW
     params["c_par_high"], params["c_par_low"] = par["c_par_high"], par["c_par_low"]
     params["c_test"] = c_unit + par["c_test_par"]
+    params["c_y"] = par["c_y"]
+    for name, level in AC_LEVELS.items():  # a servo that settled elsewhere measures another circuit
+        if abs(printed(runs["ac"], f"ctia_dc_{name}") - level) > 1e-3:
+            raise BenchError(f"ac.sp: channel {name}'s CTIA settled at {printed(runs['ac'], f'ctia_dc_{name}'):.4f} V, "
+                             f"not at its servo's {level} V")
     gains = [printed(runs["ac"], f"a_ota_{n}") for n in "abc"]
     params["a_ota"] = len(gains) / sum(1.0 / g for g in gains)  # the mean of 1/A over the injection's span
     params["c_in_high"] = printed(runs["ac"], "c_sum_h") - (c_unit + par["c_par_high"])
     params["c_in_low"] = printed(runs["ac"], "c_sum_l") - (UNITS_LOW * c_unit + par["c_par_low"])
+    params |= vref_parameters(runs["vref"])
+    params["q_lowg_fall"], params["q_lowg_rise"] = lowg_charges(params, params.pop("lowg_levels"))
     before, pedestals, buffer = sh_parameters(work / "sh")
     x = np.asarray(before) - params["v_ref0"]
     params["ped2"], params["ped1"], params["ped0"] = (float(c) for c in np.polyfit(x, pedestals, 2))
@@ -258,7 +312,109 @@ def main():
     if not all(math.isfinite(v) for v in params.values()):
         raise BenchError(f"a parameter is not a number: {params}")
     params_file = work / "channel_model.params"
-    write_params(params_file, params, env["CORNER"])
+    write_params(params_file, params, corner)
+    return params, params_file
+
+
+def vref_parameters(log):
+    """The CTIA's gain from VREF with the gate open (benches/model/vref.sp, 10 kHz): its magnitude. The OTA's loop
+    gain at 10 kHz (~130 in high gain) leaves a phase of ~0.01 rad and moves the magnitude by ~3e-5; a larger phase
+    would mean that the DC hold or a leak acts at that frequency, and fails."""
+    found = {}
+    for rng in ("high", "low"):
+        real, imag = printed(log, f"g_vref_{rng}"), printed(log, f"g_vref_{rng}_imag")
+        if not 1.0 < real < 100.0 or abs(imag) > 0.03 * real:
+            raise BenchError(f"vref.sp: the {rng}-gain VREF gain {real:g} (imaginary part {imag:g}) is not a "
+                             "charge amplifier's")
+        found[f"g_vref_{rng}"] = math.hypot(real, imag)
+    return found
+
+
+def read_params(path):
+    """{name: (value, as printed)} of a parameter file; a line that can't be read fails."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            found[words[0]] = (float(words[1]), words[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: can't read '{line}'") from None
+    if not found:
+        raise BenchError(f"{path} holds no parameter")
+    return found
+
+
+PRINTED_DIGITS = 10  # write_params prints each value with 10 significant digits
+
+
+def param_differences(committed, fresh):
+    """The parameters whose fresh value differs from the committed one by more than one unit of its tenth
+    significant digit (the file's printed precision), or that only one side has: a line naming each."""
+    lines = []
+    for name in sorted(set(committed) | set(fresh)):
+        if name not in fresh or name not in committed:
+            lines.append(f"{name}: only in the {'committed' if name in committed else 'fresh'} file")
+            continue
+        (old, text), (new, _) = committed[name], fresh[name]
+        unit = 10.0 ** (math.floor(math.log10(abs(old))) - (PRINTED_DIGITS - 1)) if old else 0.0
+        if abs(new - old) > unit * (1.0 + 1e-6):
+            lines.append(f"{name}: committed {text}, this run {new:.10g}")
+    return lines
+
+
+VREF_STEP = 0.010  # benches/model/gate.sp: VREF 0.40 -> 0.41 V between the samples of its first two gates
+LOWG_FALL, LOWG_RISE = 21.5e-6, 30.5e-6  # gate.sp: LOWG's edges with the gate open (third and fourth gates)
+
+
+def gate_comparison(header, netlist, work, params_file):
+    """benches/model/gate.sp on the transistors and the model, with the same stimuli: a +10 mV VREF step between
+    the samples of a high-gain and of a low-gain gate (dOUT/dVREF of each); a low-gain gate charged to ~0.19 V in
+    which LOWG falls after sample 1 with RST low, then 20 fC in high gain; a high-gain gate charged to ~0.1 V in
+    which LOWG rises after sample 1, then 0.4 pC in low gain. Returns the figures: the gains and the worse range's
+    error in percent, the CDS results of the LOWG gates and the model's error in mV, and the CTIA's move across
+    each edge. The model must warn of both edges."""
+    ngspice(deck(ROOT / "benches/model/gate.sp", header, netlist, work / "gate"))
+    need = ("v(out)", "v(rst)", "v(sh)", "v(lowg)", "v(xchan.ctia)")
+    tran = measure.read_table(work / "gate/gate.txt", need=need + ("i(vpd_meter)",))
+    model = run_model(work / "gate_model", params_file, stim_events(ROOT / "benches/model/gate.sp"))
+    log = (work / "gate_model/vvp.log").read_text()
+    if "LOWG falls" not in log or "LOWG rises" not in log:
+        raise BenchError("the model did not warn of both LOWG edges with RST low in gate.sp")
+    results = {}
+    for name, table in (("tran", tran), ("model", model)):
+        found = measure.frames(table)
+        if len(found) != 4:
+            raise BenchError(f"gate.sp: {len(found)} gates on the {name} side, where 4 are needed")
+        t, ctia = table["time"], table["v(xchan.ctia)"]
+        move = lambda edge: measure.value_at(t, ctia, edge + 0.45e-6) - measure.value_at(t, ctia, edge - 0.05e-6)  # noqa: E731
+        results[name] = {"high": found[0].result / VREF_STEP, "low": found[1].result / VREF_STEP,
+                         "fall": found[2].result, "rise": found[3].result,
+                         "fall_move": move(LOWG_FALL), "rise_move": move(LOWG_RISE)}
+    figures, worst = {}, 0.0
+    for rng in ("high", "low"):
+        g_tran, g_model = results["tran"][rng], results["model"][rng]
+        figures[f"vref_gain_{rng}_tran"] = g_tran
+        figures[f"vref_gain_{rng}_model"] = g_model
+        worst = max(worst, abs(100.0 * (g_model / g_tran - 1.0)))
+    figures["vref_step_err_pct"] = worst
+    for edge in ("fall", "rise"):
+        figures[f"lowg_{edge}_move_tran_mv"] = results["tran"][f"{edge}_move"] * 1e3
+        figures[f"lowg_{edge}_move_model_mv"] = results["model"][f"{edge}_move"] * 1e3
+        figures[f"lowg_{edge}_tran_mv"] = results["tran"][edge] * 1e3
+        figures[f"lowg_{edge}_model_mv"] = results["model"][edge] * 1e3
+        figures[f"lowg_{edge}_err_mv"] = (results["model"][edge] - results["tran"][edge]) * 1e3
+    return figures
+
+
+def main():
+    header, netlist, work, corner, vdd = signoff_env()
+
+    # ---- block benches at this corner
+    params, params_file = make_params(header, netlist, work, corner, vdd)
 
     # ---- the function frames on the transistors and on the model
     ngspice(deck(ROOT / "benches/function.sp", header, netlist, work / "function"))
@@ -269,10 +425,13 @@ def main():
     if [(f.kind, f.range) for f in found_model] != [("dark" if f.kind == "pulse" else f.kind, f.range) for f in found_tran]:
         raise BenchError("the model's frames are not the transistors' frames")
     measure.check_signs(found_tran)
+    if "LOWG" in (work / "model/vvp.log").read_text():
+        raise BenchError("the model warned of a LOWG edge in the function frames, which change the range in reset")
     p = params
     figures = {"c_unit_ff": p["c_unit"] * 1e15, "c_par_high_ff": p["c_par_high"] * 1e15,
                "c_par_low_ff": p["c_par_low"] * 1e15, "c_in_high_pf": p["c_in_high"] * 1e12,
-               "a_ota_db": 20 * math.log10(p["a_ota"]), "tau_h_ns": p["tau_h"] * 1e9, "tau_l_ns": p["tau_l"] * 1e9,
+               "a_ota_db": 20 * math.log10(p["a_ota"]), "g_vref_high": p["g_vref_high"],
+               "g_vref_low": p["g_vref_low"], "tau_h_ns": p["tau_h"] * 1e9, "tau_l_ns": p["tau_l"] * 1e9,
                "tau_r_ns": p["tau_r"] * 1e9, "ped_slope_ppm": p["ped1"] * 1e6, "g_buf": p["g_buf"],
                "v_obuf_mv": p["v_obuf"] * 1e3, "sigma_high_uv": p["sigma_high"] * 1e6,
                "sigma_low_uv": p["sigma_low"] * 1e6}
@@ -293,18 +452,40 @@ def main():
         worst = max(worst, abs(err))
     figures["ratio_model"] = params_ratio(params)
     figures["gain_err_pct"] = worst
+
+    # ---- VREF steps and a LOWG fall inside the gate, on the transistors and on the model
+    figures |= gate_comparison(header, netlist, work, params_file)
     measure.print_figures(figures)
+
+
+def params_main(argv):
+    """`params [--against FILE]`: the parameter step alone; with --against, a difference from FILE fails."""
+    against = None
+    if argv[:1] == ["--against"] and len(argv) == 2:
+        against = Path(argv[1])
+    elif argv:
+        raise BenchError(f"usage: python3 -m houlux.model params [--against FILE], not {' '.join(argv)}")
+    header, netlist, work, corner, vdd = signoff_env()
+    _, params_file = make_params(header, netlist, work, corner, vdd)
+    print(f"model parameters at {corner}: {params_file}")
+    if against:
+        differ = param_differences(read_params(against), read_params(params_file))
+        if differ:
+            raise BenchError(f"the parameters made at {corner} differ from {against} (regenerate it: make "
+                             "model-params):\n  " + "\n  ".join(differ))
+        print(f"model parameters at {corner}: equal to {against} to its printed precision")
 
 
 def params_ratio(p):
     """The model's own range ratio, C_f,eff(low) / C_f,eff(high), as rtl/channel_model.sv's ideal_ratio()."""
-    def c_eff(cf, c_in):
-        return cf + (cf + c_in) / p["a_ota"]
-    return c_eff(p["units_low"] * p["c_unit"] + p["c_par_low"], p["c_in_low"]) / c_eff(p["c_unit"] + p["c_par_high"], p["c_in_high"])
+    return c_eff(p, True) / c_eff(p, False)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["params"]:
+            params_main(sys.argv[2:])
+        else:
+            main()
     except (BenchError, measure.WaveformError, OSError) as error:
         sys.exit(f"houlux.model: {error}")

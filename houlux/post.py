@@ -103,21 +103,72 @@ def core(folder):
     return measure.ratio(found) | measure.core_steps(data, found)
 
 
+# the buffer's instance in channel.sp: its devices' share of the noise at OUT is the buffer's own noise
+BUFFER_PATH = "xchan.xbuf."
+SH_PATH = "xchan.xsh."
+
+
 def noise(folder, rows=12):
-    """The breakdown of the integrated output noise by device, flicker and thermal apart (the deck prints the
-    row's figure itself)."""
-    shares = measure.noise_breakdown(measure.read_raw(Path(folder, "noise_breakdown.raw")))
+    """The row's estimate from the parts that the deck prints, and the breakdown of the output noise at OUT by
+    device, flicker and thermal apart. A sample holds the hold node's noise in track (v_hold_uv) plus, when the
+    ADC reads, the buffer's own output noise (its devices' share of the noise at OUT); the two samples double
+    that power, and 2 kT/C_h (hold_ktc_uv) is added once; the sum is referred through the charge gain."""
+    values = measure.read_raw(Path(folder, "noise_breakdown.raw"))
+    shares = measure.noise_breakdown(values)
+    v_out = printed(folder, "v_out_uv")
+    if abs(values["onoise_total"] * 1e6 - v_out) > 1e-3 * v_out:
+        raise measure.WaveformError(f"noise_breakdown.raw's total {values['onoise_total'] * 1e6:g} uV is not the "
+                                    f"printed v_out_uv {v_out:g}: the raw file is from another run")
+    buffer_pct = measure.path_share(shares, BUFFER_PATH)
+    buffer_uv = v_out * (buffer_pct / 100.0) ** 0.5
+    v_hold = printed(folder, "v_hold_uv")
+    ktc = printed(folder, "hold_ktc_uv")
+    uv_per_e = printed(folder, "uv_per_e")
+    electrons = measure.noise_electrons(v_hold, buffer_uv, ktc, uv_per_e)
+    # the S/H switches' own noise at the hold node in track (part of v_hold) and at OUT (after the buffer's closed
+    # loop, which passes only its few MHz of their ~300 MHz band)
+    at_hold = measure.read_raw(Path(folder, "noise_hold_breakdown.raw"))
+    if abs(at_hold["onoise_total"] * 1e6 - v_hold) > 1e-3 * v_hold:
+        raise measure.WaveformError("noise_hold_breakdown.raw's total is not the printed v_hold_uv")
+    sh_hold_uv = v_hold * (measure.path_share(measure.noise_breakdown(at_hold), SH_PATH) / 100.0) ** 0.5
+    sh_out_uv = v_out * (measure.path_share(shares, SH_PATH) / 100.0) ** 0.5
     # name each source by its device's nets (an extracted netlist numbers its devices, one per finger)
     netlists = [Path(folder, name) for name in ("run.sp", "cells.spice") if Path(folder, name).is_file()]
     tables = measure.spice_instances("\n".join(p.read_text(errors="replace") for p in netlists))
-    shares = measure.grouped_breakdown(shares, tables)
-    for device, kind, share in shares[:rows]:
-        print(f"* output noise power: {share:6.2f}%  {kind:7s}  {device}")
-    return {"largest_share_pct": shares[0][2], "listed_share_pct": sum(share for _, _, share in shares[:rows])}
+    grouped = measure.grouped_breakdown(shares, tables)
+    for device, kind, share in grouped[:rows]:
+        print(f"* output noise power at OUT: {share:6.2f}%  {kind:7s}  {device}")
+    return {"electrons": electrons, "buffer_uv": buffer_uv, "buffer_share_pct": buffer_pct,
+            "hold_e": 2 ** 0.5 * v_hold / uv_per_e, "buffer_e": 2 ** 0.5 * buffer_uv / uv_per_e,
+            "hold_ktc_e": ktc / uv_per_e, "sh_at_hold_uv": sh_hold_uv, "sh_at_out_uv": sh_out_uv,
+            "largest_share_pct": grouped[0][2], "listed_share_pct": sum(share for _, _, share in grouped[:rows])}
+
+
+def buffer_noise(folder, rows=12):
+    """The block deck benches/blocks/buffer_noise.sp: the buffer's output noise in unity gain into 2 pF at each input
+    level that it ran, and each device's share of it, thermal and flicker apart (paths inside the buffer cell)."""
+    raws = sorted(Path(folder).glob("buffer_noise_*"))
+    if not raws:
+        raise measure.WaveformError(f"{folder}: no buffer_noise_LEVEL raw files")
+    figures = {}
+    for raw in raws:
+        level = raw.name.removeprefix("buffer_noise_")
+        values = measure.read_raw(raw)
+        shares = measure.noise_breakdown(values)
+        # the deck's fixture for this level is XN<level>, and the amplifier inside the buffer cell is XB.XA
+        shares = [(d.split(".xb.", 1)[-1], k, s) for d, k, s in shares if d.lower().startswith(f"xn{level}.")]
+        if not shares:
+            raise measure.WaveformError(f"{raw}: no noise source under the fixture XN{level}")
+        flicker = sum(s for _, k, s in shares if k == "flicker")
+        for device, kind, share in shares[:rows]:
+            print(f"* IN {level}: {share:6.2f}%  {kind:7s}  {device}")
+        figures[f"noise_uv_{level}"] = values["onoise_total"] * 1e6
+        figures[f"flicker_pct_{level}"] = flicker
+    return figures
 
 
 BENCHES = {"function": function, "ratio": ratio, "linearity": linearity, "linearity_fast": linearity_fast, "swing": swing,
-           "noise": noise, "core": core}
+           "noise": noise, "buffer_noise": buffer_noise, "core": core}
 
 
 def main(argv):

@@ -1,20 +1,4 @@
-"""Houlux core layout: OTA + capacitor bank + test unit (circuits/core.sp), written to build/layout/core.gds.
-
-Run from the project's root: $PYTHON_EXE layout/core.py   (top cell "core"; --no-ota leaves the OTA out).
-
-OTA interface (layout/ota.py):
-    draw_ota(layout) -> (cell, pins)
-    cell: the OTA drawn in `layout`, origin at its lower left, at most 120 x 80 um (the region reserved for
-    it: x 0..120, y 0..80 of the core, left of the switches; the array is further right).
-    pins: {"VDD", "VSS", "INP", "INN", "OUT", "IB"} -> (x, y) on met2 inside the cell's bounding box, in the
-    cell's own frame. Where they should sit:
-      INN on the right edge at y = 40 (the middle): SUM leaves it as a straight shielded met2 line to the
-      right at that height, so nothing else of the OTA's may touch met2 on that line past the pin;
-      OUT on the right edge, at least 5 um below INN (y <= 35): a met2 stub goes right from it;
-      VDD and VSS on the bottom edge (y <= 2): a met2 line drops from each to the supply buses below;
-      INP (VREF) and IB on the left edge: a met2 stub goes left from each to the port labels.
-    If layout/ota.py is missing, the region stays empty and the script says so.
-"""
+"""Houlux core layout (circuits/core.sp) into build/layout/core.gds; interface in doc/layout.md."""
 import os
 import sys
 
@@ -31,6 +15,9 @@ YC_DEFAULT = 40.0      # SUM line height: the OTA's INN pin
 X_LOGIC = 124.5        # left end of the switch and logic blocks
 AX = 191.0             # left edge of the array's outer dummy ring (capm)
 TRACK = 0.46           # channel track pitch (met1 0.26 wide, 0.2 apart)
+W0 = 1.37              # unit 0's OUT bridges: 2 x 1.37 um of its top-plate edge, the other units' mean
+SUM_COVER = 1.9        # VSS met3 strap above SUM and met1 floor below it: over SUM and both shields (+-0.95)
+RING_GAP = 0.6         # the p-tap guard ring round the OTA: its tap this far outside the OTA cell's box
 W1, W2 = 0.26, 0.26    # met1 track and met2 stub widths
 
 
@@ -200,7 +187,11 @@ def build(with_ota=True):
             dv.box(top, "met3", cx(c) + U, y0, cx(c + 1), y1)
     for r in (0, 3):
         dv.box(top, "met3", cx(2) + U / 2 - 0.3, cy(r) + U, cx(2) + U / 2 + 0.3, cy(r + 1))
-    dv.box(top, "met3", cx(2) - m, cy(1) + U, cx(2) + U + m, cy(3))
+    # unit 0 (row 2, column 2) joins units (1, 2) and (3, 2) by one bridge each, W0 wide: its two ends give it as
+    # much top-plate edge beside OUT met3 beyond its plate as the other 20 units have on average (2.74 um), a
+    # fringe that Magic does not extract (layout/figures.py measures it)
+    for y0, y1 in ((cy(1) + U, cy(2)), (cy(2) + U, cy(3))):
+        dv.box(top, "met3", cx(2) + U / 2 - W0 / 2, y0, cx(2) + U / 2 + W0 / 2, y1)
     # OUT leaves from unit (0, 0)'s lower left: a tongue into the gap, via2, met2 under the dummy ring
     y_out_arr = cy(0) + 0.7
     dv.box(top, "met3", cx(0) - 1.3, cy(0) - m, cx(0), cy(0) + 1.5)
@@ -305,6 +296,30 @@ def build(with_ota=True):
     for s in (-1, 1):
         dv.wire(top, "met2", x_sh0, yc + s * 0.75, x_sum_end + 0.5, yc + s * 0.75, 0.4)
     dv.label(top, "met2", OTA_W + 1.5, yc, "PD")
+    # cover: a VSS met3 strap above SUM and its shields from the OTA's edge into the dummy ring's plate, and a
+    # VSS met1 floor below them, so that no wire drawn across the core later sees SUM. The floor gives way only
+    # to the two switch sources' met1 risers into SUM; via2 and via1 tie strap and floor to the shields.
+    h = SUM_COVER / 2
+    dv.box(top, "met3", OTA_W - 0.4, yc - h, AX - 0.4 + 0.5, yc + h)
+    risers = sorted(pp["S"][0][0] for pp in (prs, prg))
+    keep = 0.5                           # a riser's via1 pad (0.18) and met1 spacing (0.14), with margin
+    floor = [(OTA_W + 0.2, risers[0] - keep)]
+    floor += [(a + keep, b - keep) for a, b in zip(risers, risers[1:]) if b - a > 2 * keep + 0.5]
+    floor.append((risers[-1] + keep, AX - 0.4))
+    for xa, xb in floor:
+        dv.box(top, "met1", xa, yc - h, xb, yc + h)
+    def ties(xa, xb):
+        """x on the 5 nm grid, every 8 um or less from xa to xb (the middle if shorter)."""
+        n = int((xb - xa) / 8.0)
+        return [round((xa + (xb - xa) * (k + 0.5) / (n + 1)) * 200) / 200.0 for k in range(n + 1)]
+    for xt in ties(x_sh0 + 0.5, AX - 1.5):
+        if min(abs(xt - r) for r in risers) > 1.0:
+            for sgn in (-1, 1):
+                dv.via(top, xt, yc + sgn * 0.75, "met2", "met3", horizontal=True)
+    for xa, xb in floor:
+        for xt in ties(max(xa, x_sh0 + 0.5), xb):
+            for sgn in (-1, 1):
+                dv.via(top, xt, yc + sgn * 0.75, "met1", "met2", horizontal=True)
     # shields to the block rails through met2 risers and via1 (left end, and halfway)
     for xk in (X_LOGIC - 0.6, (X_LOGIC + col["RNG"]) / 2):
         for ys, yr in ((yc - 0.75, y_bank_vss), (yc + 0.75, y_test_vss)):
@@ -350,10 +365,16 @@ def build(with_ota=True):
             x, y = opins[net]
             dv.wire(top, "met2", x, y, x, yb_, W2)
             dv.via(top, x, yb_, "met2", "met3")
-        for net, lab in (("INP", "VREF"), ("IB", "IB")):
+        for net, lab in (("INP", "VREF"), ("IB", "IB"), ("IB_REF", "IB_REF")):
             x, y = opins[net]
-            dv.wire(top, "met2", x, y, -1.0, y, W2)
-            dv.label(top, "met2", -1.0, y, lab)
+            dv.wire(top, "met2", x, y, -1.0 - RING_GAP, y, W2)
+            dv.label(top, "met2", -1.0 - RING_GAP, y, lab)
+        # p-tap guard ring on VSS round the OTA: between the input pair's wells (at the OTA's right edge) and the
+        # RST and TEST inverters 7 um away, it takes the substrate current of their edges to VSS. Its met1 meets
+        # the SUM floor on the right and the OTA's VSS line (via1) at the bottom; only met2 crosses it.
+        ring = dv.ptap_ring(top, bb.left - RING_GAP - 0.41, bb.bottom - RING_GAP - 0.41, bb.right + RING_GAP + 0.41,
+                            bb.top + RING_GAP + 0.41)
+        dv.via(top, opins["VSS"][0], ring[1], "met1", "met2")
     else:
         dv.wire(top, "met3", x_out, y_ob, OTA_W + 0.9, y_ob, 0.5)
     return ly

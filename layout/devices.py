@@ -1,59 +1,4 @@
-"""Houlux device and wiring drawing on the SKY130 layers, with klayout.db (all sizes in um).
-
-Every device is drawn as its own cell with its origin at the lower left of its diffusion (MOS) or capm (MIM);
-place it with place(), which returns its terminal points moved into the parent's frame.
-
-Layers: LAYERS maps a name to (layer, datatype): nwell diff tap poly licon npc li mcon met1 via met2 via2
-met3 via3 met4 capm nsdm psdm; labels go on (layer, 5) of li, met1..met4.
-
-new_layout() -> db.Layout
-    A layout with a 1 nm grid.
-
-mos(layout, kind, w, l, nf=1, sd=0.28, tap=True, well=True, m1=True) -> (cell, pins)
-    kind "n" (nfet_01v8) or "p" (pfet_01v8); one cell per size. w is one finger's width: the device's W is
-    nf x w (Magic extracts a device per finger; LVS merges them). Fingers run along x, the gates are vertical poly
-    stripes joined by a poly bar above the diffusion (y > w); the gate contact sits at the bar's right end, past
-    the last source/drain strip. The body tap (ptap, or ntap in the pfet's nwell) runs below the diffusion.
-    sd is the diffusion length between two gates (0.28 minimum; the outer ends get sd + 0.01).
-    pins, all on met1 (each a point at the centre of its metal, in um):
-      "S": [points], one per source strip (strips 0, 2, 4 ...), "D": [points] (strips 1, 3 ...),
-      "G": point of the gate pad, "B": point on the body tap's met1 strip (None if tap=False),
-      "sd_x": [x of every strip, left to right], "strip": (y_bottom, y_top) of the source/drain met1 strips,
-      "bbox": (x0, y0, x1, y1) of everything drawn, nwell included.
-    With well=False a pfet draws no nwell (the parent draws one well over several devices). With m1=False the
-    source/drain strips stop at li (pins "S", "D" on li, "strip" is the li's extent): the parent contacts each
-    strip at one end, so that source and drain metal never run side by side (a switch at a sensitive node).
-nfet(layout, w, l, nf=1, **kw), pfet(layout, w, l, nf=1, **kw): mos() of that kind.
-
-mim(layout, stub=1.0, nvia=2, tie=False) -> (cell, pins)
-    One 0.1 pF sky130_fd_pr__cap_mim_m3_1 unit, W = L = 6.92: capm 0..6.92 square, met3 bottom plate 0.14
-    around it, nvia via3 at the middle of the left edge (0.14 inside the capm), and a met4 stub that leaves the
-    plate leftwards by stub um. tie=True also drops the stub onto the met3 plate (a dummy: both plates on one
-    net; the plate then reaches 0.40 left of the capm). pins: "top" (met4, 0.15 inside the stub's far end),
-    "bot" (met3, the middle of the plate's lower margin), "capm": (0, 0, 6.92, 6.92).
-
-via(cell, x, y, lo, hi, horizontal=False) -> None
-    A via stack centred at (x, y) from layer lo to layer hi ("poly", "diff", "tap", "li", "met1" ... "met4"),
-    with the landing pads of every layer between (each meets its minimum area). li, met1 and met2 pads are
-    0.17 / 0.26 / 0.26..0.28 wide and 0.35..0.37 long, long side along y (along x if horizontal), so that they
-    sit on a device's 0.26 um source/drain strip; met3 and met4 pads are 0.5 um squares.
-wire(cell, layer, x0, y0, x1, y1, w) -> None
-    A straight segment (horizontal or vertical) of width w, squared off w/2 past each end.
-box(cell, layer, x0, y0, x1, y1) -> None
-    A rectangle.
-label(cell, layer, x, y, text) -> None
-    A port label on the metal's label purpose (layer, 5).
-pack(intervals, gap, first=()) -> ({net: track}, number of tracks)
-    Left-edge packing of nets' x intervals onto the tracks of a routing channel.
-place(parent, cell, pins, x, y, mirror_x=False, mirror_y=False) -> pins
-    Places cell with its origin at (x, y) (mirror_x flips across the y axis, mirror_y across the x axis, both
-    before the move) and returns its pins moved: points, lists of points, x lists and bboxes alike.
-
-Passed both DRC decks and LVS in signoff (test layout under build/devtest): nfet W 1 / L 0.15, pfet W 2 / L 0.15,
-nfet W 0.42 / L 1, pfet W 0.84 / L 0.15, nfet 2 x 4 / L 0.5, pfet 3 x 3 / L 0.5 (fingers strapped on met2 above
-and below), MIM unit, tied dummy, stacks met1..met4; and every device of the bank and test unit in layout/core.py.
-Source/drain strips sit 0.435 apart at L 0.15: a met2 stub (0.26) per strip fits, 0.175 apart.
-"""
+"""Device and wiring drawing on the SKY130 layers with klayout.db; interface in doc/layout.md."""
 import klayout.db as db
 
 LAYERS = {
@@ -289,17 +234,49 @@ def mim(layout, stub=1.0, nvia=2, tie=False):
     return cell, pins
 
 
+def _grid(v):
+    """v on the 5 nm grid."""
+    return round(v * 200) / 200.0
+
+
+def ptap_ring(cell, x0, y0, x1, y1, w=0.41):
+    """A p-tap guard ring whose tap's outer edge is the box (x0, y0)..(x1, y1): tap w wide (licon 0.12 inside it
+    across), psdm 0.125 round it, li and met1 along its middle, licons on 0.34 and mcons on 0.36 along each side,
+    none within 0.5 of a corner. Returns the met1 ring's centre line (x0, y0, x1, y1)."""
+    x0, y0, x1, y1 = _grid(x0), _grid(y0), _grid(x1), _grid(y1)
+    h = w / 2.0
+    xa, ya, xb, yb = x0 + h, y0 + h, x1 - h, y1 - h          # centre line
+    sides = [(xa, ya, xb, ya), (xa, yb, xb, yb), (xa, ya, xa, yb), (xb, ya, xb, yb)]
+    for (a, b, c, d) in sides:
+        wire(cell, "tap", a, b, c, d, w)
+        wire(cell, "psdm", a, b, c, d, w + 0.25)
+        wire(cell, "li", a, b, c, d, 0.17)
+        wire(cell, "met1", a, b, c, d, 0.26)
+        horizontal = abs(b - d) < 1e-9
+        span = (c - a) if horizontal else (d - b)
+        for cut, pitch in (("licon", 0.34), ("mcon", 0.36)):
+            ts = _contacts(span - 1.0, pitch, 0.17)
+            t0 = _grid(span / 2.0 + ts[0])
+            for k in range(len(ts)):
+                mid = t0 + k * pitch
+                x, y = (a + mid, b) if horizontal else (a, b + mid)
+                _sq(cell, cut, x, y, 0.17)
+    return (xa, ya, xb, yb)
+
+
 def pack(intervals, gap, first=()):
     """Left-edge packing of {net: (lo, hi)} onto routing tracks, nets in the order of their left ends: a net goes
     on the first track whose last net ends more than `gap` before it starts. Nets in `first` take a track each,
-    alone, before the others. Returns ({net: track}, number of tracks)."""
+    alone, before the others, in the order given (None keeps a track empty). Returns ({net: track}, number of
+    tracks)."""
     tracks, ends = {}, []
-    for net in sorted(intervals, key=lambda n: (n not in first, intervals[n][0])):
-        lo, hi = intervals[net]
-        if net in first:
-            tracks[net] = len(ends)
+    for net in first:
+        if net is None or net in intervals:
+            if net is not None:
+                tracks[net] = len(ends)
             ends.append(float("inf"))
-            continue
+    for net in sorted((n for n in intervals if n not in tracks), key=lambda n: intervals[n][0]):
+        lo, hi = intervals[net]
         for k, end in enumerate(ends):
             if end + gap < lo:
                 tracks[net] = k

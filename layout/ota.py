@@ -1,24 +1,4 @@
-"""Houlux OTA layout (circuits/ota.sp), drawn for layout/core.py: draw_ota(layout) -> (cell, pins).
-
-The OTA is three double rows stacked in its 120 x 80 um region, each double row two device rows that face one
-routing channel between them (doc/core_layout.md, "The OTA"):
-
-    top     T: NMOS bias and booster loads (below the channel) | PMOS cascode bias XM18, XM19 (above)
-    middle  C: bias legs and the tail's first half, input pair ABBA (below); boosters, the tail's second half,
-               input pair BAAB (above); INN leaves on the channel's lowest track at y = 40
-    bottom  B: PMOS tops ABBA and NMOS sinks ABBA (below); PMOS and NMOS cascodes (above); OUT leaves on this
-               channel, 20 um below INN
-
-Wiring, one direction per layer: every device terminal rises (or falls) on a met2 stub to a met1 track of its
-own net in the channel; the rows below and above a channel each get their own half of it, so that no two stubs
-ever meet. A net that lives in more than one half-channel is joined by one met3 column; VDD and VSS rails (met1
-over the body taps) are joined by met3 columns to the bottom rails, where the VDD and VSS pins are.
-Sources on their body's net (a rail, the pair's tail, a booster's tail) are tied on met1 to their own tap.
-Dummies at the ends of every matched row have gate, source and drain on their row's rail (LVS drops them).
-
-Pins (met2, the cell's own frame): INN right edge y = 40; OUT right edge, channel B; VDD, VSS bottom rails;
-INP (VREF) and IB left edge, channel C.
-"""
+"""OTA layout (circuits/ota.sp) for layout/core.py: draw_ota(layout) -> (cell, pins); doc/layout.md."""
 import os
 import sys
 
@@ -27,7 +7,7 @@ sys.path.insert(0, HERE)
 import devices as dv  # noqa: E402
 
 SUPPLY = ("VDD", "VSS")
-Y_INN = 40.0        # the SUM line's height in core.py
+Y_INN = 40.0        # the SUM line's height in core.py, at the least
 X_LEFT = 0.4        # left-edge pins (INP, IB): met2 pad 0.27..0.53
 X_RIGHT = 119.6     # right-edge pins (INN, OUT): met2 pad to 119.73
 CELL_GAP = 0.5      # between device cells in a row (bbox to bbox, implants meeting)
@@ -39,103 +19,174 @@ HALF_GAP = 0.8      # between the two halves of a channel: the stubs' via pads o
 DR_GAP = 2.0        # bbox to bbox between double rows: nwells 1.4 apart, nwell to NMOS well clear
 COL_GAP = 1.0       # met3 columns: 0.5 pads, 0.5 apart
 STUB_KEEP = 0.6     # a column's met2 pad (0.37 long) keeps 0.14 from any stub in the channel it drops into
+QUAD_KEEP = 0.8     # a column that crosses a device row keeps its 0.5 pads this far left of the pair's cells
 
 
-def seg(name, kind, w, l, nf, d, g, s):
-    """One drawn segment of a schematic device: nf fingers of width w (LVS merges segments and fingers)."""
-    return dict(name=name, kind=kind, w=w, l=l, nf=nf, D=d, G=g, S=s, dummy=False)
+# ---------------------------------------------------------------------------------------- the device table
+# Every schematic device of circuits/ota.sp: W and L as in the schematic, and how it is drawn: segments x fingers,
+# each finger W / (segments x fingers) wide. A size change is one edit here (LVS compares sizes with ota.sp).
+SIZE = {
+    #        W      L    seg  nf
+    "XM0":  (8.0,   2.0,  1,  2),   # bias diode
+    "XM1":  (70.0,  2.0,  2,  4),   # tail: one half beside each row of the pair
+    "XM2":  (8.0,   2.0,  1,  2),   # leg into the NMOS cascode bias
+    "XM3":  (8.0,   2.0,  1,  2),   # leg into the NMOS sink bias
+    "XM4":  (160.0, 0.5,  4,  4),   # pair (INP): two segments in each row of the quad
+    "XM5":  (160.0, 0.5,  4,  4),   # pair (INN)
+    "XM6":  (30.0,  8.0,  2,  2),   # sink (f1), ABBA with XM7: 2-finger segments, each finger within LU.2's 15 um of its tap
+    "XM7":  (30.0,  8.0,  2,  2),   # sink (f2)
+    "XM8":  (20.0,  1.0,  1,  4),   # NMOS cascode (f1 side)
+    "XM9":  (20.0,  1.0,  1,  4),   # NMOS cascode (OUT side)
+    "XM10": (8.0,   1.0,  2,  1),   # PMOS top (t1), ABBA with XM11
+    "XM11": (8.0,   1.0,  2,  1),   # PMOS top (t2)
+    "XM12": (20.0,  1.0,  1,  4),   # PMOS cascode (g)
+    "XM13": (20.0,  1.0,  1,  4),   # PMOS cascode (OUT)
+    "XM14": (20.0,  1.0,  1,  4),   # sink-bias cascode
+    "XM15": (6.0,   8.0,  1,  1),   # sink bias
+    "XM16": (1.2,   8.0,  1,  1),   # cascode-bias diode
+    "XM17": (6.0,   8.0,  1,  1),   # leg out of the PMOS cascode bias
+    "XM18": (20.0,  1.0,  1,  10),  # PMOS cascode replica: 10 x 2 keeps the top double row low
+    "XM19": (3.0,   4.0,  1,  1),   # triode under XM18
+    "XM20": (4.0,   2.0,  1,  1),   # booster 1 tail
+    "XM21": (4.0,   1.0,  1,  1),   # booster 1 input (f1)
+    "XM22": (4.0,   1.0,  1,  1),   # booster 1 reference (nbr)
+    "XM23": (1.0,   2.0,  1,  1),   # booster 1 load diode
+    "XM24": (1.0,   2.0,  1,  1),   # booster 1 load
+    "XMC1": (3.0,   3.0,  1,  1),   # booster 1 compensation: MOS capacitor on b1
+    "XM25": (4.0,   2.0,  1,  1),   # booster 2 tail
+    "XM26": (4.0,   1.0,  1,  1),   # booster 2 input (f2)
+    "XM27": (4.0,   1.0,  1,  1),   # booster 2 reference (nbr)
+    "XM28": (1.0,   2.0,  1,  1),   # booster 2 load diode
+    "XM29": (1.0,   2.0,  1,  1),   # booster 2 load
+    "XMC2": (3.0,   3.0,  1,  1),   # booster 2 compensation: MOS capacitor on b2
+    "XM30": (8.0,   2.0,  1,  2),   # fold-reference diode on IB_REF
+    "XM31": (8.0,   2.0,  1,  2),   # leg into the replica cascode-bias diode
+    "XM32": (8.0,   2.0,  1,  2),   # leg into the replica sink stack
+    "XM33": (1.35,  8.0,  1,  1),   # replica of XM16
+    "XM34": (20.0,  1.0,  1,  4),   # replica of XM14
+    "XM35": (6.0,   8.0,  1,  1),   # replica of XM15
+}
+KIND = dict({"XM%d" % k: "n" for k in (6, 7, 8, 9, 14, 15, 16, 17, 23, 24, 28, 29, 33, 34, 35)}, XMC1="n", XMC2="n")
 
 
-def dummy(kind, w, l, nf, rail):
-    """A matching dummy: gate, source and drain on the row's rail, so LVS drops it as shorted."""
-    return dict(name="dummy", kind=kind, w=w, l=l, nf=nf, D=rail, G=rail, S=rail, dummy=True)
+def finger(name):
+    """Width of one finger of a device's drawn segments (on the 5 nm grid)."""
+    w, l, nseg, nf = SIZE[name]
+    f = round(w / (nseg * nf), 4)
+    if abs(f * 200 - round(f * 200)) > 1e-6:
+        raise SystemExit("ota.py: %s's finger %g um (W %g in %d x %d) is off the 5 nm grid" % (name, f, w, nseg, nf))
+    return f
+
+
+def seg(name, d, g, s):
+    """One drawn segment of a schematic device, sized from SIZE (LVS merges segments and fingers)."""
+    w, l, nseg, nf = SIZE[name]
+    return dict(name=name, kind=KIND.get(name, "p"), w=finger(name), l=l, nf=nf, D=d, G=g, S=s, dummy=False)
+
+
+def dummy(like, nf, rail):
+    """A matching dummy with the fingers of device `like`: gate, source and drain on the row's rail (LVS drops it)."""
+    return dict(name="dummy", kind=KIND.get(like, "p"), w=finger(like), l=SIZE[like][1], nf=nf, D=rail, G=rail,
+                S=rail, dummy=True)
 
 
 def group(kind, rail, cells, x0=None, x1=None, rail_to=None):
     """Cells side by side on one rail (and for PMOS one nwell on that net), starting at x0 or ending at x1.
-    rail_to: the rail's x extent when it must reach further than the cells (the bottom supply rails)."""
+    rail_to: (x0, x1) of the rail where it must reach further than the cells (None: the cells' own end), so that
+    a rail above can drop its column onto it."""
     return dict(kind=kind, rail=rail, cells=cells, x0=x0, x1=x1, rail_to=rail_to)
 
 
 # ---------------------------------------------------------------------------------------- the floor plan
-# Input pair: 4 segments of nf 4 x 10 um (W 40) per side, ABBA below the channel and BAAB above it: a 2 x 4
-# common-centroid quad, centroids of A and B both at its middle. L 0.5 dummies at the row ends on the tail.
+# Input pair: 4 segments per side (SIZE), ABBA below the channel and BAAB above it: a 2 x 4 common-centroid quad,
+# centroids of A and B both at its middle. Two-finger dummies of the pair's fingers at the row ends, on the tail.
 def _pair(order):
-    cells = [dummy("p", 10, 0.5, 2, "tail")]
+    cells = [dummy("XM4", 2, "tail")]
     for c in order:
-        if c == "A":
-            cells.append(seg("XM4", "p", 10, 0.5, 4, "f1", "INP", "tail"))
-        else:
-            cells.append(seg("XM5", "p", 10, 0.5, 4, "f2", "INN", "tail"))
-    cells.append(dummy("p", 10, 0.5, 2, "tail"))
+        cells.append(seg("XM4", "f1", "INP", "tail") if c == "A" else seg("XM5", "f2", "INN", "tail"))
+    cells.append(dummy("XM4", 2, "tail"))
     return cells
 
 
-# Sinks: W 18 / L 8 as 2 x 9 each, ABBA with L 8 dummies on VSS. Tops: W 8 / L 1 as 2 x 4 each, ABBA with dummies.
-SINKS = ([dummy("n", 9, 8, 1, "VSS")] +
-         [seg("XM6" if c == "A" else "XM7", "n", 9, 8, 1, "f1" if c == "A" else "f2", "vbn", "VSS")
-          for c in "ABBA"] + [dummy("n", 9, 8, 1, "VSS")])
-TOPS = ([dummy("p", 4, 1, 1, "VDD")] +
-        [seg("XM10" if c == "A" else "XM11", "p", 4, 1, 1, "t1" if c == "A" else "t2", "g", "VDD")
-         for c in "ABBA"] + [dummy("p", 4, 1, 1, "VDD")])
+# Sinks ABBA (two segments each) with dummies of their size on VSS; PMOS tops ABBA with dummies on VDD.
+SINKS = ([dummy("XM6", 1, "VSS")] +
+         [seg("XM6", "f1", "vbn", "VSS") if c == "A" else seg("XM7", "f2", "vbn", "VSS") for c in "ABBA"] +
+         [dummy("XM6", 1, "VSS")])
+TOPS = ([dummy("XM10", 1, "VDD")] +
+        [seg("XM10", "t1", "g", "VDD") if c == "A" else seg("XM11", "t2", "g", "VDD") for c in "ABBA"] +
+        [dummy("XM10", 1, "VDD")])
 
-# Tail XM1 (W 70 / L 2) in two halves of nf 4 x 8.75, one beside each row of the pair; the bias diode XM0 and its
-# x1 legs (XM2, XM3) and x1/2 legs (XM20, XM25) in one row with the first half, the diode next to it.
+# The PMOS mirror row beside the pair: the fold reference's diode XM30 and its legs XM31, XM32 (on IB_REF), then
+# the boosters' tails XM20, XM25, the trimmed bias diode XM0, its legs XM2, XM3 and the tail's first half (on IB).
 MIRROR = [
-    seg("XM20", "p", 4, 2, 1, "bt1", "IB", "VDD"),
-    seg("XM25", "p", 4, 2, 1, "bt2", "IB", "VDD"),
-    seg("XM2", "p", 4, 2, 2, "vcn", "IB", "VDD"),
-    seg("XM3", "p", 4, 2, 2, "vbn", "IB", "VDD"),
-    seg("XM0", "p", 4, 2, 2, "IB", "IB", "VDD"),
-    seg("XM1", "p", 8.75, 2, 4, "tail", "IB", "VDD"),
+    seg("XM32", "vbr", "IB_REF", "VDD"),
+    seg("XM31", "vcr", "IB_REF", "VDD"),
+    seg("XM30", "IB_REF", "IB_REF", "VDD"),
+    seg("XM20", "bt1", "IB", "VDD"),
+    seg("XM25", "bt2", "IB", "VDD"),
+    seg("XM2", "vcn", "IB", "VDD"),
+    seg("XM3", "vbn", "IB", "VDD"),
+    seg("XM0", "IB", "IB", "VDD"),
+    seg("XM1", "tail", "IB", "VDD"),
 ]
 X_PAIR1 = 117.2     # the pair's right end: INN's track runs from it to the right-edge pin
 
 
 def plan():
     """Double rows, bottom to top: (up row groups, down row groups). Up rows sit below their channel."""
-    # bottom: the output branch. OUT stays in this channel, 26 um below INN. The bottom rails carry the
-    # VDD and VSS pins and reach far enough that every rail above can drop a column onto one of them.
+    # bottom: the output branch. OUT stays in this channel, 26 um below INN. The bottom rails carry the VDD and
+    # VSS pins; the mirror row's VDD rail above reaches over the tops' rail, so that it can drop a column onto it.
     B = (
-        [group("p", "VDD", TOPS, x0=1.5, rail_to=(0.9, 52.5)),
-         group("n", "VSS", SINKS, x1=X_PAIR1, rail_to=(55.5, X_PAIR1))],
-        [group("p", "VDD", [seg("XM12", "p", 5, 1, 4, "g", "vcp", "t1"),
-                            seg("XM13", "p", 5, 1, 4, "OUT", "vcp", "t2")], x0=1.5),   # over the tops: g, t1, t2 short
-         group("n", "VSS", [seg("XM8", "n", 5, 1, 4, "g", "b1", "f1"),
-                            seg("XM9", "n", 5, 1, 4, "OUT", "b2", "f2")], x0=72.0)],   # over the sinks: f1, f2 short
+        [group("p", "VDD", TOPS, x0=1.5, rail_to=(0.9, None)),
+         group("n", "VSS", SINKS, x1=X_PAIR1, rail_to=(None, X_PAIR1))],
+        [group("p", "VDD", [seg("XM12", "g", "vcp", "t1"),
+                            seg("XM13", "OUT", "vcp", "t2")], x0=1.5),   # over the tops: g, t1, t2 short
+         group("n", "VSS", [seg("XM8", "g", "b1", "f1"),
+                            seg("XM9", "OUT", "b2", "f2")], x0=72.0)],   # over the sinks: f1, f2 short
     )
     # middle: the pair at the right end (INN's track runs 2.4 um to its pin), the tail's halves 10 um left of it,
     # the boosters (own nwells on bt1, bt2) between the bias legs that feed them and the fold nodes they hold
     C = (
-        [group("p", "VDD", MIRROR, x1=X_PAIR1 - 34.0),
+        [group("p", "VDD", MIRROR, x1=X_PAIR1 - 34.0, rail_to=(1.5, None)),   # reaches over the tops' rail
          group("p", "tail", _pair("ABBA"), x1=X_PAIR1)],
-        [group("p", "bt1", [seg("XM21", "p", 4, 1, 1, "b1", "f1", "bt1"),
-                            seg("XM22", "p", 4, 1, 1, "bd1", "nbs", "bt1")], x0=45.0),
-         group("p", "bt2", [seg("XM26", "p", 4, 1, 1, "b2", "f2", "bt2"),
-                            seg("XM27", "p", 4, 1, 1, "bd2", "nbs", "bt2")], x0=53.5),
-         group("p", "VDD", [seg("XM1", "p", 8.75, 2, 4, "tail", "IB", "VDD")], x1=X_PAIR1 - 34.0),
+        [group("p", "bt1", [seg("XM21", "b1", "f1", "bt1"),
+                            seg("XM22", "bd1", "nbr", "bt1")], x0=45.0),
+         group("p", "bt2", [seg("XM26", "b2", "f2", "bt2"),
+                            seg("XM27", "bd2", "nbr", "bt2")], x0=53.5),
+         group("p", "VDD", [seg("XM1", "tail", "IB", "VDD")], x1=X_PAIR1 - 34.0),
          group("p", "tail", _pair("BAAB"), x1=X_PAIR1)],
     )
-    # top: the biases and the boosters' NMOS loads, over the VSS rail of the sinks (x 56..106) so that their
-    # rail drops straight onto it; XM18 as 5 x 4 (not 4 x 5) keeps the OTA 76 um tall
+    # top: the biases, the fold reference's NMOS replica (left of them, a DC level: no quad) and the boosters'
+    # NMOS loads, over the VSS rail of the sinks so that their rail drops straight onto it; XM18 in 2 um fingers
+    # (SIZE) keeps the OTA under 80 um tall
     T = (
-        [group("n", "VSS", [seg("XM15", "n", 3.6, 8, 1, "nbs", "vbn", "VSS"),
-                            seg("XM17", "n", 3.6, 8, 1, "vcp", "vbn", "VSS"),
-                            seg("XM14", "n", 5, 1, 4, "vbn", "vcn", "nbs"),
-                            seg("XM16", "n", 1.2, 8, 1, "vcn", "vcn", "VSS"),
-                            seg("XM23", "n", 1, 2, 1, "bd1", "bd1", "VSS"),
-                            seg("XM24", "n", 1, 2, 1, "b1", "bd1", "VSS"),
-                            seg("XM28", "n", 1, 2, 1, "bd2", "bd2", "VSS"),
-                            seg("XM29", "n", 1, 2, 1, "b2", "bd2", "VSS")], x0=56.0)],
-        [group("p", "VDD", [seg("XM18", "p", 4, 1, 5, "vcp", "vcp", "py"),
-                            seg("XM19", "p", 3, 4, 1, "py", "vcp", "VDD")], x0=30.0)],
+        [group("n", "VSS", [seg("XM33", "vcr", "vcr", "VSS"),
+                            seg("XM34", "vbr", "vcr", "nbr"),
+                            seg("XM35", "nbr", "vbr", "VSS"),
+                            seg("XM15", "nbs", "vbn", "VSS"),
+                            seg("XM17", "vcp", "vbn", "VSS"),
+                            seg("XM14", "vbn", "vcn", "nbs"),
+                            seg("XM16", "vcn", "vcn", "VSS"),
+                            seg("XM23", "bd1", "bd1", "VSS"),
+                            seg("XM24", "b1", "bd1", "VSS"),
+                            seg("XMC1", "VSS", "b1", "VSS"),
+                            seg("XM28", "bd2", "bd2", "VSS"),
+                            seg("XM29", "b2", "bd2", "VSS"),
+                            seg("XMC2", "VSS", "b2", "VSS")], x1=110.0)],
+        [group("p", "VDD", [seg("XM18", "vcp", "vcp", "py"),
+                            seg("XM19", "py", "vcp", "VDD")], x0=30.0)],
     )
     return [B, C, T]
 
 
 # Pins that leave a channel at an edge: net -> (double row, half, x)
-EDGE = {"INN": (1, "lo", X_RIGHT), "OUT": (0, "hi", X_RIGHT), "INP": (1, "lo", X_LEFT), "IB": (1, "hi", X_LEFT)}
-FIRST = {"INN"}     # nets on the track next to their row: INN's stubs cross nothing
+EDGE = {"INN": (1, "lo", X_RIGHT), "OUT": (0, "hi", X_RIGHT), "INP": (1, "lo", X_LEFT), "IB": (1, "hi", X_LEFT),
+        "IB_REF": (1, "hi", X_LEFT)}
+# Nets on tracks of their own next to their row, in this order, in each half-channel (None: a track left empty).
+# INN first: its stubs cross nothing. In the pair's channel the fold nodes follow INP in mirrored order (f1
+# nearer the row below, f2 nearer the row above), so f1 and f2 cross the same tracks, once each, and an empty
+# track between them keeps their coupling low.
+FIRST = {(1, "lo"): ["INN", "INP", "f1", None, "f2", None], (1, "hi"): ["INN", "INP", "f2", None, "f1", None]}
 
 
 # ---------------------------------------------------------------------------------------- placement in x
@@ -173,7 +224,8 @@ class Row:
                         out.append((src[0], s["S"], (gi, ci, "S", 0)))
                 else:
                     out += [(x, s["S"], (gi, ci, "S", k)) for k, x in enumerate(src)]
-                out += [(x, s["D"], (gi, ci, "D", k)) for k, x in enumerate(drn)]
+                if not (s["D"] == g["rail"] and g["rail"] in SUPPLY):
+                    out += [(x, s["D"], (gi, ci, "D", k)) for k, x in enumerate(drn)]
                 out.append((ox + pins["G"][0], s["G"], (gi, ci, "G", 0)))
         return out
 
@@ -190,13 +242,14 @@ def _check_overlap(rows):
 
 
 # ---------------------------------------------------------------------------------------- columns and tracks
-def _choose_x(target, lo, hi, avoid, taken):
-    """The x nearest target in [lo, hi], STUB_KEEP from every x in avoid and COL_GAP from every taken x."""
+def _choose_x(target, lo, hi, avoid, taken, forbid=()):
+    """The x nearest target in [lo, hi], STUB_KEEP from every x in avoid, COL_GAP from every taken x, and outside
+    every (x0, x1) in forbid."""
     step = 0.05
     for k in range(0, 4000):
         for sgn in (1, -1):
             x = round(target + sgn * k * step, 3)
-            if x < lo or x > hi:
+            if x < lo or x > hi or any(a <= x <= b for a, b in forbid):
                 continue
             if any(abs(x - a) < STUB_KEEP for a in avoid):
                 continue
@@ -232,7 +285,11 @@ def draw_ota(ly, name="ota"):
     for net, (i, h, x) in EDGE.items():
         where.setdefault(net, {}).setdefault((i, h), [])
 
-    # met3 columns: one per net that lives in more than one half-channel
+    # met3 columns: one per net that lives in more than one half-channel. A column that joins two double rows
+    # crosses the device rows between them: none may cross the input pair's quad (its gates are INP and INN),
+    # so such columns keep left of it (right of it, they would cross INN's track to its pin)
+    pair = [g for g in drs[1][0].groups if g["rail"] == "tail"][0]
+    quad = [(pair["xa"] - QUAD_KEEP, 120.0)]
     columns, taken = {}, []
     for net in sorted(where, key=lambda n: -len(where[n])):
         keys = sorted(where[net])
@@ -241,7 +298,7 @@ def draw_ota(ly, name="ota"):
         xs = sorted(x for k in keys for x in where[net][k])
         target = xs[len(xs) // 2]
         av = [a for i in {k[0] for k in keys} for a in avoid[i]]
-        x = _choose_x(target, 1.2, 118.6, av, taken)
+        x = _choose_x(target, 1.2, 118.6, av, taken, quad if len({k[0] for k in keys}) > 1 else ())
         taken.append(x)
         columns[net] = (x, keys)
 
@@ -258,20 +315,17 @@ def draw_ota(ly, name="ota"):
             if net in EDGE and EDGE[net][:2] == key:
                 xs.append(EDGE[net][2])
             span[net] = (min(xs), max(xs))
-        tracks[key] = (dv.pack(span, 0.8, FIRST), span)
+        tracks[key] = (dv.pack(span, 0.8, FIRST.get(key, ["INN"])), span)
 
-    # heights: bottom rails near y = 1.25; channel C's first track (INN) at Y_INN
+    # heights: bottom rails near y = 1.25; channel C's first track (INN) at Y_INN or above
     ys = []
     base = 1.8
     for i, (up, dn) in enumerate(drs):
         (tlo, nlo), _ = tracks[(i, "lo")]
         (thi, nhi), _ = tracks[(i, "hi")]
         if i == 1:
-            b = Y_INN - TRK0 - up.wmax
-            if b < base - 1e-6:
-                raise SystemExit("ota.py: channel C's INN track can't sit at y = %.1f (needs %.2f more)"
-                                 % (Y_INN, base - b))
-            base = b
+            # INN at Y_INN, or higher when the bottom double row needs the room (core.py follows the pin)
+            base = max(base, Y_INN - TRK0 - up.wmax)
         y0 = base + up.wmax + TRK0
         ylo = {n: y0 + k * PITCH for n, k in tlo.items()}
         yhi0 = y0 + max(nlo - 1, 0) * PITCH + HALF_GAP + max(nhi - 1, 0) * PITCH
@@ -298,8 +352,11 @@ def draw_ota(ly, name="ota"):
                     ties = []
                     if s["dummy"]:
                         ties = pp["S"] + pp["D"] + [pp["G"]]
-                    elif s["S"] == g["rail"]:
-                        ties = list(pp["S"])
+                    else:
+                        if s["S"] == g["rail"]:
+                            ties = list(pp["S"])
+                        if s["D"] == g["rail"] and g["rail"] in SUPPLY:
+                            ties += list(pp["D"])     # a MOS capacitor: drain on the rail too
                     for (x, y) in ties:
                         dv.wire(cell, "met1", x, y, x, y_tap, 0.26)
                     if s["dummy"]:
@@ -309,10 +366,14 @@ def draw_ota(ly, name="ota"):
                             continue
                         _stub(cell, x, y, ytr[s["S"]])
                     for (x, y) in pp["D"]:
-                        _stub(cell, x, y, ytr[s["D"]])
+                        if not (s["D"] == g["rail"] and g["rail"] in SUPPLY):
+                            _stub(cell, x, y, ytr[s["D"]])
                     gx, gy = pp["G"]
                     _stub(cell, gx, gy, ytr[s["G"]])
-                x0, x1 = g["rail_to"] if g["rail_to"] else (bb[0] + 0.1, bb[2] - 0.1)
+                x0, x1 = (bb[0] + 0.1, bb[2] - 0.1)
+                if g["rail_to"]:
+                    x0 = x0 if g["rail_to"][0] is None else g["rail_to"][0]
+                    x1 = x1 if g["rail_to"][1] is None else g["rail_to"][1]
                 dv.wire(cell, "met1", x0, y_tap, x1, y_tap, 0.5)
                 rails.append((g["rail"], y_tap, x0, x1))
                 if g["kind"] == "p":

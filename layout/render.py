@@ -1,8 +1,4 @@
-"""Renders the drawn core (build/layout/core.gds) to doc/core_layout.png with the kit's layer colours.
-
-    $PYTHON_EXE layout/render.py [GDS] [PNG]
-
-Generated file: rerun after `make layout` and commit doc/core_layout.png with the change that moved the drawing."""
+"""Renders the drawn core (build/layout/core.gds) to doc/core_layout.png; doc/layout.md."""
 
 import os
 import sys

@@ -5,8 +5,22 @@
 //   gate open (RST low):  Q     = charge taken from SUM since the gate opened: the photocurrent's, and the test
 //                                 unit's, Q += C_test (v_bottom before - v_bottom after) at each TEST or VTEST step
 //                         C_f   = n C_unit + C_par            (n = 1 in high gain, units_low = 21 in low gain)
-//                         v_tgt = v_start + (VREF - v_ref0) + Q / (C_f + (C_f + C_in) / A)
+//                         C_eff = C_f + (C_f + C_in) / A
+//                         v_tgt = v_base + G_vref (VREF - vref_base) + Q / C_eff
+//                         at the RST fall: v_base = v_start + (VREF - v_ref0), vref_base = VREF, Q = 0
+//                         G_vref: the range's gain from VREF with the gate open (g_vref_high, g_vref_low:
+//                         SUM follows VREF and C_in's charge goes through C_f, 1 + C_in / C_f less what the
+//                         OTA's input devices bootstrap)
 //                         the CTIA follows v_tgt, first order, with the range's tau_h or tau_l
+//   LOWG edge, RST low:   a warning (the range changes only in reset), then v_base, vref_base and Q are
+//                         taken again (Q = 0, vref_base = VREF): falling (low to high gain), the 20 units' charge
+//                         leaves through the refresh switch and unit 0 keeps its own, so OUT would be continuous
+//                         but for the range switch's charge into SUM as it opens, q_lowg_fall:
+//                         v_base = v_tgt + q_lowg_fall / C_eff,high; rising (high to low gain), unit 0's charge
+//                         is shared with the 20 units, Y's capacitance to the rest (c_y) takes its share as Y
+//                         moves from OUT to SUM, and the switches add q_lowg_rise:
+//                         v_base = VREF + off + ((v_tgt - VREF - off) (C_eff,high - c_y) + q_lowg_rise) / C_eff,low
+//                         with off = v_reset - v_ref0 (the OTA's offset)
 //   reset (RST high):     the CTIA follows v_reset + (VREF - v_ref0) with tau_r; Q = 0
 //   S/H:                  SH high: the hold node follows the CTIA with tau_sh; SH falling: the sample is held
 //                         with its pedestal, ped(v) = ped0 + ped1 (v - v_ref0) + ped2 (v - v_ref0)^2, and its noise
@@ -41,12 +55,14 @@ module channel_model #(
   // ---- parameters, from the file (SI units)
   real vdd, c_unit, c_par_high, c_par_low, c_in_high, c_in_low, c_test, a_ota;
   real tau_h, tau_l, tau_r, v_start_high, v_start_low, v_reset, v_ref0;
-  real tau_sh, ped0, ped1, ped2, g_buf, v_obuf, tau_buf, sigma_high, sigma_low;
+  real tau_sh, ped0, ped1, ped2, g_buf, v_obuf, tau_buf, sigma_high, sigma_low, g_vref_high, g_vref_low;
+  real q_lowg_fall, q_lowg_rise, c_y;
   real units_low, step_ns;
   integer trim_code;
 
   // ---- state, and the inputs as they stood since the last event (the model's own copies)
   real q, ctia, hold, vbuf;
+  real v_base, vref_base;  // the gate's level with Q = 0 at VREF = vref_base (taken at the RST fall)
   real i_in, vtest_in, vref_in;
   logic rst_in, lowg_in, sh_in, test_in;
   realtime t_state;
@@ -134,6 +150,11 @@ module channel_model #(
     tau_buf = read_param("tau_buf");
     sigma_high = read_param("sigma_high");
     sigma_low = read_param("sigma_low");
+    g_vref_high = read_param("g_vref_high");
+    g_vref_low = read_param("g_vref_low");
+    q_lowg_fall = read_param("q_lowg_fall");
+    q_lowg_rise = read_param("q_lowg_rise");
+    c_y = read_param("c_y");
     step_ns = read_param("step_ns");
     trim_code = $rtoi(read_param("trim"));
     seed = SEED;
@@ -143,6 +164,8 @@ module channel_model #(
     vbuf = g_buf * hold + v_obuf;
     out = vbuf;
     take_inputs();  // the inputs as they stand at time zero
+    vref_base = vref_in;
+    v_base = (lowg_in ? v_start_low : v_start_high) + (vref_in - v_ref0);
     t_state = $realtime;
     ready = 1;
   end
@@ -176,7 +199,7 @@ module channel_model #(
     end
     k23 = t2s / (t2s - t3s);
     tgt = rst_in ? v_reset + (vref_in - v_ref0)
-          : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
+          : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
     constants_ready = 1;
   end
 
@@ -214,7 +237,7 @@ module channel_model #(
     end
     out = vbuf > vdd ? vdd : (vbuf < 0.0 ? 0.0 : vbuf);
     tgt = rst_in ? v_reset + (vref_in - v_ref0)
-          : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
+          : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
   endtask
 
   // an input changed: the state is brought to now with the old inputs, then the new ones act
@@ -225,9 +248,22 @@ module channel_model #(
         q += c_test * ((test_in ? vtest_in : 0.0) - (test ? vtest : 0.0));
       if (sh_in && !sh)  // the S/H opens: the sample is held with its pedestal and its noise
         hold = hold + ped(hold) + (NOISE ? (lowg_in ? sigma_low : sigma_high) * gauss() : 0.0);
+      if (!rst_in && rst !== 1'b1 && lowg_in != (lowg === 1'b1)) begin  // the range changes with the gate open
+        $warning("channel_model: LOWG %s at %0.3f us with RST low: the range changes only in reset",
+                 lowg_in ? "falls" : "rises", $realtime / 1000.0);
+        tgt = v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
+        v_base = lowg_in ? tgt + q_lowg_fall / ceff_h
+                 : vref_in + (v_reset - v_ref0) + ((tgt - vref_in - (v_reset - v_ref0)) * (ceff_h - c_y) + q_lowg_rise) / ceff_l;
+        vref_base = vref_in;
+        q = 0.0;
+      end
+      if (rst_in && rst === 1'b0) begin  // the gate opens
+        vref_base = vref;
+        v_base = (lowg === 1'b1 ? v_start_low : v_start_high) + (vref - v_ref0);
+      end
       take_inputs();
       tgt = rst_in ? v_reset + (vref_in - v_ref0)
-            : (lowg_in ? v_start_low + q / ceff_l : v_start_high + q / ceff_h) + (vref_in - v_ref0);
+            : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
       -> wake;
     end
   end

@@ -45,7 +45,12 @@ module sequencer #(
   localparam int T_TEST_UP   = 148;  // TEST back high in reset after a falling frame (0.6 us before)
   localparam int T_FRAME     = 160;  // next RST fall: 1.4 us of reset
   localparam int T_PRERESET  = 28;   // whole reset before the first frame, LOWG already low
-  localparam int ADC_WAIT    = 24;   // ticks an adc_done may take after its adc_convert
+  localparam int ADC_WAIT    = 24;   // ticks an adc_done may take after its adc_convert (1.2 us at pace 0)
+  // The last tick at whose first clock edge a conversion's adc_done is still taken: ADC_WAIT ticks after the edge
+  // that raised adc_convert (adc_convert is a register: it rises at the end of the first cycle of T_CONV1 or
+  // T_CONV2). Code 2's falls on tick 0 of what follows: the next frame, or the window's first cycle.
+  localparam int T_DUE1      = T_CONV1 + ADC_WAIT;            // 70
+  localparam int T_DUE2      = T_CONV2 + ADC_WAIT - T_FRAME;  // 0
 
   localparam int FW = (FRAMES > 1) ? $clog2(2 * FRAMES) : 2;  // frame index in a range: 0 .. 2 FRAMES - 1
   localparam logic signed [23:0] D_MIN = 24'(STUCK_MIN * FRAMES);  // 16 x 1024 = 16384
@@ -53,6 +58,10 @@ module sequencer #(
   // |D| <= 2 FRAMES x 4095 must fit the 24-bit signed sums (FRAMES <= 1024), and D_MIN must fit too.
   if (FRAMES < 1 || FRAMES > 1024 || STUCK_MIN < 0 || STUCK_MIN * FRAMES >= (1 << 23)) begin : g_bad_params
     $error("sequencer: FRAMES must be 1..1024 and STUCK_MIN x FRAMES below 2^23");
+  end
+  // code 1's wait ends before code 2's conversion; code 2's on the first tick after the frame
+  if (T_DUE1 >= T_CONV2 || T_DUE2 != 0) begin : g_bad_table
+    $error("sequencer: the ADC's wait does not fit the frame table");
   end
 
   typedef enum logic [1:0] {IDLE, PRERESET, FRAMING, WINDOW} state_t;
@@ -64,6 +73,9 @@ module sequencer #(
   logic              low_range;   // 0: high range (lowg = 0), 1: low range
   logic              waiting;     // an adc_convert is out and its adc_done has not come
   logic              second;      // the conversion out is code 2 of the frame
+  logic              code_low;    // ... and goes to d_low (its range, taken at adc_convert)
+  logic              code_plus;   // ... and counts + (its sign, taken at adc_convert)
+  logic              last_code;   // the window's first cycle: the last frame's code 2 may still come
   logic signed [40:0] prod;       // ratio x d_low, shift-and-add, MSB first: |prod| < 2^39
   logic      [ 3:0]  bitn;        // ratio bit being added
   logic              upper;       // 0: comparing with ratio_min, 1: with ratio_max
@@ -94,17 +106,18 @@ module sequencer #(
     end
   end
 
-  // A code counts + in sample 2 of a falling frame and in sample 1 of a rising frame, - otherwise. An adc_done that
-  // has not come ADC_WAIT ticks after its adc_convert (1.2 us at pace 0) is a missing conversion: the frame keeps
-  // its timing, the code is left out of the sum and stuck is raised, so a silent ADC never hangs the calibration;
-  // a later adc_done is ignored.
+  // A code counts + in sample 2 of a falling frame and in sample 1 of a rising frame, - otherwise; its range and sign
+  // are taken with its adc_convert, since code 2 may come on the next frame's first tick. An adc_done is taken at
+  // any clock edge up to ADC_WAIT ticks after the one that raised adc_convert (24 ticks, 1.2 us at pace 0); one not
+  // there at that edge is a missing conversion: the frame keeps its timing, the code is left out of the sum and
+  // stuck is raised, so a silent ADC never hangs the calibration; a later adc_done is ignored.
   wire               take     = waiting && adc_done;
   wire               code_bad = (adc_code == 12'd0) || (adc_code == 12'hfff);
   wire signed [23:0] code_s   = 24'(signed'({1'b0, adc_code}));
-  wire signed [23:0] term     = (second == falling) ? code_s : -code_s;
-  wire signed [23:0] sum      = (low_range ? d_low : d_high) + term;  // one adder serves both ranges
-  wire               timeout  = waiting && !adc_done && tick_last &&
-                                (t == 8'(T_CONV1 + ADC_WAIT - 1) || t == 8'(T_CONV2 + ADC_WAIT - 1));
+  wire signed [23:0] term     = code_plus ? code_s : -code_s;
+  wire signed [23:0] sum      = (code_low ? d_low : d_high) + term;  // one adder serves both ranges
+  wire               timeout  = waiting && !adc_done && tick_first &&
+                                (second ? t == 8'(T_DUE2) : t == 8'(T_DUE1));
 
   // Window products after the last frame: prod = ratio x d_low, one ratio bit a cycle from bit 15 down, first for
   // ratio_min, then for ratio_max (32 cycles: hold both steady until done), each against 256 d_high, full width.
@@ -122,6 +135,9 @@ module sequencer #(
       low_range <= 1'b0;
       waiting <= 1'b0;
       second <= 1'b0;
+      code_low <= 1'b0;
+      code_plus <= 1'b0;
+      last_code <= 1'b0;
       prod <= '0;
       bitn <= 4'd0;
       upper <= 1'b0;
@@ -150,9 +166,11 @@ module sequencer #(
       if (conv_d) begin
         waiting <= 1'b1;
         second <= (t == 8'(T_CONV2));
+        code_low <= low_range;
+        code_plus <= ((t == 8'(T_CONV2)) == falling);
       end else if (take) begin
         waiting <= 1'b0;
-        if (low_range) d_low <= sum;
+        if (code_low) d_low <= sum;
         else d_high <= sum;
         if (code_bad) stuck <= 1'b1;
       end else if (timeout) begin
@@ -190,8 +208,9 @@ module sequencer #(
               if (last_frame) begin
                 f <= '0;
                 low_range <= ~low_range;
-                if (low_range) begin  // both ranges done: the sums are final once this cycle's code is in
+                if (low_range) begin  // both ranges done: the last code may still come in the window's first cycle
                   state <= WINDOW;
+                  last_code <= 1'b1;
                   prod <= '0;
                   bitn <= 4'd15;
                   upper <= 1'b0;
@@ -199,7 +218,8 @@ module sequencer #(
               end else f <= f + FW'(1);
             end else t <= t + 8'd1;
           end
-        WINDOW: begin
+        WINDOW: if (last_code) last_code <= 1'b0;  // the last frame's code 2 is taken or timed out in this cycle
+        else begin
           if (d_high < D_MIN || d_low < D_MIN) stuck <= 1'b1;  // the sums are final here
           prod <= prod_next;
           bitn <= bitn - 4'd1;

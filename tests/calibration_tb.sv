@@ -23,7 +23,8 @@ module calibration_tb #(
   channel_model #(.PARAMS(PARAMS), .SEED(SEED), .NOISE(1)) dut (
       .ipd, .vtest, .vref, .rst, .lowg, .sh, .test, .trim(3'd3), .out);
   bench_adc #(.SEED(SEED + 100)) adc (
-      .clk, .convert(adc_convert), .vin(out), .vdd(dut.vdd), .mode(0), .done(adc_done), .code(adc_code));
+      .clk, .convert(adc_convert), .vin(out), .vdd(dut.vdd), .mode(0), .latency(0), .done(adc_done),
+      .code(adc_code));
 
   initial begin
     rst_n = 1'bx;

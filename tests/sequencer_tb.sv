@@ -7,7 +7,8 @@
 
 // The bench ADC: 12 bits over 0 to VDD, code = floor(out / VDD x 4096) clipped to 0..4095, taken when adc_convert
 // is seen; adc_done comes 2 to 7 cycles later (a seeded draw for each conversion), with the code valid only while
-// adc_done is high (x otherwise). Modes: 0 normal, 1 codes stuck at 0, 2 stuck at 4095, 3 silent (no adc_done).
+// adc_done is high (x otherwise). Modes: 0 normal, 1 codes stuck at 0, 2 stuck at 4095, 3 silent (no adc_done),
+// 4 normal codes with adc_done high at the clock edge `latency` edges after the one that raised adc_convert.
 module bench_adc #(
     parameter int SEED = 11
 ) (
@@ -16,6 +17,7 @@ module bench_adc #(
     input  real         vin,
     input  real         vdd,
     input  int          mode,
+    input  int          latency,  // mode 4: clock edges from adc_convert's rise to the edge that takes adc_done (>= 2)
     output logic        done,
     output logic [11:0] code
 );
@@ -33,6 +35,7 @@ module bench_adc #(
       if (mode == 1) c = 0;
       if (mode == 2) c = 4095;
       wait_cycles = 2 + ($unsigned($random(seed)) % 6);
+      if (mode == 4) wait_cycles = latency - 1;  // convert is seen one edge after the edge that raised it
       repeat (wait_cycles - 1) @(posedge clk);
       if (mode != 3) begin
         #1 done = 1'b1;
@@ -57,7 +60,7 @@ module calib_rig #(
   logic [15:0] ratio_min, ratio_max;
   logic [2:0] trim;
   real vtest, vref, ipd, out;
-  int adc_mode;
+  int adc_mode, adc_latency;
   logic adc_done;
   logic [11:0] adc_code;
   logic rst, lowg, sh, test, adc_convert, busy, done, stuck, out_of_window;
@@ -83,7 +86,8 @@ module calib_rig #(
   channel_model #(.PARAMS(`MODEL_PARAMS), .SEED(SEED), .NOISE(1)) dut (
       .ipd, .vtest, .vref, .rst, .lowg, .sh, .test, .trim, .out);
   bench_adc #(.SEED(SEED + 100)) adc (
-      .clk, .convert(adc_convert), .vin(out), .vdd(dut.vdd), .mode(adc_mode), .done(adc_done), .code(adc_code));
+      .clk, .convert(adc_convert), .vin(out), .vdd(dut.vdd), .mode(adc_mode), .latency(adc_latency), .done(adc_done),
+      .code(adc_code));
 
   int frames;  // of the selected sequencer
   assign frames = long_run ? LONG : SHORT;
@@ -100,6 +104,7 @@ module calib_rig #(
     vref = 0.40;
     ipd = 0.0;
     adc_mode = 0;
+    adc_latency = 0;
   end
 
   // ---- frame-table checker: every frame's pins, tick by tick, against the table as written in doc/sequencer.md
@@ -197,7 +202,8 @@ module calib_rig #(
   endtask
 
   function automatic int expected_busy_cycles();
-    return (28 + 640 * frames) * (1 << pace) + 32;  // pre-reset, 4 FRAMES frames of 160 ticks, 32 window cycles
+    // pre-reset, 4 FRAMES frames of 160 ticks, the last code's cycle and 32 window cycles
+    return (28 + 640 * frames) * (1 << pace) + 33;
   endfunction
 
   function automatic real measured_ratio();
@@ -356,7 +362,37 @@ module sequencer_tb #(
             rig.timing_errors, rig.first_error));
     rig.pace = 2'd0;
 
-    // 11. reset in mid-calibration: every output back to its reset value, and it stays so until a start
+    // 11, 12. the ADC's wait at its limit, pace 0 and 1: adc_done at the clock edge 24 ticks after the one that
+    // raised adc_convert is taken (no flag, the sums as the undisturbed run's); one clock edge later, every
+    // conversion is missing (stuck, both sums 0), and each run ends on time
+    begin : adc_limit
+      int p, edges;
+      for (p = 0; p < 2; p += 1) begin
+        rig.pace = 2'(p);
+        edges = 24 * (1 << p);
+        rig.adc_mode = 4;
+        rig.adc_latency = edges;
+        rig.calibrate(cycles);
+        ok = cycles == rig.expected_busy_cycles() && rig.stuck === 1'b0 && rig.out_of_window === 1'b0 &&
+             rig.timing_errors == 0 && (p > 0 || (near(rig.d_high, ref_high, 1.0) && near(rig.d_low, ref_low, 2.0)));
+        verdict($sformatf("adc_at_limit_pace_%0d", p), ok,
+                $sformatf("adc_done %0d edges after adc_convert: d_high %0d, d_low %0d, %s, busy %0d cycles (%0d)",
+                          edges, rig.d_high, rig.d_low, flags(rig.stuck, rig.out_of_window), cycles,
+                          rig.expected_busy_cycles()));
+        rig.adc_latency = edges + 1;
+        rig.calibrate(cycles);
+        ok = cycles == rig.expected_busy_cycles() && rig.stuck === 1'b1 && rig.done === 1'b1 &&
+             rig.d_high === 24'sd0 && rig.d_low === 24'sd0 && rig.timing_errors == 0;
+        verdict($sformatf("adc_past_limit_pace_%0d", p), ok,
+                $sformatf("adc_done %0d edges after adc_convert: d_high %0d, d_low %0d, %s, busy %0d cycles (%0d)",
+                          edges + 1, rig.d_high, rig.d_low, flags(rig.stuck, rig.out_of_window), cycles,
+                          rig.expected_busy_cycles()));
+      end
+      rig.adc_mode = 0;
+      rig.pace = 2'd0;
+    end
+
+    // 13. reset in mid-calibration: every output back to its reset value, and it stays so until a start
     begin : mid_reset
       int bad, k;
       logic [2:0] at_reset;  // busy, lowg, rst just before the reset: 110 in the low range's gate

@@ -302,3 +302,42 @@ def test_noise_grouped_by_device_nets():
 def test_noise_label_of_an_unknown_path_is_the_path():
     tables = measure.spice_instances(NETLIST)
     assert measure.device_label("xchan.xbuf.xm3", tables) == "xchan.xbuf.xm3"
+
+
+# The noise row's estimate: the buffer's share from the breakdown, and the parts summed per sample, then doubled.
+def test_path_share_sums_one_block():
+    rows = measure.noise_breakdown(measure.read_raw(NOISE_RAW))
+    assert measure.path_share(rows, "xchan.xcore.xota.") == pytest.approx(70.0, abs=1e-9)
+    assert measure.path_share(rows, "xchan.xbuf.") == pytest.approx(4.0, abs=1e-9)
+    assert measure.path_share(rows, "xchan.") == pytest.approx(100.0, abs=1e-9)
+
+
+def test_path_share_of_a_missing_block_fails():
+    rows = measure.noise_breakdown(measure.read_raw(NOISE_RAW))
+    with pytest.raises(WaveformError, match="no noise source"):
+        measure.path_share(rows, "xchan.xnothere.")
+
+
+def test_noise_electrons_known_answer():
+    # 300 uV at the hold node, 400 uV of buffer: 500 uV a sample, 707.1 uV for two; with 100 uV of 2 kT/C_h
+    # sqrt(2 * 500^2 + 100^2) = 714.1 uV, at 1.5 uV per electron 476.1 e-
+    assert measure.noise_electrons(300.0, 400.0, 100.0, 1.5) == pytest.approx(476.095, abs=1e-3)
+    # the two samples double the power: 1 uV at the hold node alone is sqrt(2) e- at 1 uV/e-
+    assert measure.noise_electrons(1.0, 0.0, 0.0, 1.0) == pytest.approx(2 ** 0.5)
+    # the kT/C term is added once (it already holds both samples)
+    assert measure.noise_electrons(0.0, 0.0, 1.0, 1.0) == pytest.approx(1.0)
+
+
+def test_noise_electrons_catches_a_factor_of_two():
+    base = measure.noise_electrons(800.0, 200.0, 130.0, 1.4)
+    assert measure.noise_electrons(800.0, 200.0, 130.0, 0.7) == pytest.approx(2 * base)
+    # the buffer's part counts as much as the hold node's: swapping them changes nothing, doubling one shows
+    assert measure.noise_electrons(200.0, 800.0, 130.0, 1.4) == pytest.approx(base)
+    assert measure.noise_electrons(800.0, 400.0, 130.0, 1.4) > 1.05 * base
+
+
+@pytest.mark.parametrize("parts", [(float("nan"), 1.0, 1.0, 1.0), (1.0, 1.0, 1.0, 0.0), (1.0, -1.0, 1.0, 1.0),
+                                   (1.0, 1.0, float("inf"), 1.0), (1.0, 1.0, 1.0, -1.5), ("800", 1.0, 1.0, 1.0)])
+def test_noise_electrons_rejects_garbled_parts(parts):
+    with pytest.raises(WaveformError):
+        measure.noise_electrons(*parts)

@@ -1,9 +1,5 @@
-biasmirror_trim: trim codes 0..7 of IB_OTA and the fixed IB_BUF, with outputs at 1.1, 0.8 and 1.5 V
+biasmirror_trim: trim codes 0..7 of IB_OTA, the fixed IB_BUF and IB_REF, with outputs at 1.1, 0.8 and 1.5 V
 .include $ROOT/circuits/biasmirror.sp
-* fixture: supply, IBIAS = 1 uA as a current source from VDD, trim bits from 1.8 V logic through 200 Ohm
-* with 2 ns edges, stepping the code 0..7 every 7.5 us; both outputs held by sources at 1.1 V, then 0.8 V,
-* then 1.5 V in each code (the OTA's and the buffer's PMOS diode levels); currents read at the plateau ends.
-* Gear integration: trapezoidal rings (+-8%, alternate points) on the 200 Ohm trim-pin nodes.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 1u
@@ -15,12 +11,37 @@ Vt2 t2s 0 PWL(0 0 30.000u 0 30.002u {vdd})
 Rt2 t2s t2 200
 Vota ota 0 PWL(0.000u 1.1 2.500u 1.1 2.510u 0.8 5.000u 0.8 5.010u 1.5 7.490u 1.5 7.500u 1.1 10.000u 1.1 10.010u 0.8 12.500u 0.8 12.510u 1.5 14.990u 1.5 15.000u 1.1 17.500u 1.1 17.510u 0.8 20.000u 0.8 20.010u 1.5 22.490u 1.5 22.500u 1.1 25.000u 1.1 25.010u 0.8 27.500u 0.8 27.510u 1.5 29.990u 1.5 30.000u 1.1 32.500u 1.1 32.510u 0.8 35.000u 0.8 35.010u 1.5 37.490u 1.5 37.500u 1.1 40.000u 1.1 40.010u 0.8 42.500u 0.8 42.510u 1.5 44.990u 1.5 45.000u 1.1 47.500u 1.1 47.510u 0.8 50.000u 0.8 50.010u 1.5 52.490u 1.5 52.500u 1.1 55.000u 1.1 55.010u 0.8 57.500u 0.8 57.510u 1.5 59.990u 1.5 60.000u 1.1)
 Vbuf buf 0 PWL(0.000u 1.1 2.500u 1.1 2.510u 0.8 5.000u 0.8 5.010u 1.5 7.490u 1.5 7.500u 1.1 10.000u 1.1 10.010u 0.8 12.500u 0.8 12.510u 1.5 14.990u 1.5 15.000u 1.1 17.500u 1.1 17.510u 0.8 20.000u 0.8 20.010u 1.5 22.490u 1.5 22.500u 1.1 25.000u 1.1 25.010u 0.8 27.500u 0.8 27.510u 1.5 29.990u 1.5 30.000u 1.1 32.500u 1.1 32.510u 0.8 35.000u 0.8 35.010u 1.5 37.490u 1.5 37.500u 1.1 40.000u 1.1 40.010u 0.8 42.500u 0.8 42.510u 1.5 44.990u 1.5 45.000u 1.1 47.500u 1.1 47.510u 0.8 50.000u 0.8 50.010u 1.5 52.490u 1.5 52.500u 1.1 55.000u 1.1 55.010u 0.8 57.500u 0.8 57.510u 1.5 59.990u 1.5 60.000u 1.1)
-X1 vdd vss ibias t0 t1 t2 ota buf biasmirror
+Vref ref 0 1.1
+X1 vdd vss ibias t0 t1 t2 ota buf ref biasmirror
 .option method=gear
 .control
 set num_threads=1
-save i(vota) i(vbuf) i(vdd) i(vss) v(ibias) v(x1.nc)
+save i(vota) i(vbuf) i(vref) i(vdd) i(vss) v(ibias) v(x1.nc)
 tran 5n 60u 0 20n
+meas tran ir_0 find i(vref) at=7.400u
+let ir = -ir_0*1e6
+echo "ib_ref_ua_0 = $&ir"
+meas tran ir_1 find i(vref) at=14.900u
+let ir = -ir_1*1e6
+echo "ib_ref_ua_1 = $&ir"
+meas tran ir_2 find i(vref) at=22.400u
+let ir = -ir_2*1e6
+echo "ib_ref_ua_2 = $&ir"
+meas tran ir_3 find i(vref) at=29.900u
+let ir = -ir_3*1e6
+echo "ib_ref_ua_3 = $&ir"
+meas tran ir_4 find i(vref) at=37.400u
+let ir = -ir_4*1e6
+echo "ib_ref_ua_4 = $&ir"
+meas tran ir_5 find i(vref) at=44.900u
+let ir = -ir_5*1e6
+echo "ib_ref_ua_5 = $&ir"
+meas tran ir_6 find i(vref) at=52.400u
+let ir = -ir_6*1e6
+echo "ib_ref_ua_6 = $&ir"
+meas tran ir_7 find i(vref) at=59.900u
+let ir = -ir_7*1e6
+echo "ib_ref_ua_7 = $&ir"
 meas tran io11_0 find i(vota) at=2.400u
 meas tran ib11_0 find i(vbuf) at=2.400u
 meas tran io08_0 find i(vota) at=4.900u

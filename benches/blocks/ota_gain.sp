@@ -1,12 +1,8 @@
 ota_gain: OTA DC open-loop gain against output level (review item R10) and input capacitance
 .include $ROOT/circuits/ota.sp
-* One fixture per output level, all in one run. In each: IB sunk at 2 uA (TRIM 3) as the bias mirror does;
-* a fixture-only servo holds OUT at LVL (plus the offset) at DC: INN follows OUT - LVL + INP through a 1 GH
-* inductor; above a few uHz the loop is open and a 1 F capacitor drives INN from the common AC source.
-* SUM carries 2.1 pF (photodiode + test unit); OUT carries the hold MIM (0.5 pF) and 0.5 pF. Vin (0 V) carries
-* the current into the OTA's INN pin alone, for its input capacitance at 100 kHz.
 .subckt gfix vdd inp acin out params: lvl=0.4
 Iib ib 0 DC 2u
+Iibr ibr 0 DC 2u
 Bsv fb 0 V = V(out) - {lvl} + V(inp)
 Lsv fb inn 1G
 Csv inn acin 1
@@ -14,7 +10,7 @@ Csum inn 0 2.1p
 XCh out 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 m=5
 Cout out 0 0.5p
 Vin inn innp DC 0
-Xota vdd 0 inp innp out ib ota
+Xota vdd 0 inp innp out ib ibr ota
 .ends gfix
 Vdd vdd 0 {vdd}
 * VREF pin through 1 kOhm with its 10 nF decoupler.

@@ -12,7 +12,8 @@ Cref inp 0 10n
 * (a 0.1 pF x 0.1 V packet, OUT steps 0.1 V: small-signal, no slewing). RST and the step through 200 Ohm.
 Vddt vddt 0 {vdd}
 Iibt ibt 0 DC 2u
-Xt vddt 0 inp sumt outt ibt ota
+Iibrt ibrt 0 DC 2u
+Xt vddt 0 inp sumt outt ibt ibrt ota
 Cpdt sumt 0 2p
 XCtt sumt vtt sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCft sumt outt sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
@@ -30,7 +31,8 @@ Clt outt 0 0.5p
 * against the level 8 us after it (a slow booster doublet would show as a tail that the 2 us windows keep).
 Vdds vdds 0 {vdd}
 Iibs ibs 0 DC 2u
-Xs vdds 0 inp sums outs ibs ota
+Iibrs ibrs 0 DC 2u
+Xs vdds 0 inp sums outs ibs ibrs ota
 Cpds sums 0 2p
 XCts sums vts sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCfs sums outs sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
@@ -49,7 +51,8 @@ Cl on 0 0.5p
 * reset: unit 0 across SUM-OUT and the reset switch closed (gate at VDD)
 .subckt fx_reset vdd inp oa on
 Iib ib 0 DC 2u
-Xo vdd 0 inp sum oa ib ota
+Iibr ibr 0 DC 2u
+Xo vdd 0 inp sum oa ib ibr ota
 Cpd sum 0 2p
 XCt sum 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCf sum on sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
@@ -61,7 +64,8 @@ Xl on fx_load
 * transient can ring on that node and stall (met with one mismatch draw); through 1 GOhm it loads nothing.
 .subckt fx_int vdd inp oa on params: nf=1 mid=0
 Iib ib 0 DC 2u
-Xo vdd 0 inp sum oa ib ota
+Iibr ibr 0 DC 2u
+Xo vdd 0 inp sum oa ib ibr ota
 Cpd sum 0 2p
 XCt sum 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCf sum on sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 m={nf}

@@ -1,13 +1,6 @@
 ota_trim: OTA high-gain settling (tau_h, 0.4 V step) at each TRIM code 0..7, biased through the bias mirror
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/biasmirror.sp
-* One fixture per code, side by side: its own bias mirror (IBIAS 1 uA from VDD through the pad's 1 kOhm and 2 pF,
-* as in benches/fixture.sp; trim pins held at the code through 200 Ohm; IB_BUF into a copy of the buffer's bias
-* diode; 10 fF of wire on each bias line, as in channel.sp) and its own OTA in ota_step's high-gain fixture: SUM
-* with the photodiode (2 pF), the test unit (MIM, its plate stepped through 200 Ohm), unit 0 across SUM-OUT and
-* the reset NMOS; OUT loaded with the hold MIM (0.5 pF) plus 0.5 pF (bank bottom plates, buffer input).
-* Sequence: reset released at 3 us; the plate falls 0.1 V at 10 us (OUT +0.1 V, tau_h as in ota_step) and rises
-* back at 22 us; it falls 0.4 V at 34 us (OUT +0.4 V, a falling injection's step) and rises back at 52 us.
 Vdd vdd 0 {vdd}
 Vref vrefp 0 DC 0.40
 Rref vrefp inp 1k
@@ -25,12 +18,13 @@ Vt2 t2d 0 {vdd*floor(code/4)}
 Rt0 t0d t0 200
 Rt1 t1d t1 200
 Rt2 t2d t2 200
-Xb vdd 0 ibias t0 t1 t2 ibo ibb biasmirror
+Xb vdd 0 ibias t0 t1 t2 ibo ibb ibr biasmirror
 Cwo ibo 0 10f
 Cwb ibb 0 10f
+Cwr ibr 0 10f
 XMbd ibb ibb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Vm ib ibo 0
-Xo vdd 0 inp sum out ib ota
+Xo vdd 0 inp sum out ib ibr ota
 Cpd sum 0 2p
 XCt sum vt sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCf sum out sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
@@ -51,6 +45,14 @@ X7 vdd inp rstd stpd fx code=7
 .option method=gear reltol=1e-4
 .save v(x0.out) v(x1.out) v(x2.out) v(x3.out) v(x4.out) v(x5.out) v(x6.out) v(x7.out)
 + i(v.x0.vm) i(v.x1.vm) i(v.x2.vm) i(v.x3.vm) i(v.x4.vm) i(v.x5.vm) i(v.x6.vm) i(v.x7.vm)
++ v(x0.xo.f2) v(x0.xo.nbr)
++ v(x1.xo.f2) v(x1.xo.nbr)
++ v(x2.xo.f2) v(x2.xo.nbr)
++ v(x3.xo.f2) v(x3.xo.nbr)
++ v(x4.xo.f2) v(x4.xo.nbr)
++ v(x5.xo.f2) v(x5.xo.nbr)
++ v(x6.xo.f2) v(x6.xo.nbr)
++ v(x7.xo.f2) v(x7.xo.nbr)
 
 .control
 set num_threads=1
@@ -67,6 +69,12 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran ib_$k avg i(v.x{$k}.vm) from=8u to=9.9u
   let ib_ua = ib_$k*1e6
   echo "ib_ota_ua_t$k = $&ib_ua"
+  meas tran fold_$k find v(x{$k}.xo.f2) at=9.9u
+  meas tran nbr_$k find v(x{$k}.xo.nbr) at=9.9u
+  let fv = fold_$k
+  let nv = nbr_$k
+  echo "fold_v_t$k = $&fv"
+  echo "nbr_v_t$k = $&nv"
   let tau = 0
   let serr = 0
   let settle = 0

@@ -3,8 +3,10 @@
 * Five channels, each with its own bias pin, logic pins and loads; the VREF and VTEST pins (1 kOhm, 10 nF) and
 * the trim pins are shared. RST is low, TEST and SH high (bottom plate on VTEST, S/H tracking), as between a
 * frame's samples. SUM (pd*) is held at DC by a fixture servo: a 1 GH inductor from a source at
-* V(ctia) - LVL + V(vref), so the CTIA sits at LVL plus its offset; above a few uHz the servo is open and SUM is
-* driven from acin through 1 F, through a 0 V meter.
+* V(vref) + 0.05 tanh((V(ctia) - LVL) / 0.05), so the CTIA sits at LVL plus its offset (the tanh, of unit slope
+* there, keeps SUM within 50 mV of VREF, where the OTA has one operating point: a plain V(ctia) - LVL + V(vref)
+* let the operating point settle with the CTIA at -0.19 V); above a few uHz the servo is open and SUM is driven
+* from acin through 1 F, through a 0 V meter.
 *   a, b, c: high gain, CTIA at 0.5, 0.65 and 0.8 V (the high-gain injection's span): open-loop gain at 1 Hz
 *   h, l: high and low gain, CTIA at 0.6 V, tied to AC ground by 1 F: capacitance at SUM at 100 kHz
 .param vtest=0.40
@@ -31,7 +33,7 @@ Rtesta hi testa 200
 Cpda pda 0 2p
 Cadca outa 0 2p
 Xca vdd 0 iba t0 t1 t2 vref vtest pda rsta lga sha testa outa channel
-Bsva fba 0 V = V(xca.ctia) - 0.5 + V(vref)
+Bsva fba 0 V = V(vref) + 0.05*tanh((V(xca.ctia) - 0.5)/0.05)
 Lsva fba pda 1G
 Csva acin ma 1
 Vma ma pda 0
@@ -46,7 +48,7 @@ Rtestb hi testb 200
 Cpdb pdb 0 2p
 Cadcb outb 0 2p
 Xcb vdd 0 ibb t0 t1 t2 vref vtest pdb rstb lgb shb testb outb channel
-Bsvb fbb 0 V = V(xcb.ctia) - 0.65 + V(vref)
+Bsvb fbb 0 V = V(vref) + 0.05*tanh((V(xcb.ctia) - 0.65)/0.05)
 Lsvb fbb pdb 1G
 Csvb acin mb 1
 Vmb mb pdb 0
@@ -61,7 +63,7 @@ Rtestc hi testc 200
 Cpdc pdc 0 2p
 Cadcc outc 0 2p
 Xcc vdd 0 ibc t0 t1 t2 vref vtest pdc rstc lgc shc testc outc channel
-Bsvc fbc 0 V = V(xcc.ctia) - 0.8 + V(vref)
+Bsvc fbc 0 V = V(vref) + 0.05*tanh((V(xcc.ctia) - 0.8)/0.05)
 Lsvc fbc pdc 1G
 Csvc acin mc 1
 Vmc mc pdc 0
@@ -76,7 +78,7 @@ Rtesth hi testh 200
 Cpdh pdh 0 2p
 Cadch outh 0 2p
 Xch vdd 0 ibh t0 t1 t2 vref vtest pdh rsth lgh shh testh outh channel
-Bsvh fbh 0 V = V(xch.ctia) - 0.6 + V(vref)
+Bsvh fbh 0 V = V(vref) + 0.05*tanh((V(xch.ctia) - 0.6)/0.05)
 Lsvh fbh pdh 1G
 Csvh acin mh 1
 Vmh mh pdh 0
@@ -92,7 +94,7 @@ Rtestl hi testl 200
 Cpdl pdl 0 2p
 Cadcl outl 0 2p
 Xcl vdd 0 ibl t0 t1 t2 vref vtest pdl rstl lgl shl testl outl channel
-Bsvl fbl 0 V = V(xcl.ctia) - 0.6 + V(vref)
+Bsvl fbl 0 V = V(vref) + 0.05*tanh((V(xcl.ctia) - 0.6)/0.05)
 Lsvl fbl pdl 1G
 Csvl acin ml 1
 Vml ml pdl 0

@@ -18,10 +18,12 @@ Vsh_drv sh_drv 0 PWL(0 {vdd} 3e-06 {vdd} 3.002e-06 0 3.8e-06 0 3.802e-06 {vdd} 6
 Rsh   sh_drv sh 200
 Xsh   vdd 0 ctia hold sh sh
 Xbuf  vdd 0 hold out ib_buf buffer
-Xbias vdd 0 ibias t0 t1 t2 ib_ota ib_buf biasmirror
+Xbias vdd 0 ibias t0 t1 t2 ib_ota ib_buf ib_ref biasmirror
 Rota  ib_ota vdd 1k
+XMref ib_ref ib_ref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ IB_REF's load: a copy of the OTA's fold-reference diode (XM30)
 cw_hold hold 0 5f
 cw_ibb  ib_buf 0 10f
+cw_ibr  ib_ref 0 10f
 Cadc  out 0 2p
 .option reltol=1e-4 method=gear
 .control

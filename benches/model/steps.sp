@@ -2,9 +2,11 @@
 .param trim=3
 * 0-3 us reset; RST falls at 3 us (high gain); TEST falls at 6 us (0.4 V injection); RST rises at 12 us;
 * LOWG rises at 13 us and TEST at 13.1 us (mid-reset); RST falls at 15 us (low gain); TEST falls at 18 us;
-* RST rises at 22 us. SH stays high (tracking): the CTIA carries the S/H's load as in the frames' slopes.
-Vrst_drv  rst_drv  0 PWL(0 {vdd} 3u {vdd} 3.002u 0 12u 0 12.002u {vdd} 15u {vdd} 15.002u 0 22u 0 22.002u {vdd})
-Vlowg_drv lowg_drv 0 PWL(0 0 13u 0 13.002u {vdd})
+* RST rises at 22 us; RST falls at 24 us (low gain, no charge); LOWG falls at 26 us and rises at 28 us with the
+* gate open (the range switches' charge into SUM); RST rises at 30 us. SH stays high (tracking): the CTIA carries
+* the S/H's load as in the frames' slopes.
+Vrst_drv  rst_drv  0 PWL(0 {vdd} 3u {vdd} 3.002u 0 12u 0 12.002u {vdd} 15u {vdd} 15.002u 0 22u 0 22.002u {vdd} 24u {vdd} 24.002u 0 30u 0 30.002u {vdd})
+Vlowg_drv lowg_drv 0 PWL(0 0 13u 0 13.002u {vdd} 26u {vdd} 26.002u 0 28u 0 28.002u {vdd})
 Vsh_drv   sh_drv   0 {vdd}
 Vtest_drv test_drv 0 PWL(0 {vdd} 6u {vdd} 6.002u 0 13.1u 0 13.102u {vdd} 18u {vdd} 18.002u 0)
 Ipd_src   pd_src   0 0
@@ -21,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(xchan.ctia) v(rst) v(lowg) v(test) v(vref) i(vcref)
-tran 2n 24u
+tran 2n 31u
 meas tran cunit_q integ i(vcref) from=0 to=1u
 let cunit = -cunit_q
 print cunit

@@ -29,7 +29,8 @@ datasheet is `doc/datasheet.md`.
                   |         |          PMOS pair)                  |           |    gate, C_h 0.5 pF)  input)
                   | testunit: 0.1 pF, plate VSS <-> VTEST (TEST)   |           |
                   +------------------------------------------------------------+
- IBIAS (1 uA) -> biasmirror -> IB_OTA = 0.5 uA x (1 + TRIM) (x8 in the OTA), IB_BUF = 1 uA
+ IBIAS (1 uA) -> biasmirror -> IB_OTA = 0.5 uA x (1 + TRIM) (x8 in the OTA), IB_BUF = 1 uA,
+                               IB_REF = 2 uA (untrimmed: the OTA's gain boosters' fold level)
  Controls RST, LOWG, SH, TEST, TRIM0..2: 1.8 V logic pins; each block makes its own complements and non-overlap.
 
  sequencer (rtl/sequencer.sv, 20 MHz) --RST, LOWG, SH, TEST--> channel --OUT--> 12-bit ADC --code, done--> sequencer
@@ -94,7 +95,7 @@ tracks again at 2.4 us; the LED pulse (T = 2 us) from 2.5 us; sample 2 when SH f
 in reset. Injection frames keep TEST high through reset: a falling frame drops TEST at 2.5 us (+Q/C_f),
 a rising frame drops it at 0.1 us and raises it at 2.5 us (-Q/C_f); D = falling - rising in each range, and the
 range ratio is D_high / D_low. The frame stretches by 2^pace at low trim codes (TRIM 0: pace 2; TRIM 1 and 2:
-pace 1; TRIM 3 to 7: pace 0; doc/trim.md); high gain holds at TRIM 0 to 5. The sequencer runs the calibration
+pace 1; TRIM 3 to 7: pace 0; doc/trim.md); both ranges hold at every code. The sequencer runs the calibration
 (doc/sequencer.md); the model (doc/model.md) stands for the channel in a chip's top-level simulation. Pins, timing,
 characteristics and curves: doc/datasheet.md.
 

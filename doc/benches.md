@@ -29,7 +29,11 @@ default 3), and places the channel on the nodes named there.
   (10 ns) / 0.0211 (20 ns), ctia_match_err_pct 0.0021 / 0.0016 / 0.0018, d_low_mv 38.197 / 38.203 / 38.201;
   function gain_err_high_pct -0.4486 / - / -0.4480, gain_err_low_pct -0.4717 / - / -0.4726; linearity err_pct
   0.0217 / - / 0.0216. The ratio bench took 138 s / 61 s / 33 s of CPU. The differences (<= 0.02% of the ratio,
-  6 uV on a 38 mV low-gain result) are a twentieth of the rows' margins. The core's own bench (benches/core.sp,
+  6 uV on a 38 mV low-gain result) are a twentieth of the rows' margins. The same comparison at ff_hot, the
+  corner with the ratio row's largest figure (`signoff sim signoff/houlux.toml ratio --corner ff_hot --samples 0`
+  of 2026-12-21, 04:25 and 04:27 UTC, on commit 5bcf982, extracted core, once with each cap): match_err_pct 0.0926 (2 ns) /
+  0.0848 (20 ns), ctia_match_err_pct 0.0393 / 0.0399, hold_match_err_pct 0.0497 / 0.0414, d_low_mv 38.206 /
+  38.203, d_high_mv 802.00 / 801.99: the 20 ns cap moves the ratio by 0.008% there. The core's own bench (benches/core.sp,
   signoff/core.toml) keeps the 2 ns cap: it reads the CTIA output directly, 10 ns before each SH edge, and with
   the 20 ns cap its low-gain falling injection read 16 uV off (19.082 against 19.098 mV at tt; core_ratio_match
   0.041% against 0.0021%; the reset step's overshoot 0.61% against 0.17%), in a bench that takes under a minute.
@@ -50,14 +54,27 @@ default 3), and places the channel on the nodes named there.
   next. linear_v: scanning up from reset, the level above reset at the top of the last step before the first
   step more than 1% away from the mean of the steps starting 0.2..0.4 V above reset.
 - **noise**: dark input-referred noise in high gain, a .noise estimate (ngspice has no periodic noise analysis, and
-  its devices are silent in transient). Integrate configuration: RST = 0, LOWG = 0, S/H tracking, TEST high; the
-  DC point is held by a 1 GH inductor across unit 0 (SUM to the OTA output; open above 20 Hz).
-  v_out = output noise at OUT, 1 kHz to 1 GHz, rms; gain = |V(OUT) / V(VTEST pin node)| at 1 kHz / C_test (C_test
-  measured on a unit of the same drawing), read at the pin node, not through its 1 kOhm and 10 nF; hold = 2 kT / C_h
-  for the second sample's hold capacitor (C_h = 5 units; the tracked .noise already holds one kT/C_h, so the total
-  counts it twice over: conservative); electrons = sqrt(2 v_out^2 + 2 kT / C_h) / gain. The deck also writes the
-  integrated noise of every device, and the post-script prints the largest shares of the output noise power,
-  thermal and flicker apart.
+  its devices are silent in transient), read as the specification defines it. Integrate configuration: RST = 0,
+  LOWG = 0, S/H tracking, TEST high; the DC point is held by a 1 GH inductor across unit 0 (SUM to the OTA output;
+  open above 20 Hz). Two .noise runs, 1 kHz to 1 GHz, rms: v_out_uv at OUT (the ADC input), and v_hold_uv at the
+  hold node in track, which is what the S/H holds when SH falls (CTIA, S/H switches and bias, before the buffer).
+  The buffer's own noise, buffer_uv, is the buffer's devices' share of the noise at OUT (from the breakdown that the
+  deck writes; the post-script sums the devices under `xchan.xbuf.`). A sample holds v_hold and the buffer adds
+  buffer_uv when the ADC reads it, uncorrelated, and the two samples of the CDS result double that power; the
+  hold capacitor's 2 kT / C_h (hold_ktc_uv, C_h = 5 units, C_test measured on a unit of the same drawing) is added
+  once; gain (uv_per_e) = |V(OUT) / V(VTEST pin node)| at 1 kHz / C_test, read at the pin node, not through its
+  1 kOhm and 10 nF. electrons = sqrt(2 (v_hold^2 + buffer_uv^2) + 2 kT / C_h) / gain, computed by the post-script
+  (`houlux.measure.noise_electrons`), which also prints each part in electrons (hold_e, buffer_e, hold_ktc_e).
+  The S/H switches' own noise is small at both nodes: sh_at_out_uv (~5 uV: the buffer's few-MHz closed loop
+  passes little of the switches' ~300 MHz band) and sh_at_hold_uv (22..25 uV at 85 C, against ~100 uV for a full
+  kT/C_h), both from the breakdowns that the deck writes. So the tracked noise does not already hold
+  a full kT/C_h, and the 2 kT / C_h term is added in full, as the specification writes it. Until this reading
+  (runs of 2026-12-21, schematic) the estimate took the output noise at OUT alone, sqrt(2 v_out^2 + 2 kT / C_h) /
+  gain, which missed that the hold node carries more noise than OUT (the buffer filters it; the ADC reads what
+  C_h held): 707 e- against 863 e- at tt, 85 C, and 706 against 882 e- at ss_hot on the same circuits; with the
+  buffer's third cut and the OTA of md5 5ae05a2d..., 895 e- (tt) and 919 e- (ss_hot), where the old reading gives
+  807 and 806 (`signoff sim signoff/houlux.toml noise --corner tt,ss_hot --schematic`; the core's layout was being
+  redrawn, so these runs are schematic, not extracted). The post-script prints the largest shares of the output noise power at OUT by device, thermal and flicker apart.
 - **offset**: the channel held in reset (RST = 1, high gain, S/H tracking, TEST high), TRIM 3 (TRIM sets the bias;
   it trims no offset: the channel is untrimmed). detector_mv = |V(SUM) - V(VREF)| at the end of a 20 us transient;
   the row draws 30 fixed-seed mismatch samples.

@@ -55,8 +55,10 @@ samples. Reset level: VREF plus the OTA's offset (3.8 mV worst of 30 mismatch sa
 
 **Trim code and pace.** A lower code saves power and slows the high-gain loop (tau_h), so the frame must stretch.
 The pace for each code holds 8 tau_h in the frame's shortest window at the worst corner, with tau_h 9.2% longer
-for mismatch (doc/trim.md). High gain holds its gain at TRIM 0 to 5 only: at codes 6 and 7 the OTA's fold level
-rises above the reset level at 85 C and the high-gain loop loses its gain (listed under "Not met", below).
+for mismatch (doc/trim.md). Both ranges hold at every code: the OTA's gain boosters hold the folding nodes at a level
+made from IB_REF, which no trim bit moves (doc/ota.md), so the OTA keeps at least 91.8 dB of gain over OUT 0.40 to
+1.20 V at every code and corner (block bench, schematic), and the ratio and function rows run at TRIM 7 as at TRIM 3
+(characteristics, below).
 
 <!-- trim: begin (doc/results.py) -->
 Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the same table for the plot.
@@ -186,10 +188,6 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 Not met:
 - **Noise, stretch row**: 650 e- asked; the extracted channel gives ~736 e- at 85 C (three recorded attempts on the
   OTA, doc/failures.md 20 to 22). The locked row (1000 e-) is met.
-- **High gain at TRIM 6 and 7 at 85 C**: the high-gain loop's step falls 5.2% (TRIM 6) and 15.2% (TRIM 7) short at
-  ss_hot, 3.6% (TRIM 7) at ff_hot (block bench, schematic): the OTA's fold level follows the trimmed bias above the
-  reset level. Use TRIM 0 to 5 for high gain; codes 6 and 7 serve low gain (the linearity_fast stretch row runs
-  TRIM 7 in low gain). Not fixed in this build (signoff/pending).
 - **Buffer settling budget**: a 5 mV step settles to 50 uV in 324 to 459 ns (budget 300 ns) and 1 V recovers in
   1.17 to 1.60 us (budget 1 us); the frame's 0.3 us ADC read and 1.4 us reset leave the rows met, but a faster ADC
   read would not (signoff/pending, three recorded attempts).

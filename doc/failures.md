@@ -238,8 +238,8 @@ OTA), and Magic's C-only extraction of those runs.
    (TRIM 7) short at ss_hot, 3.6% (TRIM 7) at ff_hot (ota_trim, schematic). The fold level nbs, set by
    Vgs(XM16) - Vgs(XM14) with both currents trimmed, rises with the bias (0.459 V at TRIM 7, ss_hot) above the
    reset level (0.418 V), and the output's NMOS cascode loses its headroom. Not fixed in this build: the fix (a
-   fold reference from an untrimmed current) changes the drawn OTA. Open in signoff/pending; the datasheet gives
-   high gain at TRIM 0 to 5 only.
+   fold reference from an untrimmed current) changes the drawn OTA. Open in signoff/pending; the datasheet gave
+   high gain at TRIM 0 to 5 only. Mended in the next build: the boosters' fold level from IB_REF (58 to 61).
 56. **A planted pace slip was not caught**: the TRIM 0 ratio bench at pace 0 (the fixed frame) read 0.439% at tt
    and 0.352% at ff_hot, inside the 0.5% limit, because the unsettled injection (~4% short on the rising frame)
    and the light slopes (~1.3% low) partly cancel; the plan's estimate of ~1.2% was not reproduced. That slip was
@@ -249,3 +249,57 @@ OTA), and Magic's C-only extraction of those runs.
    its low-gain falling injection 16 uV off and the reset step's overshoot 0.61% against 0.17% (sign-off run of
    01:54 UTC). The whole-channel benches, read at the buffer output, moved by at most 0.02% of the ratio
    (doc/benches.md). Fix: the core bench keeps the 2 ns cap (it runs in under a minute).
+
+## Every trim code: the fold reference and the boosters' loops (circuits/ota.sp, benches/blocks/ota_gain_trim.sp, houlux/boosters.py)
+58. **The fixed fold reference with the first build's sinks missed the sinks' budget at TRIM 7**: with the boosters on
+   nbr (the replica on IB_REF, XM33 W 1.2) and the sinks still W 18 / L 8, at ss_hot the sinks' Vdsat at 20 uA read
+   0.292 V against a fold level of 0.333 V (41 mV, budget 50), and the OTA's gain at OUT 0.40 V fell to 78.0 dB at TRIM
+   7 (the output cascode's Vds 67 mV against its Vdsat 80 mV; ota_gain_trim, schematic). Cause: the fold level was
+   still TRIM 3's, too close to the reset level for TRIM 7's cascode current, and the sinks too narrow for 20 uA.
+   Fix: XM33 W 1.35 (nbr ~25 mV lower) and sinks W 30 (their bias devices XM15, XM17, XM35 W 6): Vdsat 0.226 V
+   under a 0.308 V fold at ss_hot, 0.223 under 0.292 V at ff_hot; gain >= 91.8 dB at every code.
+59. **A first resizing (sinks W 26, XM33 W 1.5) left 36 mV at ff_hot** (Vdsat 0.239 V under a 0.275 V fold): the fold
+   had moved down with the replica more than the sinks' Vdsat. Fix: the step above (W 30, XM33 1.35).
+60. **The gain boosters' loops had 31.6 to 50.1 deg at tt** (schematic, houlux/boosters.py; the review's probe read
+   40 to 46 deg): the booster's crossover (~21 MHz) sat above its loop's second pole, the folding node's (the
+   cascode's gm over ~0.4 pF, ~13 MHz). A quarter of the booster's tail current (W 4 -> 1) moved the crossover only
+   to 14 MHz (42.8 to 61.9 deg): the booster's output node is mostly the cascode's gate, whose capacitance stays.
+   Fix: a MOS capacitor on each booster output (nfet W 3 / L 3, ~0.08 pF in inversion): 67 deg or more at every
+   corner (schematic), 72.7 deg or more extracted at tt and ss_hot.
+61. **Booster tails on the untrimmed IB_REF cost TRIM 0 its booster margin**: 54.2 deg at ss_hot and 55.2 deg at tt
+   (reset, booster 1), since at TRIM 0 the cascodes' gm (the booster loop's second pole) is a quarter of TRIM 3's
+   while the booster's gm stayed. Fix: the tails back on the trimmed IB (the fold reference alone is untrimmed):
+   74.4 deg or more at TRIM 0, 59.9 deg or more at TRIM 7.
+62. **The booster bench's first TRIM 0 run read TRIM 3's figures**: its deck set `.param trim=3` after signoff's
+   header, and the last .param wins in ngspice. Fix: the deck takes the code from SIGNOFF_TRIM (signoff's `at`), 3
+   when none is given.
+63. **ota_trim's first fold-level print failed**: `echo "$&fold_$k"` reads a vector named `fold_`. Fix: copy into a
+   plain vector first (`let fv = fold_$k`).
+
+## The drawn core again: the fold reference's devices and the review's layout faults (layout/, doc/core_layout.md)
+64. **The sinks at W 30 as two 15 um fingers**: at INN y 40 the bottom double row lacked 1.43 um, and once it fitted
+   Magic gave 3 LU.2 errors (a 15 um finger reaches more than 15 um from its tap). Fix: INN may sit higher, and the
+   sinks are 2-finger segments of 7.5 um; the tops' VDD rail was shortened and the mirror row's VDD rail extended left
+   so its column still lands.
+65. **f1 and f2 columns moved out of the quad without touching the tracks**: PD-f1 / VREF-f2 still 1.35 / 2.07 fF,
+   from the track order in the pair's channel. Fix: a mirrored track order in the two halves. Two other orders failed:
+   f1 and f2 on adjacent tracks (f1-f2 10.8 fF), and INN, f1, INP, f2 (PD-f1 1.32 fF); an empty track between f1 and
+   f2 brought f1-f2 to 7.1 fF.
+66. **Trailing empty tracks grew the OTA to 80.34 um** (its region is 80 um tall). Fix: XM18 drawn as 10 x 2.
+67. **The first SUM floor shorted VSS to PD in LVS**: `wire()` extends w/2 past each end and ran into the switch
+   risers. Fix: boxes. The guard ring's contacts were off the 5 nm grid; fixed by snapping.
+68. **The first net trace in layout/figures.py joined OUT and PD**: a via3 over capm lands on the top plate, not on
+   met3. Fix: via3 split by capm.
+
+## The model's VREF and LOWG pins, the sequencer's ADC limit and its parameters (rtl/, houlux/model.py, benches/model/)
+69. **ac.sp found a false operating point on the redrawn OTA**: the 0.8 V servo settled with the CTIA at -0.19 V
+   (a_ota 41 dB, gain_err 16.9%): the servo could pull SUM about 0.6 V below VREF. Fix: the servo goes through
+   0.05 tanh(), and the bench fails if any servo's CTIA is more than 1 mV off its aim. Source stepping (gminsteps=0)
+   ran over 8 minutes and was abandoned.
+70. **vref.sp's first phase check failed**: |imag| < 1e-3 real, while the loop gain at 10 kHz leaves ~0.01 rad.
+   Fix: the magnitude, with |imag| < 3% of it.
+71. **LOWG falling mid-gate was assumed to leave OUT continuous**: the transistors jump about +30 mV (+30.14 mV at
+   tt), ~3.3 fC of the range switch's channel charge into SUM with 0.1 pF of feedback left. Fix: the model adds the
+   measured charge q_lowg_fall (steps.sp's no-charge gate).
+72. **LOWG rising: charge sharing alone left 2.16 mV of error**; Y's extracted 22 fF to the rest (c_y) brought it to
+   1.44 mV, and 0.42 mV on the current buffer (what is left is not explained yet).

@@ -15,8 +15,10 @@ pair). This note says how it works, what its benches cover and what the flow gav
   code 1 of a falling frame, the other way round in a rising frame. So `d_high` and `d_low` are the sums of
   falling less rising results (code 2 - code 1), in codes: about +1820 codes a high-gain pair and +87 a low-gain
   pair at VTEST = 0.40 V.
-- After the last frame, 32 cycles compute the window products (below), then `busy` falls and `done` rises; the
-  results and flags hold until the next `start`. `rst_n` low puts every output back to its reset value at once.
+- After the last frame, one cycle in which the last frame's code 2 may still come (its wait ends there, below),
+  then 32 cycles compute the window products (below); then `busy` falls and `done` rises, (28 + 640 FRAMES) x
+  2^pace + 33 cycles after `start`. The results and flags hold until the next `start`. `rst_n` low puts every
+  output back to its reset value at once.
 
 ## Frame table
 Ticks of 50 ns x 2^pace (pace 0: the times of the transistor benches, `benches/frames.py`), from the RST fall.
@@ -41,11 +43,14 @@ A frame is 8 us at pace 0, so a whole calibration at FRAMES = 1024 is 4096 frame
 registers that follow the tick counter one clock later, so every edge keeps the table's spacing exactly.
 
 ## ADC handshake
-`adc_convert` is a one-cycle pulse 6 ticks after each SH fall; the code is taken on the cycle where `adc_done` is
-high, whatever the latency. An `adc_done` that has not come 24 ticks after its `adc_convert` (1.2 us at pace 0,
-before the next conversion and before the frame ends) counts as a missing conversion: the code is left out of the
-sum and `stuck` is raised, and the frame goes on with its timing, so a silent ADC never hangs a calibration. A
-late `adc_done`, or one with no conversion out, is ignored.
+`adc_convert` is a one-cycle pulse 6 ticks after each SH fall; the code is taken at the clock edge where `adc_done`
+is high, whatever the latency up to the limit. The limit is 24 ticks (1.2 us at pace 0, 24 x 2^pace clocks): an
+`adc_done` seen at any clock edge up to and including the one 24 ticks after the edge that raised `adc_convert` is
+taken; one not there by then counts as a missing conversion: the code is left out of the sum and `stuck` is
+raised, and the frame goes on with its timing, so a silent ADC never hangs a calibration. A late `adc_done`, or
+one with no conversion out, is ignored. Code 1's wait ends at tick 70, before code 2's conversion; code 2's ends
+on the first tick after the frame (the next frame's RST fall, or the window's first cycle after the last frame),
+so each code's range and sign are taken with its `adc_convert`, not read when the code comes.
 
 ## Counters and widths
 | register | bits | why |
@@ -53,10 +58,12 @@ late `adc_done`, or one with no conversion out, is ignored.
 | pre | 3 | clock cycles in a tick, up to 2^3 at pace 3 |
 | t | 8 | tick in the frame, 0..159 (and 0..27 in the pre-reset) |
 | f | 11 | frame in the range, 0..2047 at FRAMES = 1024 ($clog2(2 FRAMES)) |
+| waiting, second, code_low, code_plus | 1 each | a conversion is out; it is code 2; its range; its sign |
+| last_code | 1 | the window's first cycle, where the last frame's code 2 may still come |
 | d_high, d_low | 24 signed | at most 2 FRAMES x 4095 = 8,386,560 < 2^23: FRAMES above 1024 is refused at elaboration |
 | prod | 41 signed | ratio x d_low, shift-and-add one ratio bit a cycle: |prod| < 2^16 x 2^23 |
 
-133 registers in all; one 24-bit adder serves both sums.
+136 registers in all; one 24-bit adder serves both sums.
 
 ## Flags
 - `stuck`: any code at 0 or 4095; a missing conversion; or, at the end, a range's sum below STUCK_MIN x FRAMES
@@ -65,9 +72,23 @@ late `adc_done`, or one with no conversion out, is ignored.
   (no overflow). ratio_min and ratio_max are unsigned with 8 fraction bits (21.0 = 5376) and are read in the 32
   cycles after the last frame: hold them steady through a calibration.
 
-## Benches (`make logic`, or `signoff sim signoff/houlux.toml sequencer`)
+## Benches (`make logic`, or `signoff sim signoff/houlux.toml sequencer --corner tt`)
 `tests/run_sequencer.sh` compiles both with Icarus (iverilog -g2012) in $SIGNOFF_DIR or build/sequencer and
 prints their figures; it fails when a tool, a file or a figure is missing or a simulation stops.
+
+**The model's parameters.** Under signoff the bench is a command bench with the model bench's cells (core
+extracted, sh, buffer, biasmirror) and `no_corners`: its rows (logic_bench, logic_reset) are at tt, so `signoff
+run` gives it the tt header and netlist. It makes the model's parameters itself with the model bench's parameter
+step (`python3 -m houlux.model params --against tests/cases/channel_model_tt.params`: the five block decks of
+doc/model.md, not the function or gate comparisons), compares each with the committed file to the file's printed
+precision (one unit of its tenth significant digit) and fails, naming each parameter that differs or is missing
+on either side; the bench then runs on the parameters made in that run. So a change to the drawn core or to a
+block that moves a parameter fails the sequencer bench until `make model-params` has remade the committed file,
+which `make logic`, `houlux.records` and the model's pytest tests read. (Signoff's benches share no results, so
+the sequencer bench can't read the model bench's folder; it repeats the parameter step.) `signoff sim` without
+`--corner` runs it at every corner: away from tt there is no committed file, and it runs on that corner's own
+parameters, saying so. Outside signoff (`make logic`) it reads $MODEL_PARAMS or the committed tt file and says that
+the parameters were not made in the run.
 - **Reset test** (`tests/sequencer_reset_tb.sv`, FRAMES 4): rst_n low from power-up for 20 cycles, then 4000
   cycles with a calibration started and the ADC silent; every output is looked at on every clock edge and between
   edges. Prints `unknown_outputs` (output ports ever x or z; row logic_reset) and `reset_value_errors` (looks
@@ -78,25 +99,38 @@ prints their figures; it fails when a tool, a file or a figure is missing or a s
   adc_convert, adc_done 2 to 7 cycles later by a seeded draw, the code x while adc_done is low). A checker looks
   at every tick of every frame (RST, SH, TEST, LOWG against the table above, the frame kinds in F R R F order,
   160 ticks between frames, at least 28 ticks of reset before the first, adc_convert one cycle at tick 46 or 136,
-  LOWG moving only with RST high), and each case checks busy's length against (28 + 640 FRAMES) x 2^pace + 32
+  LOWG moving only with RST high), and each case checks busy's length against (28 + 640 FRAMES) x 2^pace + 33
   cycles. Cases, each printed with pass or FAIL and its figures, then `failures` (row logic_bench):
   good channel (FRAMES 1024, VTEST 0.40 V, VREF 0.40 V, TRIM 3, pace 0: no flag, d_high / d_low within 0.2% of
   the model's `ideal_ratio()`); good channel at FRAMES 16 (the reference for the next case); start pulses while
   busy (in the pre-reset, the first frame, the low range and the window products: the run ends as the
   undisturbed one did); stuck channel (VTEST held at 0 V); ratio below and above the window; ADC codes stuck at 0
-  and at 4095; a silent ADC (stuck, and the run still ends on time); pace 2 (the table stretched x 4); and a reset
-  in mid-calibration (every output at its reset value through 100 cycles of reset and 100 after, then a whole
-  calibration).
+  and at 4095; a silent ADC (stuck, and the run still ends on time); pace 2 (the table stretched x 4); the ADC's
+  wait at its limit, at pace 0 and pace 1 (FRAMES 16, every adc_done at the clock edge 24 ticks after the one that
+  raised adc_convert: no flag, the sums as the undisturbed run's at pace 0; one clock edge later: every conversion
+  missing, stuck, both sums 0, the run on time); and a reset in mid-calibration (every output at its reset value
+  through 100 cycles of reset and 100 after, then a whole calibration).
 
-Run of `signoff sim signoff/houlux.toml sequencer` (no corners; model with the model bench's tt parameters of
-2026-12-21 01:17 UTC): failures = 0, unknown_outputs = 0, reset_value_errors = 0; good channel d_high 1,870,881,
-d_low 89,137, ratio 20.9888 against the model's 21.0028 (-0.067%); 39 s of CPU for both. The same bench with
+Run of 2026-12-21 05:21 UTC, `signoff sim signoff/houlux.toml sequencer --corner tt` in a frozen copy of the tree
+(the same copy, core GDS and circuits as the model bench's run of 05:17 UTC in doc/model.md, whose parameter file
+is the committed one): "model parameters at tt: equal to tests/cases/channel_model_tt.params to its printed
+precision"; failures = 0, unknown_outputs = 0, reset_value_errors = 0; good channel d_high 1,870,264, d_low
+89,124, ratio 20.9850 against the model's 21.0055 (-0.098%); every case as listed passed, the ADC limit cases
+with adc_done 24 (pace 0) and 48 (pace 1) clock edges after adc_convert taken and 25 and 49 missing. 3 min 47 s
+wall and 3 min 43 s of CPU, of which about 2 min 20 s is the parameter step and 40 s the two Icarus runs (on
+the model with a changed frame tail; 39 s before). The same bench at 05:05 UTC, with the committed file still
+the one of 01:17 UTC, failed as it should, naming 25 parameters (the redrawn OTA's, the buffer's and the new
+ones); and at 05:12, after a revision of the buffer landed between the committed file's run and its own, it failed
+naming 19 (tau_h 137.1 against 152.9 ns, and others down to their sixth digit). Earlier, on the model of 01:17 UTC's parameters: d_high
+1,870,881, d_low 89,137, ratio 20.9888 against the model's 21.0028 (-0.067%); 39 s of CPU for both. The same bench with
 seeds 2 to 11 (model): good-channel error -0.0003% to +0.088%, failures 0 at every seed; with seed 1, -0.067% to
 +0.088% over the eleven, 0.047% rms about zero, near the plan's 0.041% for 1024 pairs.
 
 Planted fault `tests/faults/sequencer_window_reversed.patch` (the window compared the wrong way round): the same
-run on a patched copy gave failures = 5 (the good channel at both lengths, the stray-start case, pace 2 and the
-run after the reset, all flagged out_of_window), so row logic_bench fails.
+run on a patched copy of the frozen tree above (2026-12-21 05:25 UTC, its parameters equal to the committed file)
+gave failures = 7 (the good channel at both lengths, the stray-start case, pace 2, both ADC cases at the limit and
+the run after the reset, all flagged out_of_window), so row logic_bench fails; 4 min 26 s wall on a loaded
+machine. The patch still applies to rtl/sequencer.sv (offset 20 lines).
 
 ## Flow (`make flow`, or `signoff sim signoff/houlux.toml flow`)
 `flow/run.sh` runs the stock OpenROAD flow ($FLOW_HOME, `make finish`) on `flow/config.mk` with its work folders
@@ -110,7 +144,11 @@ The clock-tree stage skips its own repair; `flow/post_cts.tcl` sources the SDC a
 repairs setup and hold and legalises. The figures are the final report's worst slacks over both corners, on the
 routed block with its extracted parasitics, and the detailed router's violation count.
 
-Run of `signoff sim signoff/houlux.toml flow` (no corners): setup_slack_ns = 13.65 (slow corner, ratio_min[8] to
+Run of 2026-12-21 04:50 UTC, `signoff sim signoff/houlux.toml flow --out build/h_model/flow` (no corners), on the
+sequencer with the ADC's 24-tick wait (the last code's cycle, its range and sign registers): setup_slack_ns =
+16.69, hold_slack_ns = 0.166, route_violations = 0; 136 flip-flops (132 dfrtp, 4 dfstp) in synthesis; 9 min 37 s
+wall, 14 min 30 s of user CPU on a shared machine. The run before it, on the sequencer as it was (23-clock wait):
+setup_slack_ns = 13.65 (slow corner, ratio_min[8] to
 out_of_window through the window product's adder and compare), hold_slack_ns = 0.185 (fast corner, a prod
 register's own loop), route_violations = 0. 1,946 cells besides fill (435 taps, 133 flip-flops, 135 repair
 buffers), 13,682 um^2 of cells on a 33,506 um^2 die. 7 min 4 s wall, 11 min 15 s of user CPU: global routing

@@ -18,20 +18,23 @@ step up and down), each read against its own late level, so that the dark leakag
 
 | TRIM | IB_OTA (uA) | tt | ss_cold | ss_hot | ff_hot | worst |
 |---|---|---|---|---|---|---|
-| 0 | 0.5 | 720 | 654 | 688 | 769 | 769 |
-| 1 | 1.0 | 373 | 325 | 367 | 410 | 410 |
-| 2 | 1.5 | 251 | 214 | 253 | 282 | 282 |
-| 3 | 2.0 | 189 | 159 | 196 | 216 | 216 |
-| 4 | 2.5 | 152 | 127 | 165 | 178 | 178 |
-| 5 | 3.0 | 128 | 106 | 155 | 155 | 155 |
-| 6 | 3.5 | 113 | 91 | 187 | 146 | 187 |
-| 7 | 4.0 | 104 | 81 | 154 | 184 | 184 |
+| 0 | 0.5 | 720 | 653 | 690 | 770 | 770 |
+| 1 | 1.0 | 373 | 324 | 368 | 410 | 410 |
+| 2 | 1.5 | 250 | 213 | 252 | 281 | 281 |
+| 3 | 2.0 | 188 | 158 | 192 | 214 | 214 |
+| 4 | 2.5 | 150 | 126 | 156 | 173 | 173 |
+| 5 | 3.0 | 125 | 104 | 131 | 145 | 145 |
+| 6 | 3.5 | 107 | 89 | 113 | 125 | 125 |
+| 7 | 4.0 | 93 | 78 | 99 | 110 | 110 |
 
-tau_h in ns. From TRIM 0 to 3 it falls nearly as 1/IB_OTA, as a pair in weak inversion should (720 ns at tt is
-3.8 x TRIM 3's 189 ns); above TRIM 3 it falls more slowly, and at the hot corners it stops falling at TRIM 4 to 5.
-ff_hot is the slowest corner (TRIM 3's 216 ns is the figure in benches/blocks/ota.md). Codes 6 and 7 at the hot corners are slow for another
-reason, and lose gain with it (the last section). Mismatch, tt, six fixed seeds through the mirror (48 draws, each
-code its own instances): tau_h's sample sigma is 3.1% of its nominal value, the largest draw 6.5% above it.
+tau_h in ns, runs of 2026-12-21 (about 05:00 UTC) on the OTA with its fixed fold reference (doc/ota.md). From
+TRIM 0 to 3 it falls nearly as 1/IB_OTA, as a pair in weak inversion should (720 ns at tt is 3.8 x TRIM 3's 188 ns);
+above TRIM 3 it falls more slowly, as the pair leaves weak inversion, but it falls at every corner up to TRIM 7.
+ff_hot is the slowest corner. The closed-loop step is within 0.041% of the plate's step at every code and corner
+(step_err_pct, benches/blocks/ota_trim.md): every code holds high gain. The first build's codes 6 and 7 lost it at
+the hot corners (the last section). Mismatch, tt, six fixed seeds through the mirror (48 draws, each
+code its own instances, runs of 2026-12-21 on this OTA): tau_h's sample sigma is 3.0% of its nominal value,
+the largest draw 8.1% above it (the first build's OTA: 3.1% and 6.5%).
 
 ## The pace for each code
 
@@ -41,7 +44,7 @@ to sample 2: 4.0 us x 2^pace; end of a 2 us light pulse to sample 2: 4.0 us x 2^
 keeps its length).
 
 Rule: the smallest pace whose shortest window holds 8 tau_h at the worst of the four corners with tau_h made 3
-sigma of its mismatch spread longer (3 x 3.1% = 9.2%), that is 1.9 us x 2^pace >= 8.74 tau_h(worst). Eight
+sigma of its mismatch spread longer (3 x 3.1% = 9.2%, the first build's sigma, kept: above this OTA's 3 x 3.0%), that is 1.9 us x 2^pace >= 8.74 tau_h(worst). Eight
 tau_h leave e^-8 = 3.4e-4 of a step unsettled (0.13 mV of the 0.4 V injection), which costs the range ratio
 less than 0.02%; the 9.2% covers a die whose OTA and mirror draw slow at the slowest corner. The table also gives
 the bench's own residue: the 0.4 V step's error at that window, the worse of its two edges, at the worst corner.
@@ -49,16 +52,17 @@ the bench's own residue: the 0.4 V step's error at that window, the worse of its
 | TRIM | pace | tick (ns) | shortest window (us) | windows / tau_h (worst) | 0.4 V residue at the window (mV, worst corner) | one pace lower: windows / tau_h |
 |---|---|---|---|---|---|---|
 | 0 | 2 | 200 | 7.6 | 9.9 | 0.021 (ff_hot) | 4.9 |
-| 1 | 1 | 100 | 3.8 | 9.3 | 0.038 (ff_hot) | 4.6 |
-| 2 | 1 | 100 | 3.8 | 13.5 | < 0.001 | 6.7 |
-| 3 | 0 | 50 | 1.9 | 8.78 | 0.064 (ff_hot) | - |
-| 4 | 0 | 50 | 1.9 | 10.7 | 0.010 (ff_hot) | - |
-| 5 | 0 | 50 | 1.9 | 12.2 | 0.005 (ss_hot) | - |
-| 6 | 0 | 50 | 1.9 | 10.1 | 0.002 (ff_hot) | - |
-| 7 | 0 | 50 | 1.9 | 10.3 | 0.015 (ff_hot) | - |
+| 1 | 1 | 100 | 3.8 | 9.3 | 0.039 (ff_hot) | 4.6 |
+| 2 | 1 | 100 | 3.8 | 13.5 | 0.001 | 6.8 |
+| 3 | 0 | 50 | 1.9 | 8.87 | 0.058 (ff_hot) | - |
+| 4 | 0 | 50 | 1.9 | 11.0 | 0.007 (ff_hot) | - |
+| 5 | 0 | 50 | 1.9 | 13.1 | 0.001 | - |
+| 6 | 0 | 50 | 1.9 | 15.2 | < 0.001 | - |
+| 7 | 0 | 50 | 1.9 | 17.3 | < 0.001 | - |
 
-TRIM 2 needs pace 1: at pace 0 it holds only 6.7 tau_h at ff_hot (7.6 even at tt). TRIM 3, the default, meets the
-rule with little to spare (8.78 against 8.74); the locked ratio rows judge it directly at pace 0 (README).
+TRIM 2 needs pace 1: at pace 0 it holds only 6.8 tau_h at ff_hot (7.6 even at tt). TRIM 3, the default, meets the
+rule with little to spare (8.87 against 8.74); the locked ratio rows judge it directly at pace 0 (README), and the
+project rows ratio_match_trim7 and function_trim7 judge the highest code at pace 0, at every corner.
 The table is `PACE` in benches/frames.py, which writes the stretched stimuli from it. A pace stretches the whole
 calibration by 2^pace: with the benches' 8 us frame (1.4 us of reset), one range's 1024 frame pairs take 16.4 ms
 at pace 0 and 65.5 ms at pace 2.
@@ -126,14 +130,18 @@ Mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alte
 | 7 | 4 | 0 | 148.0 |
 <!-- trim-table: end -->
 
-## Codes 6 and 7 at the hot corners: the high-gain loop loses its gain
+## Codes 6 and 7 at the hot corners, and the fold reference that mended them
 
-The same block runs show the high-gain closed-loop step short of the plate's step: -5.2% (TRIM 6) and -15.2%
-(TRIM 7) at ss_hot, -3.6% (TRIM 7) at ff_hot, against 0.03..0.07% at TRIM 0..4 (step_err_pct in
-benches/blocks/ota_trim.md). A scratch run of the TRIM 3 and TRIM 7 fixtures at ss_hot with the OTA's nodes saved
-(not kept as a bench) shows why: the fold level nbs, at which the boosters hold the folding nodes, rises with the
-bias (0.336 V at TRIM 3, 0.459 V at TRIM 7), above the reset level (0.418 V). With OUT at the reset level the
-output's NMOS cascode then has 4 mV across it (f2 0.413 V), and its booster's output sits at 1.37 V, 60 mV under
-the booster's tail. Until the OTA is changed, the high-gain loop keeps its gain at every corner only up to TRIM 5
-(step error -0.22% at ss_hot). The linearity_fast stretch row runs TRIM 7 in low gain, where beta is ~0.46 rather
-than ~0.04, and read 0.056% of 1.0 V at ss_hot in the sign-off run; no high-gain row runs above TRIM 3.
+In the first build the block runs showed the high-gain closed-loop step short of the plate's step at the highest
+codes: -5.2% (TRIM 6) and -15.2% (TRIM 7) at ss_hot, -3.6% (TRIM 7) at ff_hot, against 0.03..0.07% at TRIM 0..4;
+the whole-channel ratio at ss_hot read 0.602% (TRIM 6) and 2.225% (TRIM 7). The fold level nbs, at which the boosters
+held the folding nodes, rose with the bias (0.336 V at TRIM 3, 0.459 V at TRIM 7, ss_hot), above the reset level
+(0.418 V), and the output's NMOS cascode had 4 mV across it with OUT at the reset level (doc/failures.md 55).
+
+The OTA now makes the boosters' fold level from IB_REF, a 2 uA output of the bias mirror that no trim bit touches
+(doc/ota.md, "The fold reference"): the level is 0.265 / 0.243 / 0.308 / 0.292 V at tt / ss_cold / ss_hot / ff_hot,
+the same within 1 mV at every code (fold_v_tK in benches/blocks/ota_trim.md); the OTA's open-loop gain is at least
+91.8 dB over OUT 0.40..1.20 V at every code and corner (benches/blocks/ota_gain_trim.sp), and the step error at most
+0.041%. High gain is offered at every code. The boosters' tails still follow the trim, so each booster's loop keeps
+its margin at every code (houlux/boosters.py at TRIM 0 and 7, schematic: 74.4 deg or more at TRIM 0, 59.9 deg or more
+at TRIM 7, at tt, ss_cold, ss_hot and ff_hot; doc/ota.md).

@@ -1,9 +1,121 @@
-# buffer: block bench results (schematic, second cut)
+# buffer: block bench results (schematic, third cut)
+
+Cell: `circuits/buffer.sp` (md5 3f04449e...): `buffer_amp VDD VSS INP INN OUT IB` (open loop) and `buffer VDD VSS
+IN OUT IB` (one buffer_amp with INN on OUT). IB: the bias mirror sinks IB_BUF = 1 uA out of the cell's PMOS diode.
+Why each size is what it is: doc/buffer.md.
+
+## Benches (plain decks, run by `benches/blocks/run.sh CORNER DECK`)
+- `buffer_gain.sp`, `buffer_step.sp`: as in the second cut (below).
+- `buffer_noise.sp`: .noise of the buffer in unity gain into 2 pF, IN on a DC source (the hold kT/C not counted), at
+  IN = 0.40, 0.90 and 1.40 V, 1 kHz..1 GHz; prints `noise_uv_LEVEL` and writes each level's integrated noise of every
+  generator (`buffer_noise_LEVEL`, ASCII raw). `python3 -m houlux.post buffer_noise build/blocks/CORNER/buffer_noise`
+  prints each device's share of the output noise power, thermal and flicker apart, and the flicker total.
+  It takes ~3 s.
+
+## Third cut: the figures (schematic)
+Runs of 2026-12-21 by `benches/blocks/run.sh` at the four locked corners and the crossing ff_lowv_hot (ff, 1.71 V,
+85 C), nominal models (no SEED). Budgets from ../shared/architecture.md (Budgets).
+
+| figure | budget | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot | bench |
+|---|---|---|---|---|---|---|---|
+| settle_ns (5 mV to 50 uV, worst of 8 steps) | <= 300 | 154 | 240 | 276 | 200 | 187 | buffer_step |
+| recover_ns (1 V fall, to 50 uV) | <= 1000 | 659 | 872 | 891 | 651 | 687 | buffer_step |
+| recover_1mv_ns | - | 582 | 712 | 720 | 486 | 521 | buffer_step |
+| pm_deg (worst of 5 levels, into 2 pF) | >= 60 | 72.7 | 89.8 | 86.5 | 64.1 | 68.1 | buffer_step |
+| noise_uv (IN 0.90 V, 1 kHz..1 GHz) | ~130 | 207 | 205 | 236 | 237 | 240 | buffer_step |
+| noise_uv_0p40 / _1p40 | ~130 | 205 / 200 | 201 / 198 | 235 / 235 | 236 / 235 | 238 / 232 | buffer_noise |
+| idd_ua (IN 0.40 V, IB included) | ~15 | 19.8 | 19.3 | 20.1 | 20.2 | 20.0 | buffer_step |
+| gain_db_min (0.3..1.5 V) | >= 60 at ss_cold | 89.4 | 93.7 | 87.2 | 81.8 | 81.7 | buffer_gain |
+| slope_err_mv_per_v | abs <= 1.5 | -0.004 | -0.126 | +0.009 | +0.040 | +0.025 | buffer_gain |
+| chord_dev_uv_0p40_0p80 | - | 3.9 | 38.8 | 2.9 | 2.6 | 2.3 | buffer_gain |
+| offset_line_mv (0.3..1.5 V) | ~1 | 0.13 | 0.07 | 0.13 | 0.34 | 0.25 | buffer_gain |
+| tran_vs_dc_uv (0.40..0.80 V) | - | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | buffer_gain |
+
+Commands: `benches/blocks/run.sh C benches/blocks/buffer_step.sp`, `... buffer_noise.sp`, `... buffer_gain.sp` for C in
+tt, ss_cold, ss_hot, ff_hot, ff_lowv_hot (run folders build/blocks/C/buffer_*). The cell's devices are those of md5
+3f04449e...; the ss_hot and ff_hot buffer_step runs read it before two comments were corrected (md5 752dee08..., the
+same devices). buffer_step ~3 min, buffer_gain ~5 min, buffer_noise ~3 s a corner (one thread each).
+
+Open-loop gain at ss_cold (buffer_gain): 93.7 dB at 0.30 V (the lowest), 95.3 dB at 0.40 V, 108.5 dB at 1.50 V.
+Noise breakdown at tt, IN = 0.40 V (205 uV; buffer_noise with the post-script): mirror loads XM14 / XM13 16.4 /
+16.2% thermal and 9.8 / 9.8% flicker, fold sources XM8 / XM7 8.8 / 8.6%, zero resistor XM17 7.6%, output device
+XM15 6.1%, PMOS pair XM6 / XM5 4.0 / 3.7%, output load XM16 2.4%, bias diode XMB0 1.9%; flicker 21.9% in all
+(10.9% at 1.40 V, where the NMOS pair works). At ss_hot the same order (loads 34% thermal, fold 18%, XM17 8.9%).
+
+Phase margin in the whole channel (benches/stability.sp, `signoff sim signoff/houlux.toml stability --corner
+tt,ff_hot --schematic`, 2026-12-21): pm_buffer_deg 72.0 at tt, 63.4 at ff_hot (locked row >= 55; the second cut
+read 81.9 and 77.2).
+
+## Met, and not met (third cut)
+- Met at every corner run: settling of a 5 mV step to 50 uV <= 300 ns (worst 276 ns, ss_hot); return of 1 V
+  within 1 us (worst 891 ns, ss_hot); unity-gain margin >= 60 deg at all five levels (worst 64.1, ff_hot at 1.40 V);
+  open-loop gain >= 60 dB over 0.3..1.5 V at ss_cold (93.7 dB); calibration slope error <= 1.5 mV/V (worst -0.13,
+  ss_cold); chord departure over 0.40..0.80 V <= 39 uV.
+- Not met: output noise 198..240 uV against ~130 uV (the second cut: 184..227); the supply, 19.3..20.2 uA against
+  ~15 uA (the second cut: 16.3..17.2). Why, and what the noise would cost: doc/buffer.md, Noise.
+- Not rerun on the third cut: the mismatch seeds (SEED 1..10 at tt) and the crossings other than ff_lowv_hot.
+
+## Three recorded attempts on the second cut (buffer_step and buffer_noise, schematic, 2026-12-21)
+The second cut's figures before them (its own table below, and doc/crossings.md): settle 359..453 ns, recovery
+1.22..1.48 us at the locked corners (324..459 ns and 1.17..1.60 us with the crossings), noise 184..227 uV,
+16.3..17.2 uA. Each attempt ran on a copy of the cell under build/ with the same decks (run folders
+build/blocks/CORNER/buffer_*_aN).
+
+1. **Attempt 1, the mend doc/crossings.md named: Cc 1.5 -> 1.0 pF with a zero resistor sized to cancel the output
+   pole** (XM17 W/L 0.5/1 -> 0.5/1.6, ~16 kOhm; 0.5/2.4 first, which in a quick AC run gave 110 deg and 345 uV at ss_hot).
+
+   | figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+   |---|---|---|---|---|---|
+   | settle_ns | 253 | 326 | 390 | 208 | 254 |
+   | recover_ns | 942 | 1169 | 1128 | 1658 | 824 |
+   | pm_deg | 70.4 | 78.9 | 85.9 | 68.0 | 67.7 |
+   | noise_uv (0.90 V) | 231 | 238 | 278 | 257 | 266 |
+   | idd_ua | 16.8 | 16.3 | 17.1 | 17.2 | 17.0 |
+
+   Margin kept (67.7 deg at ff_lowv_hot against 56.8 with 1.0 pF alone), but the triode resistor's spread put the
+   zero below the crossover at the ss corners (up to 103 deg on the PMOS side), whose doublet left ss_hot at 390 ns; noise rose by
+   kT/Cc and by the resistor's own noise (it reaches OUT through the output pole: ~kT Rz gm15 / C_L). The ff_hot
+   return kept a slow tail (1658 ns to 50 uV, 653 ns to 1 mV).
+2. **Attempt 2: speed from the pair, not the zero.** PMOS tail 2.7 -> 4.0 uA (XM2 W 80 -> 120), Cc 1.2 pF, NMOS
+   tail mirror 1:1 -> 1:2 (XM1 W 8 -> 4; the NMOS pair's gm/Id is 1.7x the short PMOS pair's), fold sources out of
+   triode (vcp diode XMB8 0.5/1 -> 0.42/2; XM7/XM8 W 9 -> 12, ~2.8 uA), mirror loads kept saturated (vcn diode
+   XMB6 L 5 -> 12), zero resistor back to 0.5/1.
+
+   | figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+   |---|---|---|---|---|---|
+   | settle_ns | 159 | 268 | 318 | 208 | 191 |
+   | recover_ns | 662 | 870 | 901 | 648 | 710 |
+   | pm_deg | 74.7 | 90.1 | 86.9 | 65.9 | 70.4 |
+   | noise_uv (0.90 V) | 208 | 212 | 238 | 238 | 241 |
+   | idd_ua | 19.8 | 19.3 | 20.1 | 20.2 | 20.0 |
+
+   Recovery met everywhere; settling missed only at ss_hot at 1.40 V (318 ns), where the NMOS side of the loop, at
+   half the tail, ran at 2.4 MHz.
+3. **Attempt 3: NMOS tail to 5/8 (XM1 W 5), with the zero resistor at 0.5/1.2 for the margin at ff_hot**, then, as the
+   ff_hot return failed, the NMOS pair's bodies moved from tn to VSS and XM1 to W 4.5 (9/16), zero resistor 0.5/1:
+   the third cut. First step (bodies on tn, XM1 W 5, XM17 0.5/1.2):
+
+   | figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+   |---|---|---|---|---|---|
+   | settle_ns | 181 | 259 | 305 | 188 | 170 |
+   | recover_ns | 704 | 917 | 943 | 1731 | 1238 |
+   | pm_deg | 76.1 | 94.0 | 91.1 | 67.1 | 71.4 |
+   | noise_uv (0.90 V) | 211 | 218 | 249 | 237 | 243 |
+   | gain_db_min | 89.4 | 93.7 | 87.3 | 81.8 | 81.7 |
+
+   The longer zero resistor again slowed ss_hot (305 ns against 277 with 0.5/1 on the PMOS side). With XM17 at 0.5/1
+   (build/blocks/*/buffer_step_a3b, ss_hot and ff_hot only): ss_hot 276 ns, but ff_hot recovery 1734 ns (490 ns to
+   1 mV). A scratch transient of the return at ff_hot showed why: the NMOS pair's tail node tn, left at ~0.78 V,
+   falls at the bleed's ~50 nA for ~3 us, and with the bodies on tn the pair's drain junctions coupled it into
+   a1/a2 (a drift of ~35 uV after 1 us). Bodies on VSS: tn falls in ~1.5 us and the output is settled to its final
+   value when the pair turns back on (a ~30 uV step 1.2..1.5 us after the edge, inside the band). That is the third cut (table above).
+
+# Second cut (history)
 
 Cell: `circuits/buffer.sp`: `buffer_amp VDD VSS INP INN OUT IB` (open loop) and `buffer VDD VSS IN OUT IB`
 (one buffer_amp with INN on OUT). IB: the bias mirror sinks IB_BUF = 1 uA out of the cell's PMOS diode.
 
-## What changed from the first cut, and why
+### What changed from the first cut, and why
 The first cut ran both input pairs on fixed tails. At tt the NMOS pair turned on across 0.35..0.55 V, right at
 the reset level, so under mismatch the offset (a weighted mean of the two pairs' offsets, ~2 mV apart, sigma)
 bent at 0.40 V: local slope ~20 mV/V against a mean ~5 mV/V over 0.40..0.80 V, ~1.5% of range-ratio error.
@@ -20,7 +132,7 @@ The second cut steers one tail between the pairs:
 - Everything else (fold, mirror load, output stage, Miller 1.5 pF with the triode zero resistor) is the first
   cut's. One bias leg more (0.5 uA).
 
-## Benches (plain decks, run by `benches/blocks/run.sh CORNER DECK`)
+### Benches (plain decks, run by `benches/blocks/run.sh CORNER DECK`)
 - `buffer_gain.sp`: open-loop gain at 1 Hz against input level 0.30..1.50 V (servo fixtures, 17 levels, denser
   over 0.70..1.10 V where the pairs hand over); the closed-loop offset V(OUT)-V(IN) from a 50 mV staircase
   transient; and the calibration figure `slope_err_mv_per_v` = [Vos(0.419) - Vos(0.400)]/0.019 V -
@@ -30,7 +142,7 @@ The second cut steers one tail between the pairs:
 - `buffer_step.sp` (unchanged): settling of +-5 mV steps to 50 uV, recovery after a 1 V fall, unity-gain phase
   margin into 2 pF (Tian) at five levels, output noise, supply current.
 
-## Figures (schematic)
+### Figures (schematic)
 Nominal corners (run.sh, no SEED):
 
 | figure | target | tt | ss_cold | ss_hot | ff_hot | bench |
@@ -65,7 +177,7 @@ Mismatch at tt (`SEED=N benches/blocks/run.sh tt benches/blocks/buffer_gain.sp`)
 
 Worst |slope_err| over SEED 1..10 at tt: 0.22 mV/V (first cut: ~20 mV/V local against ~5 mV/V mean).
 
-## Met, and not met
+### Met, and not met
 - Met: |slope_err| <= 1.5 mV/V at all four corners (nominal; worst -0.68 at ss_cold) and over SEED 1..10 at tt
   (worst 0.22); open-loop gain >= 60 dB over 0.3..1.5 V at ss_cold (86.6 dB worst); phase margin >= 60 deg at
   every corner (72.7 worst, was 60.1); no DC input current (gates only); 16.2..17.1 uA; ports unchanged.
@@ -85,7 +197,7 @@ Worst |slope_err| over SEED 1..10 at tt: 0.22 mV/V (first cut: ~20 mV/V local ag
 - The handover (~1.1 V at tt) now lies inside the low-gain linearity span (0.4..1.4 V): under mismatch
   offset_line_mv over 0.3..1.5 V reaches 1.45 mV (budget ~1 mV of the 5 mV limit), at tt nominal 0.30 mV.
 
-## Design failures met in this cut
+### Design failures met in this cut
 1. **Pairs handed over at the reset level** (first cut): the NMOS pair turned on across 0.35..0.55 V at tt, so
    the two pairs' ~2 mV offset difference bent Vos at 0.40 V (1.5% ratio error). Fix: one tail steered from the
    PMOS pair to the NMOS pair by a PMOS steering pair at vsw = VDD - Vsg(small diode); NMOS tail mirrored.
@@ -99,14 +211,14 @@ Worst |slope_err| over SEED 1..10 at tt: 0.22 mV/V (first cut: ~20 mV/V local ag
    0.4 mV/V. Fix: DC points of the same cell, checked against the staircase transient.
 6. **Settling and noise regressed** (not fixed, see above): over-compensated single-pair loop; L = 0.15 pair.
 
-## Rerun
+### Rerun
     cd /work/main
     for c in tt ss_cold ss_hot ff_hot; do benches/blocks/run.sh $c benches/blocks/buffer_gain.sp; done
     for s in 1 2 3 4 5 6 7 8 9 10; do SEED=$s benches/blocks/run.sh tt benches/blocks/buffer_gain.sp; done
     for c in tt ss_cold ss_hot ff_hot; do benches/blocks/run.sh $c benches/blocks/buffer_step.sp; done
 buffer_gain takes ~5 min a run, buffer_step ~3 min (one thread each; at most two at once).
 
-## After the channel run: steering mirror made fast (change made after this cut's report)
+### After the channel run: steering mirror made fast (change made after this cut's report)
 In the whole channel the steering mirror above (W/L = 80/1 twice, nA below the handover) took microseconds to
 turn off after a frame that had passed the handover, and the input pair then moved charge into the floating
 hold node after the next frame's first sample (ratio at tt 1.4%; doc/failures.md 14b). The mirror is now

@@ -1,11 +1,38 @@
 # ota: block bench results (schematic)
 
-Cell `circuits/ota.sp`, ports `VDD VSS INP INN OUT IB` (design note: doc/ota.md). IB is sunk at 2 uA (TRIM 3) by
-each bench fixture. Benches: `ota_gain.sp` (open-loop gain against output level, DC servo in the fixture; input
+Cell `circuits/ota.sp`, ports `VDD VSS INP INN OUT IB IB_REF` (design note: doc/ota.md). IB and IB_REF are sunk at
+2 uA each (TRIM 3) by each bench fixture. Benches: `ota_gain.sp` (open-loop gain against output level, DC servo in the fixture; input
 capacitance of the INN pin at 100 kHz) and `ota_step.sp` (high-gain 0.1 V step for tau_h; a 0.4 V high-gain step
 up and back down, error 2 us after each edge against the level 8 us after it; reset offset and supply current from
 a transient; loop gain of the reset, high-gain and low-gain loops by Tian's method, each at the reset level and at
 mid-scale). Run with `benches/blocks/run.sh CORNER benches/blocks/DECK.sp` (SEED=N for mismatch).
+
+## Fourth cut (every trim code): the boosters' fold level from IB_REF, sinks W 30 / L 8, booster compensation
+Runs of 2026-12-21 (about 05:00 UTC) on the committed ota.sp, four locked corners (run.sh's resistor and MIM corners
+included), schematic. ota_gain's fixture: one servo fixture per output level, IB and IB_REF sunk at 2 uA as the bias
+mirror does, a fixture-only servo holding OUT at the level at DC (INN follows OUT - LVL + INP through a 1 GH
+inductor, a 1 F capacitor drives INN from the AC source above a few uHz), SUM 2.1 pF, OUT the hold MIM plus 0.5 pF.
+
+| figure (bench) | tt | ss_cold | ss_hot | ff_hot | target |
+|---|---|---|---|---|---|
+| gain_db_min_0p4_1p2 (ota_gain) | 100.8 | 98.7 | 95.8 | 98.6 | >= 80 |
+| gain_db_0p40 (ota_gain) | 103.1 | 103.9 | 95.8 | 98.6 |  |
+| gain_db_at_1p45 (ota_gain) | 83.2 | 64.5 | 55.4 | 92.8 | >= 50 at ss_cold |
+| cin_pf_080, INN pin, 100 kHz (ota_gain) | 0.156 | 0.165 | 0.151 | 0.151 | <= 0.3 |
+| tau_h_ns (ota_step) | 188 | 158 | 192 | 214 | <= 250 |
+| settle_err_mv_2us, 0.4 V step (ota_step) | 0.033 | 0.022 | 0.056 | 0.094 | <= 0.1 |
+| pm_deg_rs, reset (ota_step) | 63.0 | 61.9 | 58.2 | 61.6 | >= 60 (55 locked) |
+| pm_deg_hr / hm, high gain (ota_step) | 88.6 / 88.7 | 88.6 / 88.6 | 88.5 / 88.5 | 88.6 / 88.6 | >= 60 |
+| pm_deg_lr / lm, low gain (ota_step) | 80.3 / 80.4 | 80.7 / 80.8 | 79.6 / 79.6 | 79.2 / 79.3 | >= 60 |
+| idd_ua (ota_step, transient) | 36.9 | 37.3 | 37.0 | 36.6 | <= ~40 |
+| offset_mv, nominal models (ota_step) | 0.002 | 0.001 | 0.002 | 0.003 | |
+
+Against the third cut: the gain at the reset level at ss_hot rose from 86.1 to 95.8 dB (the output cascode has
+~90 mV more room under the lower fold level), the supply current from ~32 to ~37 uA (IB_REF's diode and its two
+legs, 6 uA), and the reset loop's block-bench margin fell from 62.8 to 58.2 deg at ss_hot, under the 60 deg target:
+the boosters' compensation slows the folding nodes' recovery inside that loop. The locked row pm_reset is the
+whole channel's (benches/stability.sp: the bank's own reset switch and wiring), figures in README. Every trim code
+and the fold level: benches/blocks/ota_trim.md and doc/trim.md; the boosters' own loops: doc/ota.md.
 
 ## Third cut (lower noise): sinks W 18 / L 8 at 10 uA, cascode branches 2 uA, fold level 0.26..0.34 V
 Runs of 2026-12-20 on the committed ota.sp, four locked corners (run.sh's resistor and MIM corners included).

@@ -14,51 +14,57 @@ the 1/e and 1/e^3 points, as ota_step), `step_err_pct_tk` (closed-loop step agai
 the four edges, signed), `settle_ns_tk` (to 0.1 mV after a 0.4 V edge, the worse one), `err_mv_tk_paceP` (the
 0.4 V step's error at 1.9 us x 2^P, the frame's shortest window at pace P; the worse edge).
 
-Runs of 2026-12-21 on this deck, `benches/blocks/run.sh CORNER benches/blocks/ota_trim.sp`, the four locked corners
-(run.sh's resistor and MIM corners included); CPU time 107 s (tt), 113 s (ss_cold), 113 s (ss_hot), 111 s (ff_hot).
+The fixture, one per code side by side: its own bias mirror (IBIAS 1 uA from VDD through the pad's 1 kOhm and 2 pF,
+as in benches/fixture.sp; trim pins held at the code through 200 Ohm; IB_BUF into a copy of the buffer's bias diode;
+IB_REF into the OTA; 10 fF of wire on each bias line, as in channel.sp) and its own OTA in ota_step's high-gain
+fixture. `fold_v_tk` is the booster-held folding node f2 with OUT at the reset level (9.9 us), `nbr_v_tk` the fold
+reference.
 
-| TRIM | ib_ota_ua (tt) | tau_h_ns tt / ss_cold / ss_hot / ff_hot | step_err_pct tt / ss_cold / ss_hot / ff_hot | settle_ns tt / ss_cold / ss_hot / ff_hot |
-|---|---|---|---|---|
-| 0 | 0.5001 | 720 / 654 / 688 / 769 | -0.048 / -0.065 / -0.037 / -0.044 | 5988 / 5439 / 5725 / 6398 |
-| 1 | 1.0001 | 373 / 325 / 367 / 410 | -0.038 / -0.046 / -0.031 / -0.032 | 3106 / 2705 / 3052 / 3409 |
-| 2 | 1.5001 | 251 / 214 / 253 / 282 | -0.032 / -0.037 / -0.030 / -0.031 | 2089 / 1784 / 2105 / 2345 |
-| 3 | 2.0001 | 189 / 159 / 196 / 216 | -0.029 / -0.032 / -0.035 / -0.031 | 1573 / 1327 / 1630 / 1801 |
-| 4 | 2.5001 | 152 / 127 / 165 / 178 | -0.027 / -0.029 / -0.065 / -0.037 | 1266 / 1058 / 1372 / 1479 |
-| 5 | 3.0000 | 128 / 106 / 155 / 155 | -0.030 / -0.027 / -0.224 / -0.065 | 1069 / 883 / 1334 / 1286 |
-| 6 | 3.5000 | 113 / 91 / 187 / 146 | -0.041 / -0.028 / -5.24 / -0.195 | 940 / 763 / 1223 / 1229 |
-| 7 | 3.9999 | 104 / 81 / 154 / 184 | -0.084 / -0.033 / -15.2 / -3.56 | 874 / 679 / 876 / 1523 |
+Runs of 2026-12-21 (about 05:00 UTC) on the OTA with its fixed fold reference (circuits/ota.sp: boosters on nbr, made
+from IB_REF; sinks W 30; booster outputs with their MOS capacitors), `benches/blocks/run.sh CORNER
+benches/blocks/ota_trim.sp`, the four locked corners (run.sh's resistor and MIM corners included), schematic:
+
+| TRIM | ib_ota_ua (tt) | fold_v tt / ss_cold / ss_hot / ff_hot | tau_h_ns tt / ss_cold / ss_hot / ff_hot | step_err_pct tt / ss_cold / ss_hot / ff_hot | settle_ns tt / ss_cold / ss_hot / ff_hot |
+|---|---|---|---|---|---|
+| 0 | 0.5001 | 0.2646 / 0.2423 / 0.3078 / 0.2919 | 720 / 653 / 690 / 770 | -0.036 / -0.041 / -0.030 / -0.037 | 5986 / 5434 / 5744 / 6402 |
+| 1 | 1.0001 | 0.2649 / 0.2427 / 0.3082 / 0.2922 | 373 / 324 / 368 / 410 | -0.027 / -0.032 / -0.025 / -0.026 | 3102 / 2701 / 3060 / 3410 |
+| 2 | 1.5001 | 0.2651 / 0.2428 / 0.3084 / 0.2924 | 250 / 213 / 252 / 281 | -0.025 / -0.027 / -0.024 / -0.024 | 2083 / 1779 / 2100 / 2340 |
+| 3 | 2.0001 | 0.2652 / 0.2429 / 0.3085 / 0.2925 | 188 / 158 / 192 / 214 | -0.023 / -0.024 / -0.023 / -0.024 | 1563 / 1321 / 1602 / 1784 |
+| 4 | 2.5001 | 0.2653 / 0.2430 / 0.3086 / 0.2926 | 150 / 126 / 156 / 173 | -0.022 / -0.022 / -0.023 / -0.023 | 1250 / 1049 / 1296 / 1443 |
+| 5 | 3.0000 | 0.2654 / 0.2431 / 0.3087 / 0.2927 | 125 / 104 / 131 / 145 | -0.021 / -0.021 / -0.023 / -0.023 | 1040 / 870 / 1090 / 1212 |
+| 6 | 3.5000 | 0.2654 / 0.2431 / 0.3087 / 0.2927 | 107 / 89 / 113 / 125 | -0.021 / -0.020 / -0.024 / -0.024 | 891 / 744 / 940 / 1045 |
+| 7 | 3.9999 | 0.2655 / 0.2431 / 0.3088 / 0.2928 | 93 / 78 / 99 / 110 | -0.020 / -0.019 / -0.025 / -0.025 | 780 / 650 / 828 / 919 |
 
 The 0.4 V step's error at each pace's shortest window (err_mv_tk_paceP, mV), at the slowest corner for that
-window (ff_hot unless named):
+window (ff_hot):
 
 | TRIM | pace 0 (1.9 us) | pace 1 (3.8 us) | pace 2 (7.6 us) | pace 3 (15.2 us) |
 |---|---|---|---|---|
-| 0 | 34.6 | 2.93 | 0.021 | < 0.001 |
-| 1 | 3.96 | 0.038 | < 0.001 | < 0.001 |
-| 2 | 0.484 | < 0.001 | < 0.001 | < 0.001 |
-| 3 | 0.064 | < 0.001 | < 0.001 | < 0.001 |
-| 4 | 0.010 | < 0.001 | < 0.001 | < 0.001 |
-| 5 | 0.005 (ss_hot) | < 0.001 | < 0.001 | < 0.001 |
-| 6 | 0.002 | < 0.001 | < 0.001 | < 0.001 |
-| 7 | 0.015 | < 0.001 | < 0.001 | < 0.001 |
+| 0 | 34.513 | 2.928 | 0.021 | < 0.001 |
+| 1 | 3.950 | 0.039 | < 0.001 | < 0.001 |
+| 2 | 0.476 | < 0.001 | < 0.001 | < 0.001 |
+| 3 | 0.058 | < 0.001 | < 0.001 | < 0.001 |
+| 4 | 0.007 | < 0.001 | < 0.001 | < 0.001 |
+| 5 | 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| 6 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| 7 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 
-TRIM 3 reads as ota_step does with a 2 uA source (189 / 159 / 195 / 216 ns in benches/blocks/ota.md): the mirror
-adds nothing to the loop. Up to TRIM 5 tau_h follows 1/IB_OTA. At ss_hot from TRIM 6 and at ff_hot at TRIM 7 the
-step falls short (step_err_pct) and the 0.1 V step toward the reset level slows (it sets tau_h there): a scratch
-run of the TRIM 3 and TRIM 7 fixtures at ss_hot with the OTA's nodes saved (not kept as a bench) read the fold
-level nbs at 0.336 V (TRIM 3) and 0.459 V (TRIM 7), the latter above the reset level (0.418 V); with OUT at the
-reset level the output's NMOS cascode had 4 mV across it (f2 0.413 V) and its booster sat at 1.37 V, near its
-tail. The pace table and its rule are in doc/trim.md.
+tau_h falls with the code at every corner, and the closed-loop step is within 0.041% of the plate's step at every
+code and corner: the fold level is the same at every code (within 1 mV), so the output's NMOS cascode keeps its
+headroom at TRIM 7. In the first build (fold level from the trimmed chain) the same deck read step errors of -5.24%
+(TRIM 6) and -15.2% (TRIM 7) at ss_hot and -3.56% (TRIM 7) at ff_hot, and tau_h stopped falling at TRIM 4 to 5 at the
+hot corners (doc/trim.md, last section; doc/failures.md 55). The pace table and its rule are in doc/trim.md.
 
-Mismatch, tt, `SEED=1..6` (each code its own instances, so 48 draws): tau_h's sample sigma 3.1% of the nominal
-value, largest draw +6.5% (TRIM 2, 267 ns); TRIM 3 spreads widest (5.3% sigma over its six draws, 171..199 ns);
-ib_ota_ua within 0.479..0.525 uA at TRIM 0.
+Mismatch, tt, `SEED=1..6` (runs of 2026-12-21, 05:00 to 05:12 UTC, on this OTA; each code its own instances, so 48
+draws): tau_h's sample sigma 3.0% of the nominal value, mean +0.5%, largest draw +8.1% (TRIM 5, 135 ns against 125);
+TRIM 0 spreads widest (4.3% sigma over its six draws, 696..774 ns); ib_ota_ua within 0.479..0.525 uA at TRIM 0. The
+first build's OTA read 3.1% sigma, largest +6.5%, over the same seeds.
 
 | SEED | tau_h_ns TRIM 0 .. 7 (tt) |
 |---|---|
-| 1 | 748 368 247 191 153 124 116 99 |
-| 2 | 719 387 267 171 152 124 115 104 |
-| 3 | 728 359 256 198 152 133 113 109 |
-| 4 | 704 374 243 192 154 134 116 102 |
-| 5 | 711 356 252 199 155 130 111 104 |
-| 6 | 754 371 257 188 148 131 113 103 |
+| 1 | 765 354 242 180 146 135 111 92 |
+| 2 | 762 377 251 181 154 127 100 94 |
+| 3 | 774 375 245 191 152 126 105 94 |
+| 4 | 718 377 249 196 147 125 108 96 |
+| 5 | 696 365 254 187 148 126 109 92 |
+| 6 | 730 379 257 186 144 128 106 92 |
