@@ -1,5 +1,6 @@
 # Houlux photodiode channel.
-#   make typical   runs the whole channel at the typical corner and prints its main figures
+#   make typical   runs the whole channel at the typical corner and prints its main figures (draws the core first
+#                  when build/layout/core.gds is missing or older than layout/*.py)
 #   make layout    draws the core (layout/core.py) into build/layout/core.gds
 #   make test      the project's test: measurement tests, the layout, then the whole sign-off of each
 #                  configuration (signoff/houlux.toml, signoff/core.toml), then the open items
@@ -10,7 +11,8 @@
 #   make logic     the sequencer's Icarus reset test and self-checking bench around the model (build/sequencer)
 #   make flow      the sequencer through the stock OpenROAD flow, sky130hd, slow and fast corners (build/flow)
 #   make model-params  the model bench at tt (signoff sim), its parameter file copied to tests/cases/ for the
-#                  sequencer's bench (a generated file, committed)
+#                  sequencer's bench (a generated file, committed; the sequencer bench in signoff makes the same
+#                  parameters again and fails where they differ, so rerun this after a change to a circuit or the layout)
 #   make model-records records too long for CI, on the model: the full low-gain linearity curve and the
 #                  calibration's spread over 100 seeds, written into doc/model_records.md (not in CI)
 PYTHON ?= python3

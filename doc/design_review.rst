@@ -2,11 +2,13 @@ Design review: findings, severity, fix and the run that covers each
 ====================================================================
 
 The plan's first review found twelve faults (R1 to R12); a second review of the plan found three cases (C1 to C3);
-the review of the first build found five (D1 to D5); the plan's second version found two (S1, S2); the model's and the sequencer's runs gave M1 to M4 and L1, L2. Each row gives the failing case, its severity, the fix (or
+the review of the first build found five (D1 to D5); the plan's second version found two (S1, S2); the model's and the sequencer's runs gave M1 to M4 and L1, L2; the review of the signed-off build (netlists, benches, the drawn core's GDS, the model and the sequencer, read and probed with short runs) found twelve (E1 to E12), and the plan's third version five (T1 to T5: T3 closes with E1, the others with the modes and the four-channel version, open until those are built). Each row gives the failing case, its severity, the fix (or
 the reason for none), and the test or run that covers it, with its figure.
 
 Severity: **high**, a locked row of the specification fails or a device is overstressed; **medium**, a row's
-margin or a block budget erodes, or a figure misleads; **low**, documentation or measurement form only.
+margin or a block budget erodes, or a figure misleads; **low**, documentation or measurement form only. The review of
+the signed-off build called each of E1 to E12 serious or minor; its serious ones are high here (the IP fails at a
+code, a pin or a command that a chip team would use), its minor ones medium or low by the scale above.
 
 Runs named here. R1 to R12, C1 to C3 and D1 to D5: "the sign-off run" is ``signoff run signoff/houlux.toml`` of
 2026-12-21 00:10 UTC on commit 7c89354 (the core extracted from ``layout/core.py``, capacitance only; the S/H, buffer
@@ -153,7 +155,7 @@ transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/b
    * - M4
      - TRIM 6 and 7 at 85 C: the high-gain loop's step falls 5.2% (TRIM 6) and 15.2% (TRIM 7) short at ss_hot, 3.6% (TRIM 7) at ff_hot: the OTA's fold level (Vgs(XM16) - Vgs(XM14), both trimmed) rises above the reset level and the output's NMOS cascode loses its headroom.
      - medium
-     - Not fixed in this build: the fix (a fold reference from an untrimmed current) changes the drawn OTA and its pins. The datasheet gives high gain at TRIM 0 to 5; signoff/pending lists it. No locked row runs high gain above TRIM 3.
+     - Not fixed in that build: the fix (a fold reference from an untrimmed current) changes the drawn OTA and its pins. The datasheet gave high gain at TRIM 0 to 5; signoff/pending listed it. The review of the signed-off build found that locked rows fail there (E1, which closes it).
      - ota_trim block bench (schematic, benches/blocks/ota_trim.md): step_err_pct at TRIM 0 to 5 within 0.22% at every corner; at TRIM 6 and 7 as above.
    * - L1
      - Sequencer cases: a good channel, a start while busy, a stuck channel (VTEST held at 0 V), a ratio below and above the window, ADC codes at 0 and at 4095, a silent ADC, pace 2, a reset in mid-calibration; every frame's pins tick by tick against the table.

@@ -96,7 +96,7 @@ CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
 def printed(folder, bench, at=""):
     """{corner: {figure: value}} of what a bench printed at each corner of a run (its deck's, post-script's or
     command's log); runs at a temperature of the row's own keep their corner's name; with `at` (a run folder's
-    suffix, "_trim_7.0"), only the runs at that setting; mismatch samples and other supplies are left out (the
+    suffix, "_trim_7"), only the runs at that setting; mismatch samples and other supplies are left out (the
     rows' table has them)."""
     found = {}
     for run in sorted(Path(folder, "spec", bench).glob("*")):
@@ -133,9 +133,9 @@ SHEET = [
     ("Ratio match, injection against light", "ratio", "match_err_pct", 1, "%", "extracted"),
     ("Ratio match at VTEST 0.20 V", "ratio_vtest020", "match_err_pct", 1, "%", "extracted"),
     ("Ratio match at TRIM 0, pace 2", "ratio_trim0", "match_err_pct", 1, "%", "extracted"),
-    ("Ratio match at TRIM 7, pace 0", "ratio", "match_err_pct", 1, "%", "extracted", "_trim_7.0"),
+    ("Ratio match at TRIM 7, pace 0", "ratio", "match_err_pct", 1, "%", "extracted", "_trim_7"),
     ("Charge gain against Q / (n C_unit) at TRIM 7, worse range", "function", "gain_err_pct", 1, "%", "extracted",
-     "_trim_7.0"),
+     "_trim_7"),
     ("Low-gain linearity, 50 nA to 1 uA x 2 us", "linearity", "err_pct", 1, "% of 1 V", "extracted"),
     ("Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7)", "linearity_fast", "err_pct", 1, "% of 1 V", "extracted"),
     ("Linear swing above reset (1.71 V, -20 C)", "swing", "linear_v", 1, "V", "extracted"),

@@ -1,4 +1,5 @@
-"""Houlux core layout (circuits/core.sp) into build/layout/core.gds; interface in doc/layout.md."""
+"""Houlux core layout (circuits/core.sp) into build/layout/core.gds; interface in doc/layout.md.
+"""
 import os
 import sys
 

@@ -1,4 +1,5 @@
-"""Device and wiring drawing on the SKY130 layers with klayout.db; interface in doc/layout.md."""
+"""Device and wiring drawing on the SKY130 layers with klayout.db; interface in doc/layout.md.
+"""
 import klayout.db as db
 
 LAYERS = {

@@ -1,4 +1,5 @@
-"""Prints doc/core_layout.md's figures from an extracted core netlist and the core's GDS; doc/layout.md."""
+"""Prints doc/core_layout.md's figures from an extracted core netlist and the core's GDS; doc/layout.md.
+"""
 import re
 import sys
 from collections import defaultdict

@@ -1,4 +1,5 @@
-"""OTA layout (circuits/ota.sp) for layout/core.py: draw_ota(layout) -> (cell, pins); doc/layout.md."""
+"""OTA layout (circuits/ota.sp) for layout/core.py: draw_ota(layout) -> (cell, pins); doc/layout.md.
+"""
 import os
 import sys
 

@@ -1,4 +1,5 @@
-"""Renders the drawn core (build/layout/core.gds) to doc/core_layout.png; doc/layout.md."""
+"""Renders the drawn core (build/layout/core.gds) to doc/core_layout.png; doc/layout.md.
+"""
 
 import os
 import sys

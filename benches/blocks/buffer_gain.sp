@@ -1,20 +1,5 @@
 buffer_gain: buffer open-loop gain and closed-loop offset against input level (review item R5)
 .include $ROOT/circuits/buffer.sp
-* Part 1, closed loop: the buffer cell itself follows a staircase 0.30 .. 1.50 V in 50 mV steps, 2 us each,
-* 10 ns edges, fed through 1 kOhm (the S/H switch) onto the 0.5 pF hold MIM; 2 pF ADC load. The offset
-* V(OUT) - V(IN) is read at the end of each step (levels from the transient).
-* Part 2, open loop: one fixture per level; buffer_amp with INP held at the level through 1 kOhm and the
-* hold MIM, INN on a fixture-only servo (1 GH from OUT, DC only) and driven by the common AC source through
-* 1 F; open-loop gain = V(OUT)/V(INN) at 1 Hz (dominant pole ~100 Hz) around the DC point, which is printed.
-* During the transient the servo is a plain follower (1 nH, 1 fF: no stiff 1 GH / 1 F pair to integrate);
-* the 1 GH and 1 F are altered in before the DC point and the AC analysis.
-* Part 3, calibration slope: DC points of the same cell as Part 1 (so a mismatch sample is the same draw), its
-* level set by Vst in series with Vin (Vin is 0.30 V at t = 0): 0.400, 0.419, 0.50, 0.60, 0.70, 0.80 V, each
-* checked against the staircase transient (tran_vs_dc_uv). The range-ratio calibration sees
-* slope_err = [Vos(0.419) - Vos(0.400)]/0.019 V - [Vos(0.80) - Vos(0.40)]/0.40 V, printed in mV/V. DC points,
-* not the 2 us steps: the steering mirror, nearly off below the handover, leaves a ~10 uV tail after 2 us,
-* which over 19 mV would read as 0.5 mV/V.
-* IB is sunk at 1 uA from the buffer's PMOS diode, as the bias mirror does (drawn from VDD).
 .subckt gfix vdd acin out inp params: lvl=0.9
 Iib ib 0 DC 1u
 Vlv lvp 0 DC {lvl}

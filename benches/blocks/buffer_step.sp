@@ -1,16 +1,5 @@
 buffer_step: buffer small-step settling, 1 V recovery, unity-gain phase margin (Tian) and output noise
 .include $ROOT/circuits/buffer.sp
-* Transient: the buffer cell, IN fed through 1 kOhm (the S/H switch) onto the 0.5 pF hold MIM, 2 pF ADC
-* load. At 0.40, 0.70, 1.00 and 1.40 V: a +5 mV step (1 ns edge) and 1.5 us later a -5 mV step; then a
-* 1 V falling step 1.40 -> 0.40 V (the return to reset). settle_ns: worst time after a 5 mV step edge to
-* stay within 50 uV of the level reached 1.5 us later; recover_ns: the same to 50 uV after the 1 V step
-* (recover_1mv_ns to 1 mV). idd_ua: the cell's supply current (IB included) at 0.40 V, from the transient.
-* Stability: buffer_amp in unity feedback through a Tian probe at five input levels, 2 pF on OUT. Each
-* level has two identical fixtures in one AC run: one with voltage injection (Vv: OUT = f, INN = r),
-* one with current injection (Vi at 0 V, Ii into r). Tv = -V(f)/V(r); Ti = -I(Vi)/(1 + I(Vi));
-* T = (Tv Ti - 1)/(Tv + Ti + 2); pm = 180 + phase(T) where |T| = 1; pm_deg is the worst level.
-* Noise: a buffer with IN on a plain DC source (so the hold kT/C is not counted), output noise 1 kHz .. 1 GHz.
-* IB of each fixture is sunk at 1 uA from the buffer's PMOS diode, as the bias mirror does (from VDD).
 Vdd vdd 0 {vdd}
 Iib ib 0 DC 1u
 Vin inp 0 PWL(0.000u 0.400 1.500u 0.400 1.501u 0.405 3.000u 0.405 3.001u 0.400 4.500u 0.400

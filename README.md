@@ -44,45 +44,52 @@ and `channel.sp` (the whole channel). Ports are in each file's `.subckt` line.
 ## Results
 
 <!-- results: begin (doc/results.py) -->
-Figures from signoff run signoff/houlux.toml of 2026-12-21 01:54 UTC on commit c2ab879 (SIGNOFF PASS). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
+Figures from signoff run signoff/houlux.toml of 2026-12-21 05:50 UTC on the tree of commit 49e3b31 (SIGNOFF PASS). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit; the boosters bench runs each booster's loop on both the schematic and the extracted core, one row each); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the others at TRIM 3 (TRIM 0 where named). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 2 % | 0.4726 | - | - | - | extracted | met |
-| function | <= 3 % | 0.4726 | 0.3535 | 0.4218 | 0.5706 | extracted | met |
-| ratio_match | <= 0.5 % | 0.02107 | 0.01331 | 0.02884 | 0.08477 | extracted | met |
-| linearity | <= 0.5 % of 1.0 V | 0.02155 | 0.01037 | 0.02727 | 0.04646 | extracted | met |
-| linear_swing | >= 1 V | - | 1.066 | - | - | extracted | met |
-| noise | <= 1000 e- rms | 736.1 | 738.3 | 738.3 | 736.6 | extracted | met |
-| reset_offset | <= 10 mV | 3.846 | - | - | - | extracted | met |
-| pm_reset | >= 55 deg | 77.37 | 77.61 | 76.23 | 76.11 | schematic | met |
-| pm_high_gain | >= 55 deg | 82.24 | 87.64 | 83.85 | 81.02 | schematic | met |
-| pm_low_gain | >= 55 deg | 80.39 | 81.29 | 80.02 | 79.42 | schematic | met |
-| pm_buffer | >= 55 deg | 81.93 | 93.3 | 90.98 | 77.19 | schematic | met |
-| power | <= 160 uW | 90.89 | - | - | - | extracted | met |
-| model_agreement | <= 1 % | 0.07656 | 0.02878 | 0.09882 | 0.1064 | model vs extracted | met |
+| function_typical | <= 2 % | 0.4774 | - | - | - | extracted | met |
+| function | <= 3 % | 0.4774 | 0.3958 | 0.4199 | 0.5602 | extracted | met |
+| ratio_match | <= 0.5 % | 0.02823 | 0.008256 | 0.02084 | 0.05756 | extracted | met |
+| linearity | <= 0.5 % of 1.0 V | 0.01094 | 0.005199 | 0.01073 | 0.02793 | extracted | met |
+| linear_swing | >= 1 V | - | 1.108 | - | - | extracted | met |
+| noise | <= 1000 e- rms | 894.6 | 921.3 | 921.3 | 870.8 | extracted | met |
+| reset_offset | <= 10 mV | 3.892 | - | - | - | extracted | met |
+| pm_reset | >= 55 deg | 72.3 | 72.66 | 70.98 | 70.49 | schematic | met |
+| pm_high_gain | >= 55 deg | 85.5 | 86.98 | 85.9 | 85.24 | schematic | met |
+| pm_low_gain | >= 55 deg | 77.52 | 74.41 | 76.86 | 76.04 | schematic | met |
+| pm_buffer | >= 55 deg | 72 | 89.02 | 85.9 | 63.41 | schematic | met |
+| power | <= 160 uW | 104.6 | - | - | - | extracted | met |
+| model_agreement | <= 1 % | 0.03382 | 0.01106 | 0.03961 | 0.05027 | model vs extracted | met |
 | logic_bench | <= 0 failures | 0 | - | - | - | RTL (Icarus) | met |
 | logic_reset | <= 0 outputs | 0 | - | - | - | RTL (Icarus) | met |
-| logic_setup_slack | >= 0 ns | 13.65 | - | - | - | routed (OpenROAD) | met |
-| logic_hold_slack | >= 0 ns | 0.1852 | - | - | - | routed (OpenROAD) | met |
+| logic_setup_slack | >= 0 ns | 16.69 | - | - | - | routed (OpenROAD) | met |
+| logic_hold_slack | >= 0 ns | 0.166 | - | - | - | routed (OpenROAD) | met |
 | logic_route_violations | <= 0 violations | 0 | - | - | - | routed (OpenROAD) | met |
-| noise_stretch | <= 650 e- rms | 736.1 | 738.3 | 738.3 | 736.6 | extracted | stretch (gates nothing): not met |
-| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.02123 | 0.01035 | 0.05574 | 0.0475 | extracted | stretch (gates nothing): met |
-| ratio_match_mismatch | <= 0.5 % | 0.07193 | - | - | - | extracted | met |
-| ratio_match_vtest020 | <= 0.5 % | 0.005486 | 0.02688 | 0.03454 | 0.1252 | extracted | met |
-| ratio_match_trim0 | <= 0.5 % | 0.02187 | 0.0169 | 0.03363 | 0.1468 | extracted | met |
-| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.05705 | extracted | met |
+| noise_stretch | <= 650 e- rms | 894.6 | 921.3 | 921.3 | 870.8 | extracted | stretch (gates nothing): not met |
+| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.01108 | 0.005119 | 0.01061 | 0.02651 | extracted | stretch (gates nothing): met |
+| ratio_match_mismatch | <= 0.5 % | 0.1357 | - | - | - | extracted | met |
+| ratio_match_vtest020 | <= 0.5 % | 0.01501 | 0.005473 | 0.01595 | 0.09408 | extracted | met |
+| ratio_match_trim0 | <= 0.5 % | 0.01895 | 0.01085 | 0.02036 | 0.1075 | extracted | met |
+| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.03836 | extracted | met |
+| ratio_match_trim7 | <= 0.5 % | 0.008128 | 0.00398 | 0.02081 | 0.03288 | extracted | met |
+| function_trim7 | <= 3 % | 0.4771 | 0.3953 | 0.4199 | 0.5588 | extracted | met |
+| pm_booster_schematic | >= 55 deg | 68.12 | 67.26 | 68.53 | 68.62 | schematic | met |
+| pm_booster_extracted | >= 55 deg | 72.71 | 71.98 | 72.79 | 73.05 | extracted | met |
 <!-- results: end -->
 
-The drawn core alone, `signoff run signoff/core.toml` of 2026-12-21 02:16 UTC (on the tree committed as 571ecda,
-which restores the core bench's 2 ns step cap): **SIGNOFF PASS**: zero errors in Magic's and
-KLayout's DRC decks, LVS match (98 devices, 10 ports), area 25,450 um^2; its own row core_ratio_match (the ratio
-read at the core's output with the S/H as its load, extracted) 0.0021% at tt, 0.0022% at ss_cold, 0.039% at ff_hot
-(limit 0.5%); the loop's step responses there (extracted, tt): overshoot 0.17% in reset, none in high and low gain,
-settling to 0.1% of the step in 875 ns (reset), 968 ns (high gain, 0.4 V) and 196 ns (low gain). The
-floor plan and its extracted couplings are in doc/core_layout.md; the drawing is doc/core_layout.png. Open items
-(signoff/pending, printed by CI): the buffer's settling budget (a block budget, out of reach after three recorded
-attempts) and high gain at TRIM 6 and 7 at 85 C (a block figure, not fixed in this build). No locked row is open.
+The drawn core alone, `signoff run signoff/core.toml` of 2026-12-21 06:09 UTC on the same tree: **SIGNOFF PASS**:
+zero errors in Magic's and KLayout's DRC decks, LVS match (106 devices, 11 ports), area 25,450 um^2; its own row
+core_ratio_match (the ratio read at the core's output with the S/H as its load, extracted) 0.00083% at tt, 0.00079%
+at ss_cold, 0.035% at ff_hot (limit 0.5%); the loop's step responses there (extracted, tt): overshoot 1.24% in reset
+(0.17% in the first drawn core: the boosters' compensation slows the folding nodes inside the reset loop), none in high
+and low gain, settling to 0.1% of the step in 875 ns (reset), 964 ns (high gain, 0.4 V) and 206 ns (low gain); the
+planted layout fault is caught by LVS. The floor plan and its extracted couplings are in doc/core_layout.md; the
+drawing is doc/core_layout.png. Every trim code holds both ranges: the OTA's gain boosters hold the folding nodes at
+a level made from IB_REF, which no trim bit moves (doc/ota.md, doc/trim.md), and the ratio and function rows run at
+TRIM 7 beside TRIM 3 (and the ratio at TRIM 0). Open items (signoff/pending, printed by CI): the buffer's output
+noise and supply budgets (block budgets, out of reach after three recorded attempts on the third cut; its settling
+and recovery are now met). No locked row is open.
 Records too long for CI, on the model (`make model-records`, doc/model_records.md): the low-gain line over 21
 points departs from its fit by 0.0013% of 1 V; 100 seeded calibrations with the sequencer give D_high / D_low
 within 0.0465% rms of the model's own ratio (the plan's target 0.05%).

@@ -167,4 +167,7 @@ at the crossings (signoff runs the locked corners only).
   tt, -0.29 at ss_cold; the refresh gate's worst on-resistance rose to 1.65 MOhm at 0.98 V at ss_cold (83 kOhm at tt,
   14 kOhm at ff_hot), which still holds Y's ~10 fF to ground at OUT within ~16 ns. The case is kept as the project
   row linearity_ff_lowv in signoff/houlux.toml (the linearity row at ff, 1.71 V, 85 C on the extracted core).
-- **Buffer (misses 2 and 3): not mended**; they stay listed in signoff/pending (blocks:buffer_settling) with the figures above.
+- **Buffer (misses 2 and 3): not mended in that build** (the figures above are the second-cut buffer's). The third cut
+  (doc/buffer.md, benches/blocks/buffer.md, runs of 2026-12-21) meets the settling and the 1 V recovery at the four
+  locked corners and ff_lowv_hot; its output noise still misses (signoff/pending, blocks:buffer_noise). The other
+  crossings were not rerun on the third cut.

@@ -65,14 +65,14 @@ Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace)
 
 | TRIM | IB_OTA (uA) | pace | tick (ns) | frame (us) | supply power (uW, tt, schematic) | high gain |
 |---|---|---|---|---|---|---|
-| 0 | 0.5 | 2 | 200 | 32 | 48.7 | yes |
-| 1 | 1 | 1 | 100 | 16 | 63.2 | yes |
-| 2 | 1.5 | 1 | 100 | 16 | 77.5 | yes |
-| 3 | 2 | 0 | 50 | 8 | 91.8 | yes |
-| 4 | 2.5 | 0 | 50 | 8 | 105.9 | yes |
-| 5 | 3 | 0 | 50 | 8 | 120.0 | yes |
-| 6 | 3.5 | 0 | 50 | 8 | 134.0 | no at 85 C (below) |
-| 7 | 4 | 0 | 50 | 8 | 148.0 | no at 85 C (below) |
+| 0 | 0.5 | 2 | 200 | 32 | 64.2 | yes |
+| 1 | 1 | 1 | 100 | 16 | 78.2 | yes |
+| 2 | 1.5 | 1 | 100 | 16 | 92.0 | yes |
+| 3 | 2 | 0 | 50 | 8 | 105.7 | yes |
+| 4 | 2.5 | 0 | 50 | 8 | 119.3 | yes |
+| 5 | 3 | 0 | 50 | 8 | 132.9 | yes |
+| 6 | 3.5 | 0 | 50 | 8 | 146.3 | yes |
+| 7 | 4 | 0 | 50 | 8 | 159.7 | yes |
 <!-- trim: end -->
 
 **Calibration.** In each range, a falling injection frame (TEST high through reset, falling at 2.5 us: +C_test
@@ -95,41 +95,44 @@ tt's); it holds for one trim code, in the linear range. doc/model.md gives its e
 ## Electrical characteristics
 
 <!-- characteristics: begin (doc/results.py) -->
-From signoff run signoff/houlux.toml of 2026-12-21 01:54 UTC on commit c2ab879 (SIGNOFF PASS): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
+From signoff run signoff/houlux.toml of 2026-12-21 05:50 UTC on the tree of commit 49e3b31 (SIGNOFF PASS): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
 
 | quantity | least | typical (tt) | greatest | unit | netlist |
 |---|---|---|---|---|---|
-| Charge gain, high gain | 8.701 | 9.958 | 11.48 | V/pC | extracted (model bench's transistor run) |
+| Charge gain, high gain | 8.702 | 9.959 | 11.48 | V/pC | extracted (model bench's transistor run) |
 | Charge gain, low gain | 0.4142 | 0.4741 | 0.5468 | V/pC | extracted (model bench's transistor run) |
 | MIM unit C_unit (kit model at the corner) | 86.6 | 99.97 | 114.5 | fF | kit model |
-| Charge gain against Q / (n C_unit), worse range | 0.3535 | 0.4726 | 0.5706 | % | extracted |
-| Range ratio from injection, D_high / D_low (VTEST 0.40 V) | 20.99 | 21 | 21 |  | extracted |
-| Range ratio from light slopes (25% and 75% of full scale) | 21 | 21 | 21.01 |  | extracted |
-| Ratio match, injection against light | 0.01331 | 0.02107 | 0.08477 | % | extracted |
-| Ratio match at VTEST 0.20 V | 0.005486 | 0.005486 | 0.1252 | % | extracted |
-| Ratio match at TRIM 0, pace 2 | 0.0169 | 0.02187 | 0.1468 | % | extracted |
-| Low-gain linearity, 50 nA to 1 uA x 2 us | 0.01037 | 0.02155 | 0.04646 | % of 1 V | extracted |
-| Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7) | 0.01035 | 0.02123 | 0.05574 | % of 1 V | extracted |
-| Linear swing above reset (1.71 V, -20 C) | - | 1.066 (ss_cold) | - | V | extracted |
-| Input-referred noise, high gain, 85 C | 736.1 | 736.1 | 738.3 | e- rms | extracted, .noise |
-| High-gain loop time constant tau_h (0.4 V step) | 119 | 119 | 134.2 | ns | extracted |
-| Phase margin, reset loop | 76.11 | 77.37 | 77.61 | deg | schematic |
-| Phase margin, high gain | 81.02 | 82.24 | 87.64 | deg | schematic |
-| Phase margin, low gain | 79.42 | 80.39 | 81.29 | deg | schematic |
-| Phase margin, buffer | 77.19 | 81.93 | 93.3 | deg | schematic |
-| Supply power, TRIM 3 (whole frames) | - | 90.89 | - | uW | extracted |
-| Supply power, TRIM 0 | - | 48.5 | - | uW | extracted |
-| Supply power, TRIM 7 | - | 146.6 | - | uW | extracted |
-| Model against transistors, charge gain, worse range | 0.02878 | 0.07656 | 0.1064 | % | model vs extracted |
-| Model sample noise, high gain (at OUT) | 647.1 | 804.8 | 963.7 | uV rms | model (.noise + kT/C_h) |
-| Model sample noise, low gain (at OUT) | 230.7 | 244.2 | 280.3 | uV rms | model (.noise + kT/C_h) |
-| Reset offset, \|SUM - VREF\|, worst of 30 samples | - | - | 3.85 | mV | extracted |
+| Charge gain against Q / (n C_unit), worse range | 0.3958 | 0.4774 | 0.5602 | % | extracted |
+| Range ratio from injection, D_high / D_low (VTEST 0.40 V) | 21 | 21 | 21 |  | extracted |
+| Range ratio from light slopes (25% and 75% of full scale) | 21 | 21.01 | 21.01 |  | extracted |
+| Ratio match, injection against light | 0.008256 | 0.02823 | 0.05756 | % | extracted |
+| Ratio match at VTEST 0.20 V | 0.005473 | 0.01501 | 0.09408 | % | extracted |
+| Ratio match at TRIM 0, pace 2 | 0.01085 | 0.01895 | 0.1075 | % | extracted |
+| Ratio match at TRIM 7, pace 0 | 0.00398 | 0.008128 | 0.03288 | % | extracted |
+| Charge gain against Q / (n C_unit) at TRIM 7, worse range | 0.3953 | 0.4771 | 0.5588 | % | extracted |
+| Low-gain linearity, 50 nA to 1 uA x 2 us | 0.005199 | 0.01094 | 0.02793 | % of 1 V | extracted |
+| Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7) | 0.005119 | 0.01108 | 0.02651 | % of 1 V | extracted |
+| Linear swing above reset (1.71 V, -20 C) | - | 1.108 (ss_cold) | - | V | extracted |
+| Input-referred noise, high gain, 85 C | 870.8 | 894.6 | 921.3 | e- rms | extracted, .noise |
+| High-gain loop time constant tau_h (0.4 V step) | 147.4 | 152.6 | 161.8 | ns | extracted |
+| Phase margin, reset loop | 70.49 | 72.3 | 72.66 | deg | schematic |
+| Phase margin, high gain | 85.24 | 85.5 | 86.98 | deg | schematic |
+| Phase margin, low gain | 74.41 | 77.52 | 77.52 | deg | schematic |
+| Phase margin, buffer | 63.41 | 72 | 89.02 | deg | schematic |
+| Phase margin, gain boosters' loops (worse booster) | 67.26 | 68.12 | 68.62 | deg | schematic |
+| Phase margin, gain boosters' loops (worse booster) | 71.98 | 72.71 | 73.05 | deg | extracted |
+| Supply power, TRIM 3 (whole frames) | - | 104.6 | - | uW | extracted |
+| Supply power, TRIM 0 | - | 63.95 | - | uW | extracted |
+| Supply power, TRIM 7 | - | 158 | - | uW | extracted |
+| Model against transistors, charge gain, worse range | 0.01106 | 0.03382 | 0.05027 | % | model vs extracted |
+| Model sample noise, high gain (at OUT) | 712.5 | 885.7 | 1077 | uV rms | model (.noise + kT/C_h) |
+| Model sample noise, low gain (at OUT) | 243.7 | 263.8 | 308.8 | uV rms | model (.noise + kT/C_h) |
+| Reset offset, \|SUM - VREF\|, worst of 30 samples | - | - | 3.89 | mV | extracted |
 | Sequencer bench failures | - | 0 | - |  | RTL (Icarus) around the model |
 | Unknown outputs after reset | - | 0 | - |  | RTL (Icarus) |
-| Sequencer setup slack, slow corner, 20 MHz, 5% derate | - | 13.65 | - | ns | routed (OpenROAD) |
-| Sequencer hold slack, fast corner | - | 0.1852 | - | ns | routed (OpenROAD) |
+| Sequencer setup slack, slow corner, 20 MHz, 5% derate | - | 16.69 | - | ns | routed (OpenROAD) |
+| Sequencer hold slack, fast corner | - | 0.166 | - | ns | routed (OpenROAD) |
 | Sequencer route violations | - | 0 | - |  | routed (OpenROAD) |
-| Calibration: D_high / D_low against the model's ratio, 100 seeds, rms | - | 0.0465 | 0.125 (worst) | % | model (make model-records) |
 <!-- characteristics: end -->
 
 ## Curves
@@ -171,26 +174,31 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 
 | block | figure | worst corner |
 |---|---|---|
-| OTA | DC gain over OUT 0.40 to 1.20 V | 86.1 dB (ss_hot); 85.8 dB at the crossing fs_hot |
-| OTA | high-gain settling time constant tau_h at TRIM 3 | 216 ns (ff_hot) |
-| OTA | tau_h at TRIM 0 / 1 / 2 | 769 / 410 / 282 ns (ff_hot; benches/blocks/ota_trim.md) |
+| OTA | DC gain over OUT 0.40 to 1.20 V, TRIM 3 | 95.8 dB (ss_hot; benches/blocks/ota.md, fourth cut) |
+| OTA | DC gain over OUT 0.40 to 1.20 V, every TRIM code | 91.8 dB (ss_hot, TRIM 7; benches/blocks/ota_gain_trim.sp) |
+| OTA | gain boosters' fold level, spread over the eight codes | 1 mV (every corner; benches/blocks/ota_trim.md) |
+| OTA | high-gain settling time constant tau_h at TRIM 3 | 214 ns (ff_hot) |
+| OTA | tau_h at TRIM 0 / 1 / 2 / 7 | 770 / 410 / 281 / 110 ns (ff_hot; benches/blocks/ota_trim.md) |
 | OTA | offset sigma, 10 mismatch samples at tt (second cut; not rerun) | 1.59 mV |
 | bank | reset / range switch at 0.40 V, ss_cold | 1.46 / 1.21 kOhm |
 | S/H | on-resistance over 0.3 to 1.5 V (transmission gate), worst at ss_cold | 97 kOhm; settles to 0.1 mV in 472 ns |
 | S/H | pedestal departure from its own line over 0.4 to 1.4 V | 0.041 mV (ff_hot) |
-| buffer | open-loop gain over 0.3 to 1.5 V | 78.2 dB (ff_hot); 86.6 dB at ss_cold |
-| buffer | calibration slope error (offset slope at 0.40 V less its mean over 0.40 to 0.80 V) | 0.065 mV/V (ss_cold) |
-| buffer | 5 mV settling to 50 uV / 1 V recovery / output noise | 453 ns / 1.48 us / 227 uV (ss_hot): over budget (below) |
+| buffer | open-loop gain over 0.3 to 1.5 V (third cut) | 81.7 dB (ff_lowv_hot); 93.7 dB at ss_cold |
+| buffer | calibration slope error (offset slope at 0.40 V less its mean over 0.40 to 0.80 V) | 0.126 mV/V (ss_cold) |
+| buffer | 5 mV settling to 50 uV / 1 V recovery | 276 ns / 891 ns (ss_hot; budgets 300 ns / 1 us) |
+| buffer | output noise / supply current | 240 uV (ff_lowv_hot) / 20.2 uA (ff_hot): over budget (below) |
 | bias mirror | trim error against the ideal code | 0.066% (ff_hot) |
 
 ## Not met, and not measured
 
 Not met:
-- **Noise, stretch row**: 650 e- asked; the extracted channel gives ~736 e- at 85 C (three recorded attempts on the
-  OTA, doc/failures.md 20 to 22). The locked row (1000 e-) is met.
-- **Buffer settling budget**: a 5 mV step settles to 50 uV in 324 to 459 ns (budget 300 ns) and 1 V recovers in
-  1.17 to 1.60 us (budget 1 us); the frame's 0.3 us ADC read and 1.4 us reset leave the rows met, but a faster ADC
-  read would not (signoff/pending, three recorded attempts).
+- **Noise, stretch row**: 650 e- asked; the extracted channel gives 871 to 921 e- at 85 C by the specification's
+  reading (the hold node plus the buffer's own noise; the first build's reading at the buffer output gave ~736 e-).
+  Three recorded attempts on the OTA (doc/failures.md 20 to 22); the low-noise mode of the next version aims at it.
+  The locked row (1000 e-) is met.
+- **Buffer noise and supply budgets**: output noise 198 to 240 uV (budget ~130 uV) and 19.3 to 20.2 uA (budget
+  ~15 uA), after three recorded attempts on the third cut (doc/failures.md 73 to 75; signoff/pending). Its settling
+  and 1 V recovery are met.
 
 Not measured (no bench in this build): supply rejection and supply noise; the photodiode's own dark current and
 shot noise (the benches model it as a current source with 2 pF); ESD and the pads; temperature drift between the

@@ -303,3 +303,26 @@ OTA), and Magic's C-only extraction of those runs.
    measured charge q_lowg_fall (steps.sp's no-charge gate).
 72. **LOWG rising: charge sharing alone left 2.16 mV of error**; Y's extracted 22 fF to the rest (c_y) brought it to
    1.44 mV, and 0.42 mV on the current buffer (what is left is not explained yet).
+
+## The buffer's settling, recovery and noise, third cut (circuits/buffer.sp, benches/blocks/buffer_*.sp), and the noise estimate
+73. **Buffer attempt 1 (the mend doc/crossings.md named): Miller capacitor 1.0 pF with the zero resistor sized to
+   cancel the output pole** (XM17 0.5 / 1.6). The margin held (67.7 deg at ff_lowv_hot), but the triode resistor's
+   spread put the zero below the crossover at the ss corners (margin up to 103 deg): settling 390 ns at ss_hot,
+   recovery 1.13 to 1.66 us, noise 231 to 278 uV. L 2.4 was worse (110 deg, 345 uV at ss_hot).
+74. **Buffer attempt 2: the speed from the pair** (tail 4 uA, Miller 1.2 pF, NMOS tail mirror 1:2, fold and cascode
+   biases mended): recovery 648 to 901 ns, margin 65.9 deg or more; it missed only ss_hot at 1.40 V (318 ns, the NMOS
+   side's loop at 2.4 MHz). Noise 208 to 241 uV, supply 19.3 to 20.2 uA.
+75. **Buffer attempt 3, first step: NMOS tail mirror 5/8 and a zero resistor 0.5 / 1.2**: ss_hot settled in 305 ns,
+   but the 1 V return at ff_hot took 1731 ns (1238 at ff_lowv_hot), and 1734 ns with the resistor at 0.5 / 1. Cause
+   (a transient of the return alone): the NMOS tail node falls at the ~50 nA bleed for ~3 us, and with the NMOS pair's
+   bodies on that node their drain junctions couple it into the folding nodes. Fix (the third cut): the NMOS pair's
+   bodies on VSS and the mirror at 9/16: recovery 651 to 891 ns, settling 154 to 276 ns, margin 64.1 deg or more.
+   Output noise stays at 198 to 240 uV (budget ~130): out of reach after these three attempts (signoff/pending).
+76. **The second cut's fold sources sat in triode** (found from an operating point): vcp from a 0.5 / 1 diode against
+   the cascode's ~1.0 V Vsg with its body on VDD left 0.10 V across the sources (1.9 uA instead of 3). Fix: XMB8
+   0.42 / 2, fold sources W 12 (~2.8 uA), mirror loads kept saturated (XMB6 L 12). Wide PMOS mirrors also carry
+   ~0.7 of their W ratio (XM16 gives 5.6 uA, not 8).
+77. **Scratch slips**: a longer fold source did not raise its Vov, which the shared diode XMB0 sets (6 / 4 gave 0.7 uA);
+   `write buffer_noise_$lv.raw` read `$lv.raw` as one variable (53 again): the name is set first.
+78. **The noise estimate was read at OUT** (review E7): the buffer's closed loop filters the hold node's noise. The old
+   reading gave 707 e- against 863 e- by the specification's reading on the same circuits (tt, schematic).

@@ -84,6 +84,14 @@ the sinks still give ~47% (their Vdsat must stay below the fold level, 0.26 to 0
 below the reset level by the NMOS cascode's saturation voltage for the NMOS cascode), and the pair's own thermal noise is ~17%. A lower fold level costs the
 OTA's gain at the reset level (a run with XM16 W 0.8 read a charge gain 10% low).
 
+The fourth cut (every trim code, this build) sizes the sinks for TRIM 7's 20 uA under a fold level that must leave
+the output cascode room at the reset level: W 30 / L 8, whose Vov at TRIM 3's 10 uA is lower, so their gm and
+thermal noise are higher. At tt (schematic, the noise bench's breakdown by device, old reading at the buffer output)
+the sinks give ~60% of the output noise power (54.5% thermal, 5.4% flicker), the pair ~19%: 743.6 e- against the
+third cut's 697 e- on the same reading. The noise row is now read as the specification defines it (the hold node
+plus the buffer's own noise, doc/benches.md): 871 to 921 e- at 85 C on the extracted core (README's results table),
+under the 1000 e- limit; the stretch (650 e-) is the low-noise mode's aim in the next version.
+
 ## What the benches show
 `benches/blocks/ota_gain.sp`: open-loop gain against output level (DC servo) and C_in; `ota_step.sp`: tau_h from a
 high-gain step, settling of a 0.4 V step, reset offset, supply current, and the loop gain of the reset, high-gain

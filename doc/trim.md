@@ -116,18 +116,18 @@ TRIM 0, 90.9 at TRIM 3 and 146.6 at TRIM 7 in the sign-off run, ~1% under these 
 row is still the power bench at TRIM 3 (extracted).
 
 <!-- trim-table: begin (make trim-table) -->
-Mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately) at each code's pace, IBIAS included: `make trim-table` of 2026-12-21 01:35 UTC on commit eb66157, tt (1.80 V, 27 C), whole channel, schematic (every block from circuits/, channel.sp's wire loads).
+Mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately) at each code's pace, IBIAS included: `make trim-table` of 2026-12-21 06:09 UTC on commit 49e3b31, tt (1.80 V, 27 C), whole channel, schematic (every block from circuits/, channel.sp's wire loads).
 
 | TRIM | IB_OTA (uA) | pace | supply power (uW) |
 |---|---|---|---|
-| 0 | 0.5 | 2 | 48.7 |
-| 1 | 1 | 1 | 63.2 |
-| 2 | 1.5 | 1 | 77.5 |
-| 3 | 2 | 0 | 91.8 |
-| 4 | 2.5 | 0 | 105.9 |
-| 5 | 3 | 0 | 120.0 |
-| 6 | 3.5 | 0 | 134.0 |
-| 7 | 4 | 0 | 148.0 |
+| 0 | 0.5 | 2 | 64.2 |
+| 1 | 1 | 1 | 78.2 |
+| 2 | 1.5 | 1 | 92.0 |
+| 3 | 2 | 0 | 105.7 |
+| 4 | 2.5 | 0 | 119.3 |
+| 5 | 3 | 0 | 132.9 |
+| 6 | 3.5 | 0 | 146.3 |
+| 7 | 4 | 0 | 159.7 |
 <!-- trim-table: end -->
 
 ## Codes 6 and 7 at the hot corners, and the fold reference that mended them

@@ -237,3 +237,37 @@ a constant ~2% share below the handover. Rerun after the change (schematic, nomi
 
 The mismatch seeds above were not rerun on the changed mirror; the whole channel's ratio over 10 mismatch
 samples at tt (project row ratio_match_mismatch) reads 0.012 to 0.21% with it.
+
+## The decks
+
+`buffer_gain.sp` (open-loop gain and closed-loop offset against input level, review item R5):
+
+Part 1, closed loop: the buffer cell itself follows a staircase 0.30 .. 1.50 V in 50 mV steps, 2 us each,
+10 ns edges, fed through 1 kOhm (the S/H switch) onto the 0.5 pF hold MIM; 2 pF ADC load. The offset
+V(OUT) - V(IN) is read at the end of each step (levels from the transient).
+Part 2, open loop: one fixture per level; buffer_amp with INP held at the level through 1 kOhm and the
+hold MIM, INN on a fixture-only servo (1 GH from OUT, DC only) and driven by the common AC source through
+1 F; open-loop gain = V(OUT)/V(INN) at 1 Hz (dominant pole ~100 Hz) around the DC point, which is printed.
+During the transient the servo is a plain follower (1 nH, 1 fF: no stiff 1 GH / 1 F pair to integrate);
+the 1 GH and 1 F are altered in before the DC point and the AC analysis.
+Part 3, calibration slope: DC points of the same cell as Part 1 (so a mismatch sample is the same draw), its
+level set by Vst in series with Vin (Vin is 0.30 V at t = 0): 0.400, 0.419, 0.50, 0.60, 0.70, 0.80 V, each
+checked against the staircase transient (tran_vs_dc_uv). The range-ratio calibration sees
+slope_err = [Vos(0.419) - Vos(0.400)]/0.019 V - [Vos(0.80) - Vos(0.40)]/0.40 V, printed in mV/V. DC points,
+not the 2 us steps: the steering mirror, nearly off below the handover, leaves a ~10 uV tail after 2 us,
+which over 19 mV would read as 0.5 mV/V.
+IB is sunk at 1 uA from the buffer's PMOS diode, as the bias mirror does (drawn from VDD).
+
+`buffer_step.sp` (small-step settling, 1 V recovery, unity-gain phase margin by Tian's method, output noise):
+
+Transient: the buffer cell, IN fed through 1 kOhm (the S/H switch) onto the 0.5 pF hold MIM, 2 pF ADC
+load. At 0.40, 0.70, 1.00 and 1.40 V: a +5 mV step (1 ns edge) and 1.5 us later a -5 mV step; then a
+1 V falling step 1.40 -> 0.40 V (the return to reset). settle_ns: worst time after a 5 mV step edge to
+stay within 50 uV of the level reached 1.5 us later; recover_ns: the same to 50 uV after the 1 V step
+(recover_1mv_ns to 1 mV). idd_ua: the cell's supply current (IB included) at 0.40 V, from the transient.
+Stability: buffer_amp in unity feedback through a Tian probe at five input levels, 2 pF on OUT. Each
+level has two identical fixtures in one AC run: one with voltage injection (Vv: OUT = f, INN = r),
+one with current injection (Vi at 0 V, Ii into r). Tv = -V(f)/V(r); Ti = -I(Vi)/(1 + I(Vi));
+T = (Tv Ti - 1)/(Tv + Ti + 2); pm = 180 + phase(T) where |T| = 1; pm_deg is the worst level.
+Noise: a buffer with IN on a plain DC source (so the hold kT/C is not counted), output noise 1 kHz .. 1 GHz.
+IB of each fixture is sunk at 1 uA from the buffer's PMOS diode, as the bias mirror does (from VDD).
