@@ -17,6 +17,10 @@ the same commit. S1, S2, M1 to M4, L1 and L2: "the sign-off run" is ``signoff ru
 2026-12-21 01:54 UTC on commit c2ab879 (SIGNOFF PASS; README's results table; the same netlists, whole-channel
 transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/blocks/run.sh CORNER DECK``
 (schematic; results in ``benches/blocks/*.md``, crossings in ``doc/crossings.md``). Noise is a .noise estimate.
+E1 to E12 and T1 to T5: "the sign-off run" is ``signoff run signoff/houlux.toml`` of 2026-12-21 05:50 UTC on the tree
+of commit 49e3b31 (SIGNOFF PASS; README's results table; the core extracted from the redrawn ``layout/core.py``, the
+S/H, buffer and bias mirror schematic), and the core run ``signoff run signoff/core.toml`` of 06:09 UTC on the same
+tree (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +171,91 @@ transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/b
      - high
      - flow/ over the stock OpenROAD flow: CORNERS slow fast, SDC read again after the clock tree (flow/post_cts.tcl), 0.1 ns hold uncertainty.
      - Flow bench, sign-off run: setup slack 13.65 ns (slow), hold slack 0.185 ns (fast), 0 route violations.
+   * - E1
+     - TRIM 6 and 7 at 85 C failed locked rows on the project's own decks with only the trim changed: at ss_hot the ratio read 0.602% (TRIM 6) and 2.225% (TRIM 7), function's high-gain error -5.65% at TRIM 7; the pace table accepted both codes. Cause: the boosters' fold level nbs = Vgs(XM16) - Vgs(XM14), both on the trimmed current, rose above the reset level (0.459 V at TRIM 7, ss_hot).
+     - high
+     - The boosters' fold reference made from IB_REF, a new untrimmed 2 uA output of the bias mirror (four unit cells), through its own XM16/XM14/XM15 (XM30..XM35); the sink diode stays trimmed under its own cascode; sinks W 30 / L 8 for 20 uA at TRIM 7 (Vdsat 0.226 V under a 0.308 V fold at ss_hot, 0.223 under 0.292 at ff_hot). High gain is offered at every code (datasheet); pending's blocks:trim_high_codes removed.
+     - ota_trim and ota_gain_trim block benches (schematic, doc/trim.md): fold level the same within 1 mV over the eight codes at each corner; OTA gain >= 91.8 dB over OUT 0.40..1.20 V at every code and corner; closed-loop step within 0.041% at every code. Project rows ratio_match_trim7 and function_trim7 at every corner, and ratio_match_trim0, in the sign-off run: ratio_match_trim7 0.0040 to 0.033% (ff_hot), function_trim7 0.40 to 0.56% (ff_hot), ratio_match_trim0 0.011 to 0.108% (ff_hot).
+   * - E2
+     - The model gave a VREF change during the gate unit gain; the transistors give it the noise gain: a +10 mV VREF step between the samples read 223.7 mV on the transistors and 10.0 mV in the model in high gain (20.33 against 10.01 mV in low gain).
+     - high
+     - benches/model/vref.sp measures dOUT/dVREF in each range at the corner (.ac at 10 kHz, integrate configuration: 22.486 high, 2.0379 low at tt, extracted); the parameter file carries g_vref_high and g_vref_low, and the model applies them with RST low.
+     - Model bench's gate.sp (a +10 mV VREF step between the samples, transistors and model on one stimulus): vref_step_err_pct 0.012 to 0.18% (ff_hot) over the four corners; pytest test_vref_step_in_the_gate_has_the_ranges_gain[high/low] on the committed tt parameters.
+   * - E3
+     - LOWG changed with RST low was neither modelled nor warned: a falling LOWG mid-gate read 0.669 V on the transistors and 1.800 V in the model (its CTIA at 4.34 V).
+     - high
+     - The model warns on any LOWG edge with RST low (none when RST rises on the same edge); on a falling edge unit 0 keeps its charge and the range switch's measured charge q_lowg_fall is added (the transistors jump ~+30 mV, not continuous as first assumed); on a rising edge unit 0's charge is shared over the 21 units less Y's extracted capacitance, plus q_lowg_rise (doc/model.md).
+     - Model bench's gate.sp: lowg_fall_err_mv and lowg_rise_err_mv 0.05 to 0.36 mV (falling) and 0.15 to 0.96 mV (rising, ff_hot) on results of 70 to 272 mV, over the four corners; pytest test_lowg_* (both edges, and no warning when RST rises with LOWG).
+   * - E4
+     - blocks:buffer_settling said "out of reach after three recorded attempts", but those attempts were on the first-cut buffer, before the steering redesign; the current buffer had one scratch run, no noise breakdown, and doc/crossings.md named a mend never tried.
+     - medium
+     - Three recorded attempts on the steering buffer (doc/failures.md 73 to 75) and a noise breakdown by device (benches/blocks/buffer_noise.sp). The third cut stands: PMOS tail 4 uA, Miller 1.2 pF, NMOS tail mirror 9/16, fold sources and cascode biases back in saturation, the NMOS pair's bodies on VSS. Settling and the 1 V recovery are met; the output noise (198 to 240 uV against ~130) and the supply (19.3 to 20.2 uA against ~15) are not, and stay in signoff/pending (blocks:buffer_noise) with those attempts.
+     - Block benches buffer_step, buffer_gain, buffer_noise at the four corners and ff_lowv_hot (schematic, benches/blocks/buffer.md, runs of 2026-12-21): settling 154 to 276 ns (budget 300), recovery 651 to 891 ns (budget 1 us), margin 64.1 deg or more, open-loop gain 81.7 dB or more, slope error within 0.13 mV/V; the largest noise sources are the mirror loads (33% thermal, 20% flicker at tt). Row pm_buffer in the sign-off run: pm_buffer 63.4 deg worst (ff_hot, the 1.4 V case), 72.0 deg at tt; pm_low_gain 74.4 deg worst (ss_cold).
+   * - E5
+     - The two gain boosters are loops that no bench showed: a Tian probe at each booster's output read 40 to 46 deg on the schematic core and 53.4 to 58.6 deg on the extracted core at tt (31.6 to 50.1 deg in this project's own bench on the schematic, tt, before the fix).
+     - high
+     - A MOS capacitor on each booster output (XMC1, XMC2: nfet W 3 / L 3, ~0.08 pF): crossover 7..13 MHz, under the folding node's pole; the boosters' tails follow the trim, so the margin holds at every code (74.4 deg or more at TRIM 0, 59.9 at TRIM 7, schematic, four corners).
+     - houlux/boosters.py (bench boosters): each booster's loop broken at its output, in reset and in high gain (reset level and mid-scale), on the schematic and the extracted core; project rows pm_booster_schematic and pm_booster_extracted (>= 55 deg, every corner): schematic 67.3 deg worst (ss_cold), extracted 72.0 deg worst (ss_cold).
+   * - E6
+     - pm_buffer never put the buffer's input above 0.9 V, so the NMOS pair's region was unjudged (the block bench's lowest margin is there: 73.2 deg at 1.40 V, ff_hot).
+     - medium
+     - A seventh stability case: low gain, 1 nA into SUM through 1 GOhm across unit 0, so the CTIA, the hold node and the buffer's input sit at VREF + 1.0 V (1.4 V); pm_buffer is the worst of the seven cases, pm_low_gain of the three low-gain cases.
+     - stability bench, sign-off run: pm_buffer 63.4 deg worst (ff_hot, the 1.4 V case), 72.0 deg at tt; pm_low_gain 74.4 deg worst (ss_cold).
+   * - E7
+     - The noise figure was read after the buffer's 2 MHz closed loop, but the S/H holds what is on C_h: at ss_hot the tracked hold node carried 842 uV against 726 uV at OUT (~885 e- against the 738 e- printed); doc/benches.md's "already holds one kT/C_h" was not what the S/H switches give (4.9 uV).
+     - medium
+     - The noise bench runs .noise at the hold node in track and at OUT; the estimate is sqrt(2 (v_hold^2 + v_buffer^2) + 2 kT/C_h) through the charge gain, with the buffer's own noise its devices' share at OUT (houlux.measure.noise_electrons, tested); it prints the parts. doc/benches.md corrected: the S/H switches give ~5 uV at OUT and 22 to 25 uV at the hold node.
+     - Noise row, sign-off run (extracted, 85 C): 894.6 e- at tt, 921.3 e- at ss_hot, 870.8 e- at ff_hot (limit 1000): the hold node gives 848 to 885 e-, the buffer 182 to 238 e-, the hold capacitor's 2 kT/C_h 82 to 94 e-. On the same schematic circuits the old reading gave 707 e- against 863 e- by this one (tt).
+   * - E8
+     - The sequencer timed out an ADC at 23 clocks after adc_convert where doc/sequencer.md says 24: an ADC chosen to the document failed every calibration.
+     - medium
+     - 24 ticks, as documented; each code's range and sign latched when adc_convert goes out, and the window waits one more cycle for the last code (busy (28 + 640 FRAMES) 2^pace + 33 cycles; 136 registers).
+     - Sequencer bench: adc_at_limit and adc_past_limit cases at pace 0 and 1 (failures 0; 7 on the old RTL); flow bench setup slack 16.69 ns, hold slack 0.166 ns, 0 route violations.
+   * - E9
+     - tests/run_sequencer.sh ran the model from committed parameters that CI did not remake; nothing failed if they drifted.
+     - low
+     - The sequencer bench makes the model's tt parameters itself (the model bench's parameter step through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), fails naming every parameter that differs from tests/cases/channel_model_tt.params beyond its printed precision, and runs the sequencer on the fresh ones.
+     - Sign-off run's sequencer bench: parameters equal, failures 0. In the helper's runs it named 25 parameters against the old file and 19 after a buffer revision.
+   * - E10
+     - Drawn core: SUM's met2 had no cover over 71 um outside the array (a met3 wire crossing it, edged during the gate, puts 560 to 1000 e- on SUM); no guard ring round the input pair's wells (7.1 to 8.0 um from the RST and TEST inverters); the f1 and f2 met3 columns crossed the lower quad row over the other side's gates (PD-f1 0.935 fF, VREF-f2 0.691 fF, f1 69.5 fF against f2 59.2 fF); unit 0 alone had a full-width OUT bridge (13.84 um of top-plate edge against 3.29 um on average).
+     - medium
+     - A VSS met3 strap over and a VSS met1 floor under SUM and its shields, from the OTA to the dummy ring; a p-tap VSS guard ring round the OTA; the columns that join two double rows kept left of the quad, and the pair channel's tracks in mirrored order with an empty track between f1 and f2; unit 0 joined by two 1.37 um bridges like the others (doc/core_layout.md).
+     - ``signoff run signoff/core.toml`` (SIGNOFF PASS, extracted), read by layout/figures.py: SUM bare 0.1 um above and 2.7 um below (was 71.1 / 71.1); PD-f1 0.486 fF; VREF-f2 0.906 fF (up from 0.691: both sides now cross the same tracks, VREF is a decoupled DC pin); f1 66.9 against f2 62.1 fF; unit 0's edge 2.74 um against 2.73 um on average. core_ratio_match: 0.00083% at tt, 0.00079% at ss_cold, 0.035% at ff_hot.
+   * - E11
+     - doc/benches.md's claim that the 20 ns step cap moves the ratio by at most 0.02% rested on tt alone.
+     - low
+     - The ratio bench run at ff_hot once with each cap, recorded in doc/benches.md.
+     - ``signoff sim signoff/houlux.toml ratio --corner ff_hot --samples 0`` on commit 5bcf982 (extracted), 2026-12-21 04:25 and 04:27 UTC: match_err_pct 0.0926 (2 ns) against 0.0848 (20 ns), d_low_mv 38.206 / 38.203: 0.008% of the ratio.
+   * - E12
+     - The README's first command failed on a fresh clone: ``make typical`` needed build/layout/core.gds and did not make it (every row "not measured").
+     - high
+     - The Makefile has a file target for build/layout/core.gds (remade when missing or older than ``layout/*.py``); typical, signoff, model-params and layout-png depend on it; ``make layout`` and ``make test`` always draw (a planted layout fault's build runs ``make layout`` on a patched copy).
+     - ``make typical`` in a fresh clone of commit eb91083 with an empty HOME (2026-12-21 06:14 UTC): it installed numpy and pytest, drew the core, and ran function, ratio and power at tt (extracted core) in 61 s: function 0.477%, ratio_match 0.028%, power 104.6 uW, ratio_match_trim7 0.0081%, function_trim7 0.477%, every row met.
+   * - T1
+     - Skim search at 6 uA (coarse) and 0.8 uA (fine): a trial 1.9 uA short or 0.14 uA over rails OUT before sample 1, so the CDS result cannot decide it (the plan's third version).
+     - high
+     - Open: the skim search is part of the modes (not built yet). The plan decides each trial on sample 2 against the reset level read during reset.
+     - Open until the modes are built: the sequencer bench's search cases on the model at 0.8 uA and 6 uA.
+   * - T2
+     - Ambient in high gain at pace 1 to 3, and an ambient that falls 0.25% between frames: a 4 nA step over a 13 to 52 us gate is 52 to 208 fC against a 100 fC range; a residual aimed at 0 clips (~6%).
+     - high
+     - Open: fine step 2 nA, high gain with ambient at pace 0 and 1 only, residual aimed 2 steps above zero, ambient frames on both sides of the LED frame (the plan).
+     - Open until the modes are built: ambient_high at every corner; the datasheet's mode table.
+   * - T3
+     - Fold reference moved by putting XM16 alone on a fixed current: nbs then falls with the trim (0.39 V at TRIM 0, ss_hot; 28 mV across the NMOS cascode at the reset level).
+     - high
+     - Closed with E1: the boosters' own chain on IB_REF (XM16, XM14 and XM15 again), the sink diode trimmed.
+     - As E1: ota_trim at every code at the four corners (fold level within 1 mV over the codes), ratio_match_trim0 and ratio_match_trim7, function_trim7.
+   * - T4
+     - LN with 1.0 pF against a 600 e- row: by the corrected estimate (E7), ~235 e- does not scale with the load, so 1.0 pF gives ~650 to 660 e- at best.
+     - high
+     - Open: LN switches 1.5 pF, two paces slower at TRIM 3, row at 650 e- (the plan's modes).
+     - Open until the modes are built: noise_low_noise at 85 C on the extracted core; ratio_match_ln.
+   * - T5
+     - The four-channel crosstalk budget set in low gain (0.5 mV): the same coupling moves a dark high-gain neighbour by 10.5 mV (~6,600 e-).
+     - high
+     - Open: budget in high gain, <= 50 aF into PD or SUM from another channel's OUT, hold or CTIA output, grounded pins between PD and OUT pins (the plan's four-channel version).
+     - Open until the four-channel version is drawn: its extracted layout in high gain at every corner.
 
 The second review's design changes against the plan, and what stands of them: the S/H went back to a
 transmission gate (D1), so the plan's "no device beyond VDD on any terminal pair" holds without the bootstrap's

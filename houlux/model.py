@@ -1,5 +1,4 @@
-"""Model bench: the real-number model's parameters from block benches at one corner, and its agreement with the
-transistors on each range's charge gain.
+"""Model bench: the real-number model's parameters at one corner, and its agreement with the transistors.
 
     python3 -m houlux.model            (a signoff command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
     python3 -m houlux.model params [--against FILE]

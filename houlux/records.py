@@ -1,5 +1,7 @@
-"""Records too long for CI, run on the real-number model (make model-records): the full low-gain linearity curve and
-the calibration's spread. Each writes its table under build/records/ and its summary into doc/model_records.md.
+"""Records too long for CI, run on the real-number model (make model-records).
+
+The full low-gain linearity curve and the calibration's spread. Each writes its table under build/records/ and
+its summary into doc/model_records.md.
 
     python3 -m houlux.records linearity PARAMS          21 low-gain pulses, 50 nA to 1 uA for 2 us
     python3 -m houlux.records spread PARAMS [RUNS]      RUNS seeded calibrations (default 100), sequencer + model

@@ -1,4 +1,6 @@
-"""Tests of the model bench's measurements (houlux/measure.py's time constant and netlist capacitors, and
+"""Tests of the model bench's measurements and of the model's equations.
+
+The model bench's measurements (houlux/measure.py's time constant and netlist capacitors, and
 houlux/model.py's stimulus events, feedback parasitics and parameter files) on inputs of known answer, and of the
 real-number model (rtl/channel_model.sv, in Icarus) on the committed tt parameters: its gain from VREF with the gate
 open, and what it does on a LOWG edge with RST low."""

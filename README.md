@@ -91,8 +91,9 @@ TRIM 7 beside TRIM 3 (and the ratio at TRIM 0). Open items (signoff/pending, pri
 noise and supply budgets (block budgets, out of reach after three recorded attempts on the third cut; its settling
 and recovery are now met). No locked row is open.
 Records too long for CI, on the model (`make model-records`, doc/model_records.md): the low-gain line over 21
-points departs from its fit by 0.0013% of 1 V; 100 seeded calibrations with the sequencer give D_high / D_low
-within 0.0465% rms of the model's own ratio (the plan's target 0.05%).
+points departs from its fit by 0.0011% of 1 V; 100 seeded calibrations with the sequencer give D_high / D_low
+within 0.0444% rms of the model's own ratio, worst 0.115% (the plan's target 0.05% rms; records of 2026-12-21
+06:12 UTC on the committed tt parameters).
 
 ## Using the channel
 
@@ -125,8 +126,9 @@ characteristics and curves: doc/datasheet.md.
 
 On a fresh machine of this kind, from the repository's root:
 
-- `make typical` runs the whole channel at the typical corner (function, ratio and power benches) and prints
-  its main figures.
+- `make typical` runs the whole channel at the typical corner (function, ratio and power benches, at TRIM 3 and
+  TRIM 7) and prints its main figures; it draws the core first when `build/layout/core.gds` is missing or older
+  than `layout/*.py` (in a fresh clone with an empty HOME it took 61 s on 8 cores, 2026-12-21).
 - `make layout` draws the core (`layout/core.py`, klayout.db) into `build/layout/core.gds`; `make layout-png`
   also renders it to `doc/core_layout.png`.
 - `make test` is the project's test, the one CI runs: the measurement tests (pytest), the layout, then
@@ -141,7 +143,8 @@ figures, row by row); on a 2-core machine expect 45 to 50 minutes.
 - `make logic` runs the sequencer's reset test and self-checking bench (Icarus); `make flow` runs the sequencer
   through the OpenROAD flow (build/flow).
 - `make model-params` runs the model bench at tt and copies its parameter file to `tests/cases/` (the sequencer
-  bench's input); `make model-records` runs the records too long for CI on the model (the full linearity curve,
+  bench makes the same parameters in the sign-off run and fails where they differ from it: rerun it after a change
+  to a circuit or the layout); `make model-records` runs the records too long for CI on the model (the full linearity curve,
   the calibration's spread over 100 seeds) into doc/model_records.md; `make trim-table` the power at each trim
   code into doc/trim.md. None of them is in CI.
 - `make stim` and `make cases` regenerate the benches' pin stimuli (`benches/frames.py`) and the measurement
@@ -153,14 +156,14 @@ figures, row by row); on a 2-core machine expect 45 to 50 minutes.
 |---|---|
 | `circuits/` | the blocks and the two levels above, hand-written SPICE with the reason for each size |
 | `benches/*.sp` | whole-channel benches: function, ratio, ratio_vtest020, ratio_trim0, linearity, linearity_fast, swing, noise, offset, stability, power; and the core's own bench, core (doc/benches.md) |
-| `benches/model/` | the model bench's decks (steps, ac, noise, sh) and `frames_tb.sv`, which drives the model with a bench's stimuli |
+| `benches/model/` | the model bench's decks (steps, ac, vref, noise, sh, gate) and `frames_tb.sv`, which drives the model with a bench's stimuli |
 | `rtl/` | `channel_model.sv` (the real-number model) and `sequencer.sv` (the calibration sequencer) |
 | `flow/` | the sequencer through the stock OpenROAD flow: `run.sh`, `config.mk`, `sequencer.sdc`, `post_cts.tcl` |
 | `benches/fixture.sp`, `benches/stim/` | the channel on the bench; the pin stimuli made by `benches/frames.py` |
-| `benches/blocks/` | block benches (switch conductance, OTA gain and step, buffer gain and step, S/H, bias mirror) |
-| `houlux/` | measurement code (`measure.py`: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing, time constants), the benches' post-scripts (`post.py`), the model bench (`model.py`) and the model's records (`records.py`) |
+| `benches/blocks/` | block benches (switch conductance, OTA gain and step, OTA at every trim code, buffer gain, step and noise, S/H, bias mirror) |
+| `houlux/` | measurement code (`measure.py`: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing, time constants), the benches' post-scripts (`post.py`), the model bench (`model.py`), the gain boosters' loop bench (`boosters.py`) and the model's records (`records.py`) |
 | `tests/` | pytest tests of the measurement code and the model bench; the sequencer's benches (`sequencer_tb.sv`, `sequencer_reset_tb.sv`, `run_sequencer.sh`, `calibration_tb.sv`); `tests/cases/` holds the synthetic waveforms with their generator and the model's tt parameter file (written by `make model-params`) |
-| `layout/` | `core.py` (the script that draws the core), `devices.py` (its device and wiring functions), `ota.py` (the OTA's part), `render.py` (doc/core_layout.png) |
+| `layout/` | `core.py` (the script that draws the core), `devices.py` (its device and wiring functions), `ota.py` (the OTA's part), `render.py` (doc/core_layout.png), `figures.py` (doc/core_layout.md's extracted figures); their interfaces in doc/layout.md |
 | `signoff/` | `houlux.toml` (cells and benches), `houlux.limits.toml` (the locked limits, an unchanged copy), `core.toml` (the drawn core), `pending` |
 | `tests/faults/` | the planted faults: patches that a [[fault]] entry applies to a copy of the project |
 | `doc/` | design notes per block, `model.md`, `sequencer.md`, `trim.md`, `design_review.rst` (review findings and the runs that close them), `failures.md`, `crossings.md`, `datasheet.md`, `model_records.md`, `results.py` (README's and the datasheet's tables), `plots.py` (the datasheet's curves) |

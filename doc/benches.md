@@ -87,8 +87,18 @@ default 3), and places the channel on the nodes named there.
   mirror, broken between its output and its 2 pF ADC load). Cases: 0 reset, high gain; 1 reset, low gain; 2 high
   gain at the reset level; 3 high gain at mid-scale; 4 low gain at the reset level; 5 low gain at mid-scale (the
   integrating cases' DC point held by a 1 GH inductor across unit 0, with 1 Ohm at the reset level, or 1 GOhm and
-  0.5 nA drawn out of SUM at mid-scale: OUT = VREF + 0.5 V). pm_reset_deg, pm_high_deg, pm_low_deg are the worst
-  of their cases, pm_buffer_deg the worst over all six.
+  0.5 nA drawn out of SUM at mid-scale: OUT = VREF + 0.5 V); 6 low gain near the top of the range (1 GOhm and
+  1 nA: the CTIA, the hold node and the buffer's input at VREF + 1.0 V, where the buffer's NMOS pair works).
+  pm_reset_deg, pm_high_deg, pm_low_deg are the worst of their cases (low gain: 4, 5 and 6), pm_buffer_deg the
+  worst over all seven.
+- **boosters** (command, `houlux/boosters.py`): each gain booster's own loop (booster, cascode gate, the cascode's
+  source back to the booster's input) broken at the booster's output by Tian's method: the cascode's gate moved
+  onto a net of its own with the probe between it and the booster's output, in a copy of the netlist. Twice at
+  each corner: on the schematic core (circuits/, the probe inside the ota subcircuit) and on the extracted core
+  ($SIGNOFF_NETLIST: the cascode's fingers found by their gate, drain and source nets, xota_b1 / xota_g / xota_f1
+  and xota_b2 / OUT / xota_f2). Cases as stability's 0, 2 and 3 (reset; high gain at the reset level and at
+  mid-scale), both boosters each; the trim code from signoff's `at` (SIGNOFF_TRIM), 3 by default.
+  pm_booster_schematic_deg and pm_booster_extracted_deg are the worst of the six loops of each netlist.
 - **power**: mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately), IBIAS
   included (it is drawn from VDD), at the default trim code 3 (supply_uw) and also at codes 0 and 7.
 

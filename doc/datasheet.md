@@ -133,6 +133,7 @@ From signoff run signoff/houlux.toml of 2026-12-21 05:50 UTC on the tree of comm
 | Sequencer setup slack, slow corner, 20 MHz, 5% derate | - | 16.69 | - | ns | routed (OpenROAD) |
 | Sequencer hold slack, fast corner | - | 0.166 | - | ns | routed (OpenROAD) |
 | Sequencer route violations | - | 0 | - |  | routed (OpenROAD) |
+| Calibration: D_high / D_low against the model's ratio, 100 seeds, rms | - | 0.0444 | 0.115 (worst) | % | model (make model-records) |
 <!-- characteristics: end -->
 
 ## Curves

@@ -93,9 +93,13 @@ no warning of either edge, or warns of a LOWG edge in the function frames. These
 prints them at every corner.
 
 Run of 2026-12-21 05:17 UTC, `make model-params` (`signoff sim signoff/houlux.toml model --corner tt`) in a frozen
-copy of the tree (circuits/ as of 05:15 UTC; the core as redrawn with the IB_REF pin, build/layout/core.gds of
-04:49 UTC, LVS-clean at 05:09 UTC), the model against the extracted core (the S/H, buffer and bias mirror
-schematic); its parameter file is the committed tests/cases/channel_model_tt.params:
+copy of the tree (circuits/ as of 05:15 UTC, the core as redrawn with the IB_REF pin), the model against the
+extracted core (the S/H, buffer and bias mirror schematic). The committed tests/cases/channel_model_tt.params is
+from `make model-params` of 05:44 UTC on the tree of commit 49e3b31 (the buffer's third cut in place); that run and
+the model bench at tt in the sign-off run of 05:50 UTC print the same figures as this table to its digits, and the
+sign-off run's sequencer bench made the same parameters again (equal to their printed precision). The sign-off
+run at the other corners: vref_step_err_pct 0.012 (ss_cold), 0.060 (ss_hot), 0.18% (ff_hot); lowg_fall_err_mv
+0.05 / 0.34 / 0.17, lowg_rise_err_mv 0.15 / 0.84 / 0.96 mV.
 
 | figure | transistors | model | error |
 |---|---|---|---|
