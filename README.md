@@ -135,9 +135,9 @@ On a fresh machine of this kind, from the repository's root:
   `signoff run` on `signoff/houlux.toml` and on `signoff/core.toml`, then the open items in `signoff/pending`.
 Both first install the Python packages they import (numpy, pytest; `make deps`); ngspice, the kit and signoff
 come with the machine. `.ci/run` also installs the Debian packages it uses, checks the tools above, then calls
-`make test`. On clean clones with an empty HOME, both configurations SIGNOFF PASS: commit 2c811db took 18 min
-42 s on 8 cores and 82 min of CPU (user and system), commit fb8deff 20 min 36 s and 92 min of CPU (the same
-figures, row by row); on a 2-core machine expect 45 to 50 minutes.
+`make test`. On a clean clone of commit bce431d with an empty HOME (2026-12-21 06:27 UTC), both configurations
+SIGNOFF PASS in 21 min 48 s on 8 cores and 108.5 min of CPU (user and system); pytest 75 passed. On a 2-core machine
+expect 55 to 60 minutes.
 - `make blocks` runs the block benches (`benches/blocks/`) at the four corners; they are not in CI. Their results
   are in `benches/blocks/*.md`.
 - `make logic` runs the sequencer's reset test and self-checking bench (Icarus); `make flow` runs the sequencer
