@@ -27,7 +27,7 @@ capacitor, the bank's bottom plates and wiring). INN is SUM, the inverting input
   trim, so the sinks and the cascodes scale with the tail.
 - **Fold reference** (XM30..XM35): IB_REF (2 uA from the bias mirror, the same at every code) into its own PMOS
   diode, two x1 legs, and XM16, XM14, XM15 again (XM33..XM35): nbr = Vgs(XM33) - Vgs(XM34), the level at which the
-  boosters hold f1 and f2. Supply current ~38 uA at TRIM 3 (ota_step).
+  boosters hold f1 and f2. Supply current ~37 uA at TRIM 3 (ota_step, fourth cut: 36.6 to 37.3 uA).
 
 ## The fold reference: every trim code
 The fold level is where the two boosters hold the folding nodes f1, f2. It must sit above the sinks' Vdsat (or the
