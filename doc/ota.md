@@ -57,7 +57,9 @@ bias mirror, tau_h and the closed-loop step). Runs of 2026-12-21 on this ota.sp:
 Each booster is a feedback loop: its output drives the cascode's gate, the cascode's source (the folding node)
 follows, and the booster's input reads it. Its second pole is the folding node's, gm of the cascode over the node's
 capacitance (the pair's and the sink's drains, ~0.4 pF); its crossover is the booster's gm over its output node's
-capacitance. Without compensation the crossover (~21 MHz) sat above that pole: 31.6 to 50.1 deg at tt (schematic).
+capacitance. Without compensation the crossover (~21 MHz) sat above that pole: 31.6 to 50.1 deg at tt (schematic;
+these and the figures below to the MOS capacitor are `signoff sim ... boosters --schematic` runs of 2026-12-21,
+04:30 to 04:45 UTC, the extracted ones the sign-off run of 05:50 UTC).
 A smaller booster tail (a quarter of the current) moved the crossover only to 14 MHz (42.8 to 61.9 deg), since the
 booster's output node is mostly the cascode's gate. A MOS capacitor on each booster output (nfet W 3 / L 3 with
 source, drain and body on VSS, ~0.08 pF in inversion) brings the crossover to 7..13 MHz: 67 deg or more at every
@@ -86,7 +88,8 @@ OTA's gain at the reset level (a run with XM16 W 0.8 read a charge gain 10% low)
 
 The fourth cut (every trim code, this build) sizes the sinks for TRIM 7's 20 uA under a fold level that must leave
 the output cascode room at the reset level: W 30 / L 8, whose Vov at TRIM 3's 10 uA is lower, so their gm and
-thermal noise are higher. At tt (schematic, the noise bench's breakdown by device, old reading at the buffer output)
+thermal noise are higher. At tt (schematic, the noise bench's breakdown by device, old reading at the buffer output; `signoff sim
+signoff/houlux.toml noise --corner tt --schematic` of 2026-12-21 04:35 UTC, with the second-cut buffer)
 the sinks give ~60% of the output noise power (54.5% thermal, 5.4% flicker), the pair ~19%: 743.6 e- against the
 third cut's 697 e- on the same reading. The noise row is now read as the specification defines it (the hold node
 plus the buffer's own noise, doc/benches.md): 871 to 921 e- at 85 C on the extracted core (README's results table),
