@@ -5,6 +5,9 @@ Vlowg_drv lowg_drv 0 0
 Vsh_drv   sh_drv   0 {vdd}
 Vtest_drv test_drv 0 {vdd}
 Ipd_src   pd_src   0 0
+* the ADC held connected (no conversion in this bench): its 2 pF array through the sampling switch loads OUT
+Vadcs_drv adcs_drv 0 {vdd}
+Vadce_drv adce_drv 0 0
 .include fixture.sp
 Xchan vdd 0 ibias trim0 trim1 trim2 vref vtest pd rst lowg sh test out channel
 .include ../circuits/channel.sp

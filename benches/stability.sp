@@ -10,6 +10,9 @@ Vlowg_drv lowg_drv 0 {lowgv}
 Vsh_drv   sh_drv   0 {vdd}
 Vtest_drv test_drv 0 {vdd}
 Ipd_src   pd_src   0 {idc}
+* the ADC held connected (no conversion in this bench): its 2 pF array through the sampling switch loads OUT
+Vadcs_drv adcs_drv 0 {vdd}
+Vadce_drv adce_drv 0 0
 .include fixture.sp
 Lhold pd lhold 1G
 Rhold lhold ctia {rdc}

@@ -1,6 +1,7 @@
 * swing: low-gain staircase of 30 equal settled packets, linear swing above reset
 .include stim/swing.sp
 .param trim=3
+.csparam trim={trim}
 .include fixture.sp
 Xchan vdd 0 ibias trim0 trim1 trim2 vref vtest pd rst lowg sh test out channel
 .include ../circuits/channel.sp
@@ -12,6 +13,6 @@ set wr_vecnames
 option numdgt=10
 save v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
 tran 2n $&tstop 0 20n
-echo trim = 3
+echo "trim = $&trim"
 wrdata swing.txt v(out) v(rst) v(sh) v(lowg) v(test) i(vpd_meter) v(xchan.ctia) v(xchan.hold)
 .endc

@@ -2,7 +2,7 @@ Design review: findings, severity, fix and the run that covers each
 ====================================================================
 
 The plan's first review found twelve faults (R1 to R12); a second review of the plan found three cases (C1 to C3);
-the review of the first build found five (D1 to D5); the plan's second version found two (S1, S2); the model's and the sequencer's runs gave M1 to M4 and L1, L2; the review of the signed-off build (netlists, benches, the drawn core's GDS, the model and the sequencer, read and probed with short runs) found twelve (E1 to E12), and the plan's third version five (T1 to T5: T3 closes with E1, the others with the modes and the four-channel version, open until those are built). Each row gives the failing case, its severity, the fix (or
+the review of the first build found five (D1 to D5); the plan's second version found two (S1, S2); the model's and the sequencer's runs gave M1 to M4 and L1, L2; the review of the signed-off build (netlists, benches, the drawn core's GDS, the model and the sequencer, read and probed with short runs) found twelve (E1 to E12), and the plan's third version five (T1 to T5: T3 closes with E1, the others with the modes and the four-channel version, open until those are built); the review of the every-code build (the OTA and its boosters at every code, the buffer and the noise row, the model and the sequencer, read and probed with short runs) found eleven (G1 to G11), and the plan's fourth version five (V1 to V5: V1, V4 and V5 close here; V2 and V3 stay open for the macro and the quad). Each row gives the failing case, its severity, the fix (or
 the reason for none), and the test or run that covers it, with its figure.
 
 Severity: **high**, a locked row of the specification fails or a device is overstressed; **medium**, a row's
@@ -256,6 +256,86 @@ tree (SIGNOFF PASS).
      - high
      - Open: budget in high gain, <= 50 aF into PD or SUM from another channel's OUT, hold or CTIA output, grounded pins between PD and OUT pins (the plan's four-channel version).
      - Open until the four-channel version is drawn: its extracted layout in high gain at every corner.
+   * - G1
+     - The OTA's low-gain loop at TRIM 7: stability case 5 (low gain, OUT 0.90 V) at ss_cold read 53.9 deg (limit 55), the reset loop 60.8 to 62.3 deg at the four corners; the boosters' loops, compensated for TRIM 3, crossed at 20 to 22 MHz at TRIM 7, on the OTA's own crossover.
+     - high
+     - XMC1, XMC2 W 3 / L 3 -> W 7 / L 7 (0.37 pF): the boosters' doublet at 5.5 to 5.7 MHz (schematic) and 4.6 to 4.8 MHz (extracted) at TRIM 7, ss_cold, about twice the high-gain crossover (2.33 MHz) and a quarter of the low-gain one (19.7 MHz); the tails still follow the trim, so the doublet scales with the code as the crossovers do (doc/ota.md, "Every code"; doc/failures.md 79). Project rows pm_reset_trim07, pm_high_gain_trim07, pm_low_gain_trim07, pm_booster_schematic_trim07 and pm_booster_extracted_trim07; the boosters bench gained a low-gain case and OUT 1.40 V cases.
+     - stability at TRIM 0 and 7 at the four corners (schematic; ``signoff sim signoff/houlux.toml stability --corner C --at trim=T --schematic``, runs ending 2026-12-21 08:17 to 08:27 UTC): pm_reset 61.9 deg worst (TRIM 7, ss_cold; was 60.8), pm_low 62.7 (TRIM 7, ss_cold; was 53.9), pm_high 83.0 (TRIM 7, ff_hot); the boosters at TRIM 7, ss_cold: 83.7 deg schematic, 82.9 extracted (08:22 UTC). The sign-off run's rows pm_reset_trim07, pm_high_gain_trim07, pm_low_gain_trim07, pm_booster_*_trim07: README's results table.
+   * - G2
+     - At TRIM 7 the PMOS cascode XM13 in triode at the top of the swing: at ss_cold, OUT 1.40 V, 58 mV across it against a 94 mV Vdsat, the OTA's gain 63.5 dB (56.0 at 1.45 V) against 80.1 (64.5) at TRIM 3; about a 1.5% high-gain step error at 1.40 V.
+     - high
+     - XM19 W 3 -> 8 (L 4), sized for TRIM 7: the tops' Vsd no longer runs 135 mV above their Vdsat at TRIM 7 (the self-cascode XM18/XM19 still follows the trim, so TRIM 0 keeps its tops saturated; a bias on IB_REF would have moved the fault to TRIM 0: doc/failures.md 80). ota_gain_trim reaches 1.40 and 1.45 V and prints each cascode's and top's Vsd and Vdsat. Project row linear_swing_trim07 (the swing row at TRIM 0 and 7, ss_cold).
+     - ota_gain_trim at the four corners (schematic, runs ending 2026-12-21 08:23 UTC): at TRIM 7, ss_cold, 76.9 dB at 1.40 V and 63.9 dB at 1.45 V (budget >= 50 at 1.45 V); worst over OUT 0.40 to 1.20 V and every code 84.6 dB (ss_cold, TRIM 0; budget 80). linear_swing_trim07 at ss_cold: 1.150 V (TRIM 0), 1.066 V (TRIM 7) (``signoff sim ... swing --corner ss_cold --at trim=T``, 08:28 UTC, extracted core); the sign-off run's row: README's results table.
+   * - G10
+     - Comments against the simulation: XMC1/XMC2 said ~0.08 pF (65.6 to 67.0 fF simulated); XM15 said 2 uA against 10 uA at every code; XM20/XM25 said ~1.2 uA (1 uA); the sink bias said it sees the sinks' Vds (XM15's drain sits at nbs, the sinks' at nbr).
+     - low
+     - Comments now give the simulated figures (XMC 0.37 pF at 0.9 V, tt; XM15 IB_OTA against 5 IB_OTA; the tails 1 uA at TRIM 3); the sink bias's comment names nbs and nbr and doc/ota.md gives the sinks' current error over the codes.
+     - ota_gain_trim's sink_err_pct (schematic, runs ending 08:23 UTC): the sinks carry 5 IB_OTA +5.2% (TRIM 0) to +1.2% (TRIM 7) at tt, +8.1% to +2.6% at ss_cold, +5.5% to +2.0% at ss_hot, +2.8% to -0.04% at ff_hot. The MOS capacitor: a W 7 / L 7 nfet at 0.9 V, 367 fF (an AC deck at tt).
+   * - G11
+     - The noise row's charge gain was V(OUT)/V(VTEST) over a schematic MIM unit, so extra extracted coupling from the test unit to SUM raised the gain and lowered the electrons; houlux/model.py typed HOLD_UNITS = 5.
+     - medium
+     - benches/noise.sp reads the charge gain at the detector (an AC current from the photodiode's own source: V(OUT) x 2 pi f / I) and prints the test unit's charge per volt as the channel sees it (c_test_eff_ff); the model bench reads the hold capacitor's units from the sh subcircuit of the netlist.
+     - stability at TRIM 0 and 7 at the four corners (schematic; ``signoff sim signoff/houlux.toml stability --corner C --at trim=T --schematic``, runs ending 2026-12-21 08:17 to 08:27 UTC): pm_reset 61.9 deg worst (TRIM 7, ss_cold; was 60.8), pm_low 62.7 (TRIM 7, ss_cold; was 53.9), pm_high 83.0 (TRIM 7, ff_hot); the boosters at TRIM 7, ss_cold: 83.7 deg schematic, 82.9 extracted (08:22 UTC). The sign-off run's rows pm_reset_trim07, pm_high_gain_trim07, pm_low_gain_trim07, pm_booster_*_trim07: README's results table.1
+   * - G3
+     - Every bench loaded OUT with a permanent 2 pF, so no bench switched the ADC's sampling capacitor onto OUT and no document said when an ADC may connect: a 1 kOhm switch onto 2 pF at another level, closed 0.3 us after the hold edge, kicked the hold node 32 mV through the buffer's input pairs, OUT still 11.5 mV off 300 ns later (~7,000 e- in high gain).
+     - high
+     - The fixture's ADC is a sampling switch of kit transistors (a transmission gate, nfet 6 / 0.15 and pfet 12 / 0.15) onto 2 pF, emptied to VSS at the end of each conversion and reconnected then, at the ADC's limit (22 ticks after adc_convert), opened 5 ns after adc_convert (its aperture), driven from benches/frames.py's timing; every whole-channel row runs with it (noise, offset and stability hold it connected). A block bench (benches/blocks/adc_acquire.sp) sweeps the reconnect's lead before each SH fall; the datasheet and doc/sequencer.md give the acquisition rule. The post-scripts read a paced frame's samples at 0.3 us x 2^pace (the ADC's instant).
+     - The acquisition sweep at the four corners on the committed circuits (``benches/blocks/run.sh CORNER benches/blocks/adc_acquire.sp``, 2026-12-21 11:11 to 11:20 UTC, schematic): every lead down to 0.6 us keeps the result within 0.1 mV (73 uV worst), 35 uV from 0.8 us: the rule is 0.8 us x 2^pace, the limit leaves 2.1 and 3.1 us. Whole-channel rows with the switched load (helper runs on the earlier buffer, extracted core): function 0.4775% at tt against 0.4774% with the fixed load, ratio_match 0.011% (tt), linear_swing 1.108 V (ss_cold); every whole-channel row of the sign-off run ran with it (README's results table).
+   * - G4
+     - signoff/pending's blocks:buffer_noise was untrue in three clauses: its three attempts aimed at settling and recovery, not at the devices that set the noise (the mirror loads, 52.6% of the power, and the fold sources, 17.4%); "~15 uA more" ignored the fold sources' floor above the NMOS tail; "near 5 pF" reached ~130 uV at tt only. The buffer took 202 to 238 e- of the noise row against the plan's 80.
+     - high
+     - Three recorded attempts aimed at the noise (doc/failures.md 89 to 93): the loads' area x2 (196 to 234 uV), the fold sources on their own higher-overdrive bias (189 to 230 uV), and, kept, a 2.74 pF Miller capacitor with a 10 uA tail, the fold current following the NMOS tail, a slew boost and a zero resistor that tracks the output device. Its first kept form dipped and overshot on large rising steps (0.2 V on a 0.4 V step at tt: a class-A output slower than its first stage; doc/failures.md 95); the output load is now capacitive class AB (XM16's gate coupled to x by a 1.9 pF MIM, held at IB at DC through triode NMOS), the zero resistor W 8.5. The pending row now says what each attempt gave, the next step's cost and the buffer's share of the noise row.
+     - Block benches on the kept cut (schematic, 2026-12-21 11:11 to 11:20 UTC): output noise 98 to 132 uV at IN 0.40 V and 111 to 149 uV at 1.40 V (the third cut 198 to 240); settling 237 ns, recovery 862 ns, margin 73.7 deg worst; supply 24.4 to 26.0 uA at 0.40 V; rising steps of 0.4 and 1.0 V overshoot 0.55% at most (0.2 V on a 0.4 V step before the class-AB load). buffer_e at ss_hot 124.3 to 125.0 e- (TRIM 0, 3, 7). The budget stays unmet at the hot corners: signoff/pending blocks:buffer_noise, every clause from these runs.
+   * - G5
+     - The model never saturated: high gain, 1 uA for 2 us gave sample 2 = 1.800 V with the CTIA at 20.26 V; -1 uA gave 0.000 V at -19.4 V, with no warning.
+     - high
+     - The model bench measures where the extracted CTIA and OUT stop in a swing step of each sign at the corner (benches/model/steps.sp); rtl/channel_model.sv clamps there and warns once a gate when a charge passes them.
+     - tests/test_model.py drives charges past both ends (both signs) and checks the clamp and the one warning a gate; the model bench at tt, ss_cold and ff_hot (helper runs of 2026-12-21, on a copy of commit ec86430 with the model's files): the CTIA stops at 1.800 V and 31 mV (tt), 1.71 V and 23 mV (ss_cold), 1.89 V and 42 mV (ff_hot). Project row model_full_swing (below, G9).
+   * - G6
+     - The sequencer bench's parameter check compared 10 significant digits: a 1e-9 relative change of VDD in the header moved nine parameters past it and failed the run.
+     - high
+     - A tolerance per parameter from its effect on OUT, far below the model's 1% budget: gain terms 1e-4 relative, levels 20 uV, switch charges, time constants and noise figures 1% (houlux/model.py); the message asks for the change to be judged before the file is remade.
+     - A 1e-9 VDD change now passes (largest move tau_r, 0.12 of its tolerance); a bank of 20 working units of 21 fails it (g_vref_low +2.5%, 254 times its tolerance; q_lowg_rise, tau_r, tau_l, v_start_low too), and model_agreement reads 4.71% on it (doc/model.md).
+   * - G7
+     - No input of rtl/sequencer.sv was synchronised: adc_done loaded the 24-bit sums, so a SAR on its own clock raising it near an edge could leave a wrong sum unflagged; a start held high restarted the calibration each time it ended.
+     - high
+     - The ADC handshake is a level (adc_code and adc_done held from the end of a conversion to the next adc_convert); two-flop synchronisers on adc_done and start, start edge-detected, the code taken at adc_done's synchronised rising edge, done held to the next start. The frame table is unchanged and the ADC's documented limit falls from 24 to 22 ticks (datasheet, doc/sequencer.md); the fixture's reconnect follows it.
+     - The sequencer bench's ADC runs on its own 43 ns clock at a seeded phase, its bus x outside the held window; new cases: the ADC at its limit at pace 0 and 1, and a held start; the old sequencer fails 7 of the cases; the planted window fault still fails it (9 failures). Reset test and flow rerun: rows logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations in README's results table.
+   * - G8
+     - The model read x or z on RST, LOWG, SH and TEST as 0 (a floating RST gave an open, integrating gate with a plausible OUT), and never read VDD or VSS under USE_POWER_PINS.
+     - high
+     - A warning on x or z at a control pin after time 0, and OUT NaN while it lasts; under USE_POWER_PINS, VDD and VSS are real (volts) and OUT is NaN while VDD - VSS is outside 1.71 to 1.89 V.
+     - tests/test_model.py: an x or z on RST, LOWG, SH or TEST warns once and leaves OUT NaN until the pin is known again; a supply stepped to 1.70 V and to 1.90 V gives no valid OUT (two warnings, two returns), 1.80 V and 1.71 V a valid one; pins known from time 0 give no warning.
+   * - G9
+     - vref_step_err_pct and lowg_fall_err_pct held no row, so their repairs could regress unseen; a charge near full swing was under no row.
+     - medium
+     - Project rows from the model bench: model_vref (<= 0.5%), model_lowg (<= 2 mV), model_full_swing (a charge to 0.9 of the swing in each range, <= 1%).
+     - The model bench at tt, ss_cold and ff_hot (helper runs on a copy of commit ec86430 with the model's files): model_vref 0.016 / 0.012 / 0.181%, model_lowg 0.46 / 0.14 / 0.92 mV, model_full_swing 0.003 / 0.009 / 0.014%; on the committed tree at tt (``make model-params``, 11:14 UTC) model_agreement 0.030%. The sign-off run's rows at the four corners: README's results table.
+   * - V1
+     - CI's CPU: 109 CPU-minutes before this build, with the modes, three leaf configurations, the TRIM 0/7 rows, the macro and the quad each budgeted apart: about 250 against 150 when added up.
+     - medium
+     - One table summing to 180 CPU-minutes (the plan's "CI's cost"): every row at every code +10 net (the TRIM 0/7 rows about +20, paid in part by a cheaper model bench: one channel in five configurations for its AC deck, VREF folded into its noise deck, a 5 ns step cap on its steps deck); doc/benches.md prints each bench's minutes from the sign-off run (doc/results.py).
+     - doc/benches.md's table of each bench's minutes in the sign-off run; the whole CI run's wall time and CPU in README.
+   * - V2
+     - Inner channel of the quad dark in high gain, both neighbours in low gain at 0.9 of full scale: six ramping nets at 50 aF each give 2.7 mV against the 0.5 mV row.
+     - high
+     - Open: a coupling budget per victim, the sum of C_c x swing <= 25 aC (the plan's four-channel version).
+     - Open until the quad is drawn: the coupling row summed per victim on the extracted quad; the crosstalk row.
+   * - V3
+     - The macro's LEF from Magic's ``lef write -hide`` with no metal on met5: a met5 wire over unit 0 puts ~0.2 fF on SUM.
+     - high
+     - Open: a VSS met5 plate over the core, the PD route and the S/H; every routing layer up to met5 obstructed (the plan's channel macro).
+     - Open until the macro is drawn: the channel configuration's LEF check; the coupling row with a met5 route over the macro.
+   * - V4
+     - adc_done synchronised while the ADC's contract kept a one-cycle pulse: the code seen two cycles late, when no longer promised; a faster ADC's pulse could fall between two edges; T_DUE2 = 0 had no slack.
+     - high
+     - As G7: the handshake is a level, the limit counted from the synchronised edge, the documented limit 22 ticks (the frame table unchanged; datasheet, doc/sequencer.md).
+     - As G7: the sequencer bench's ADC on its own clock at a seeded phase, its bus x outside the held window, cases at the limit at pace 0 and 1.
+   * - V5
+     - Power with this build's additions: TRIM 7 drew ~160 uW at tt already; a fixed tops' bias and the buffer's attempts take it higher.
+     - medium
+     - The power row stays at the default code, as the specification words it; the channel stays <= 135 uW at TRIM 3 (the buffer's attempts within +15 uA); the datasheet's trim table prints power per code and names each code above 160 uW (doc/results.py).
+     - ``make trim-table`` (tt, schematic, each code at its pace, 2026-12-21 11:19 UTC): 116.5 uW at TRIM 3 (<= 135), 74.5 at TRIM 0, 170.6 at TRIM 7 (above 160 uW, named in the datasheet's trim table); the power row (TRIM 3, extracted) in README's results table.
 
 The second review's design changes against the plan, and what stands of them: the S/H went back to a
 transmission gate (D1), so the plan's "no device beyond VDD on any terminal pair" holds without the bootstrap's

@@ -7,7 +7,7 @@ RUN_FOLDER is the out folder of `signoff run signoff/houlux.toml` (build/signoff
 signoff/houlux.limits.toml; the pending reasons from signoff/pending. The table replaces what stands between the
 two marker lines in README.md. It also writes doc/datasheet.md's electrical characteristics (from what each bench
 printed at each corner of the same run) and its trim table (paces from benches/frames.py, power from doc/trim.md),
-and doc/trim.csv for the plot. Generated text: rerun this after a sign-off run and commit it with the run's files.
+doc/trim.csv for the plot, and doc/benches.md's table of each bench's time in the run. Generated text: rerun this after a sign-off run and commit it with the run's files.
 """
 
 import csv
@@ -23,7 +23,9 @@ BEGIN, END = "<!-- results: begin (doc/results.py) -->", "<!-- results: end -->"
 NETLIST = {"stability": "schematic", "model": "model vs extracted", "sequencer": "RTL (Icarus)",
            "flow": "routed (OpenROAD)"}
 # rows whose bench runs both netlists, by row
-ROW_NETLIST = {"pm_booster_schematic": "schematic", "pm_booster_extracted": "extracted"}
+ROW_NETLIST = {"pm_booster_schematic": "schematic", "pm_booster_extracted": "extracted",
+               "pm_booster_schematic_trim07": "schematic", "pm_booster_extracted_trim07": "extracted"}
+CPU_BEGIN, CPU_END = "<!-- cpu: begin (doc/results.py) -->", "<!-- cpu: end -->"
 
 
 def limit(row):
@@ -57,8 +59,10 @@ def table(folder, run):
              "extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the "
              "flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch "
              "samples show their worst sample; a row held at one corner with another supply shows it in that "
-             "corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the others at TRIM 3 "
-             "(TRIM 0 where named). Met: within the limit at every corner that "
+             "corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the *_trim07 rows at "
+             "TRIM 0 and 7 (each column the worse of the two), the others at TRIM 3 (TRIM 0 where named). OUT is "
+             "loaded by the fixture's ADC, a sampling switch onto 2 pF, emptied and reconnected at the ADC's limit "
+             "(benches/fixture.sp). Met: within the limit at every corner that "
              "ran; pending: listed in signoff/pending, with its reason.", "",
              "| row | limit | " + " | ".join(("tt", "ss_cold", "ss_hot", "ff_hot")) + " | netlist | status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -211,8 +215,35 @@ def trim_table():
             lines.append(f"| {code} | {0.5 * (1 + code):g} | {pace} | {50 * 2 ** pace} | {8 * 2 ** pace} | {power[str(code)]} "
                          "| yes |")
             out.write(f"{code},{0.5 * (1 + code):g},{pace},{power[str(code)]}\n")
+    over = [str(code) for code in range(8) if float(power[str(code)]) > 160.0]
+    note = ("Codes above 160 uW (the power row's limit, which the specification sets at the default code, TRIM 3): "
+            + (", ".join(f"TRIM {c} ({power[c]} uW)" for c in over) if over else "none") + ".")
     return "Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the " \
-           "same table for the plot.\n\n" + "\n".join(lines)
+           "same table for the plot. " + note + "\n\n" + "\n".join(lines)
+
+
+def cpu_table(folder):
+    """Each bench's and each planted fault's time in a sign-off run, from its run folders: a run's command file
+    (X.log.cmd) is written as it starts and its log (X.log) as it ends. One ngspice thread a run, as many runs at
+    once as the machine has cores, so a deck's time is close to its CPU time; the flow runs OpenROAD on several
+    threads, so its CPU is larger than its time."""
+    spent, runs = {}, {}
+    for cmd in Path(folder).rglob("*.log.cmd"):
+        log = cmd.with_suffix("")
+        if not log.is_file():
+            raise SystemExit(f"results.py: {cmd} has no {log.name}: a run that did not end")
+        part = cmd.relative_to(folder).parts
+        key = "/".join(part[:2]) if part[0] in ("spec", "faults") else part[0]
+        spent[key] = spent.get(key, 0.0) + max(0.0, log.stat().st_mtime - cmd.stat().st_mtime)
+        if cmd.name in ("run.log.cmd", "command.log.cmd"):
+            runs[key] = runs.get(key, 0) + 1
+    if not spent:
+        raise SystemExit(f"results.py: no run folders under {folder}")
+    lines = ["| bench or fault | runs | minutes |", "|---|---|---|"]
+    for key in sorted(spent, key=lambda k: -spent[k]):
+        lines.append(f"| {key} | {runs.get(key, 0)} | {spent[key] / 60:.1f} |")
+    lines.append(f"| all | {sum(runs.values())} | {sum(spent.values()) / 60:.1f} |")
+    return "\n".join(lines)
 
 
 def replace(text, name, body):
@@ -237,6 +268,13 @@ def main():
     sheet = ROOT / "doc/datasheet.md"
     text = replace(sheet.read_text(), "characteristics", characteristics(sys.argv[1], sys.argv[2]))
     sheet.write_text(replace(text, "trim", trim_table()))
+    benches = ROOT / "doc/benches.md"
+    text = benches.read_text()
+    if CPU_BEGIN not in text or CPU_END not in text:
+        raise SystemExit("results.py: doc/benches.md has no cpu markers")
+    head, rest = text.split(CPU_BEGIN, 1)
+    _, tail = rest.split(CPU_END, 1)
+    benches.write_text(head + CPU_BEGIN + "\n" + f"From {sys.argv[2]}.\n\n" + cpu_table(sys.argv[1]) + "\n" + CPU_END + tail)
 
 
 if __name__ == "__main__":

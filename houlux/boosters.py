@@ -12,9 +12,11 @@ from houlux.model import BenchError, ngspice, printed
 ROOT = Path(__file__).resolve().parent.parent
 # booster output -> the NMOS cascode that it drives (drain, source): XM8 (booster 1) and XM9 (booster 2), ota.sp
 BOOSTERS = {"b1": ("g", "f1"), "b2": ("OUT", "f2")}
-# (name, RST, LOWG, DC path across unit 0, current into SUM): the loops in reset and integrating in high gain, at
-# the reset level (1 GH alone) and at mid-scale (1 GOhm with 0.5 nA into SUM), as benches/stability.sp
-CASES = (("reset", 1, 0, "1", "0"), ("high", 0, 0, "1", "0"), ("high_mid", 0, 0, "1G", "0.5n"))
+# (name, RST, LOWG, DC path across unit 0, current out of SUM): the loops in reset and integrating in high and low
+# gain, at the reset level (1 GH alone), at mid-scale (1 GOhm with 0.5 nA) and at the top of the swing, OUT 1.40 V
+# (1 GOhm with 1 nA), as benches/stability.sp
+CASES = (("reset", 1, 0, "1", "0"), ("high", 0, 0, "1", "0"), ("high_mid", 0, 0, "1G", "0.5n"),
+         ("high_top", 0, 0, "1G", "1n"), ("low", 0, 1, "1", "0"), ("low_top", 0, 1, "1G", "1n"))
 SCHEMATIC_CELLS = ("core.sp", "ota.sp", "bank.sp", "testunit.sp")
 
 

@@ -34,10 +34,22 @@ def table(folder, bench):
 STAGES = {"ctia_": ("v(xchan.ctia)", -10e-9), "hold_": ("v(xchan.hold)", measure.READ_DELAY)}
 
 
-def stages(data, **options):
+def stages(data, stretch=1, **options):
+    """The frames read at each stage; the hold node's read (the ADC's instant) stretches with the frame's pace."""
     for prefix, (node, delay) in STAGES.items():
         if node in data:
-            yield prefix, measure.frames(data, out=node, read_delay=delay, **options)
+            yield prefix, measure.frames(data, out=node, read_delay=delay * (stretch if delay > 0 else 1), **options)
+
+
+def stretch(folder):
+    """2^pace of a deck whose stimulus is stretched (it prints `pace = N`); 1 for the frame table as it is (a
+    stimulus written without a pace prints none). The ADC reads 0.3 us x 2^pace after each SH fall."""
+    if not re.search(r"(?m)^pace\s*=", Path(folder, "run.log").read_text(errors="replace")):
+        return 1
+    pace = printed(folder, "pace")
+    if pace not in (0, 1, 2, 3):
+        raise measure.WaveformError(f"pace = {pace:g}: not a pace of the sequencer (0..3)")
+    return 2 ** int(pace)
 
 
 def function(folder):
@@ -57,8 +69,9 @@ def function(folder):
 
 def ratio(folder):
     data = table(folder, "ratio")
-    figures = measure.ratio(measure.frames(data, ipd="i(vpd_meter)"))
-    for prefix, at_stage in stages(data, ipd="i(vpd_meter)"):
+    s = stretch(folder)
+    figures = measure.ratio(measure.frames(data, ipd="i(vpd_meter)", read_delay=measure.READ_DELAY * s))
+    for prefix, at_stage in stages(data, stretch=s, ipd="i(vpd_meter)"):
         figures |= {f"{prefix}{name}": value for name, value in measure.ratio(at_stage).items()
                     if name in ("d_high_mv", "d_low_mv", "inj", "slope", "match_err_pct")}
     return figures

@@ -47,19 +47,19 @@ SIZE = {
     "XM16": (1.2,   8.0,  1,  1),   # cascode-bias diode
     "XM17": (6.0,   8.0,  1,  1),   # leg out of the PMOS cascode bias
     "XM18": (20.0,  1.0,  1,  10),  # PMOS cascode replica: 10 x 2 keeps the top double row low
-    "XM19": (3.0,   4.0,  1,  1),   # triode under XM18
+    "XM19": (8.0,   4.0,  1,  4),   # triode under XM18: 4 x 2 um fingers, the height of XM18's
     "XM20": (4.0,   2.0,  1,  1),   # booster 1 tail
     "XM21": (4.0,   1.0,  1,  1),   # booster 1 input (f1)
     "XM22": (4.0,   1.0,  1,  1),   # booster 1 reference (nbr)
     "XM23": (1.0,   2.0,  1,  1),   # booster 1 load diode
     "XM24": (1.0,   2.0,  1,  1),   # booster 1 load
-    "XMC1": (3.0,   3.0,  1,  1),   # booster 1 compensation: MOS capacitor on b1
+    "XMC1": (7.0,   7.0,  1,  2),   # booster 1 compensation: MOS capacitor on b1, 2 x 3.5 um fingers
     "XM25": (4.0,   2.0,  1,  1),   # booster 2 tail
     "XM26": (4.0,   1.0,  1,  1),   # booster 2 input (f2)
     "XM27": (4.0,   1.0,  1,  1),   # booster 2 reference (nbr)
     "XM28": (1.0,   2.0,  1,  1),   # booster 2 load diode
     "XM29": (1.0,   2.0,  1,  1),   # booster 2 load
-    "XMC2": (3.0,   3.0,  1,  1),   # booster 2 compensation: MOS capacitor on b2
+    "XMC2": (7.0,   7.0,  1,  2),   # booster 2 compensation: MOS capacitor on b2, 2 x 3.5 um fingers
     "XM30": (8.0,   2.0,  1,  2),   # fold-reference diode on IB_REF
     "XM31": (8.0,   2.0,  1,  2),   # leg into the replica cascode-bias diode
     "XM32": (8.0,   2.0,  1,  2),   # leg into the replica sink stack

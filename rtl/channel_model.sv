@@ -24,13 +24,22 @@
 //   reset (RST high):     the CTIA follows v_reset + (VREF - v_ref0) with tau_r; Q = 0
 //   S/H:                  SH high: the hold node follows the CTIA with tau_sh; SH falling: the sample is held
 //                         with its pedestal, ped(v) = ped0 + ped1 (v - v_ref0) + ped2 (v - v_ref0)^2, and its noise
-//   buffer:               OUT follows g_buf hold + v_obuf with tau_buf, within 0 and VDD
+//   buffer:               OUT follows g_buf hold + v_obuf with tau_buf
+//   swing:                the CTIA (and the hold node that follows it) stays within ctia_min and ctia_max, and
+//                         OUT within out_min and out_max: the levels that the transistors reach at the corner in a
+//                         swing step of each sign (benches/model/steps.sp); a target past the CTIA's limits gets
+//                         one warning a gate (or a reset), and OUT then stays at the limit as the transistors' does
 //   noise:                each held sample gets a normal draw of rms sigma_high or sigma_low (V), from .noise of
 //                         the channel at the corner plus kT/C_h, from a generator seeded by SEED (NOISE = 0: none)
+//   no valid level:       OUT is NaN (a real's "x": an ADC model's code from it is x) while a control pin (RST,
+//                         LOWG, SH, TEST) is x or z after time 0, which gets a warning, the pin keeping its last
+//                         level in the state; and, with USE_POWER_PINS, while VDD - VSS is outside 1.71 to 1.89 V
+//                         (a warning as it leaves and as it returns; the state starts again from reset then)
 // The photocurrent ipd (A) is positive leaving SUM (OUT rises); inputs are piecewise constant between events and
-// the state is brought forward exactly (closed forms) at every event and time step. The model holds in the linear
-// range: it does not clip the CTIA at the top of its swing (the swing row gives the measured limit). For benches:
-// `vdd` holds the corner's supply, and ideal_ratio() the model's own range ratio C_f,eff(low) / C_f,eff(high).
+// the state is brought forward exactly (closed forms) at every event and time step. Between the CTIA's linear
+// swing (the swing row) and its limits the transistors' gain falls while the model's does not (model_full_swing
+// holds it at 0.9 V). For benches: `vdd` holds the corner's supply, and ideal_ratio() the model's own range ratio
+// C_f,eff(low) / C_f,eff(high).
 `timescale 1ns / 1ps
 
 module channel_model #(
@@ -39,8 +48,8 @@ module channel_model #(
     parameter bit     NOISE  = 1                        // 0: noiseless samples (the model bench compares so)
 ) (
 `ifdef USE_POWER_PINS
-    inout VDD,
-    inout VSS,
+    input  real        VDD,    // supply (V); OUT has no valid level outside 1.71 to 1.89 V above VSS
+    input  real        VSS,
 `endif
     input  real        ipd,    // photocurrent leaving SUM (A)
     input  real        vtest,  // VTEST pin (V)
@@ -57,6 +66,7 @@ module channel_model #(
   real tau_h, tau_l, tau_r, v_start_high, v_start_low, v_reset, v_ref0;
   real tau_sh, ped0, ped1, ped2, g_buf, v_obuf, tau_buf, sigma_high, sigma_low, g_vref_high, g_vref_low;
   real q_lowg_fall, q_lowg_rise, c_y;
+  real ctia_max, ctia_min, out_max, out_min;
   real units_low, step_ns;
   integer trim_code;
 
@@ -68,7 +78,15 @@ module channel_model #(
   realtime t_state;
   integer seed;
   bit ready = 0, constants_ready = 0;
+  bit known = 1, powered = 1;  // every control pin 0 or 1 (after time 0); the supply within its range
+  bit swing_warned = 0;        // the target passed the CTIA's limits in this gate (or reset) and was warned of
   event wake;
+  localparam real VDD_MIN = 1.71, VDD_MAX = 1.89;
+  // constants of the step, worked out once (Icarus spends far more on a function call than on arithmetic)
+  real ceff_h, ceff_l, t2s, t3s, k12[3], k13[3], k23;
+  // the CTIA's target, worked out again wherever q or an input changes (target(), below)
+  real tgt;
+  real tau_of[3];  // 0: reset, 1: high gain, 2: low gain
 
   function automatic real read_param(input string name);
     integer fd, got;
@@ -113,15 +131,53 @@ module channel_model #(
     ped = ped0 + ped1 * (v - v_ref0) + ped2 * (v - v_ref0) * (v - v_ref0);
   endfunction
 
-  // the model's own copies of the inputs, which hold until the next event (an unknown logic level reads as 0)
+  // the model's own copies of the inputs, which hold until the next event (a pin at x or z keeps its last level;
+  // at time zero the channel's reset state: RST, SH and TEST high, LOWG low)
   task take_inputs();
     i_in = ipd;
     vtest_in = vtest;
     vref_in = vref;
-    rst_in = rst === 1'b1;
-    lowg_in = lowg === 1'b1;
-    sh_in = sh === 1'b1;
-    test_in = test === 1'b1;
+    if (!$isunknown(rst)) rst_in = rst;
+    if (!$isunknown(lowg)) lowg_in = lowg;
+    if (!$isunknown(sh)) sh_in = sh;
+    if (!$isunknown(test)) test_in = test;
+  endtask
+
+  function automatic real limit(input real v, input real lo, input real hi);
+    limit = v > hi ? hi : (v < lo ? lo : v);
+  endfunction
+
+  // OUT: the buffer within its limits, or no valid level (NaN)
+  task show();
+    out = (known && powered) ? limit(vbuf, out_min, out_max) : $sqrt(-1.0);
+  endtask
+
+  // a control pin at x or z after time 0: a warning for each pin as it goes unknown, and OUT has no valid level
+  bit [3:0] unknown_warned = 0;
+  task check_known();
+    logic [3:0] pins;
+    integer k;
+    pins = {rst, lowg, sh, test};
+    known = 1;
+    for (k = 0; k < 4; k++) begin
+      if ($isunknown(pins[k])) begin
+        known = 0;
+        if (!unknown_warned[k] && $realtime > 0)
+          $warning("channel_model: %s is %b at %0.3f us: OUT has no valid level until it is 0 or 1",
+                   k == 3 ? "RST" : (k == 2 ? "LOWG" : (k == 1 ? "SH" : "TEST")), pins[k], $realtime / 1000.0);
+        unknown_warned[k] = $realtime > 0;
+      end else unknown_warned[k] = 0;
+    end
+  endtask
+
+  // once a gate (or a reset), a target past the CTIA's limits: the charge passes the swing
+  task check_swing();
+    if (!swing_warned && (tgt > ctia_max || tgt < ctia_min)) begin
+      $warning("channel_model: %s takes the CTIA to %0.3f V at %0.3f us, past its swing (%0.3f to %0.3f V): OUT stays at %0.3f V",
+               rst_in ? "VREF in reset" : "the charge in the gate", tgt, $realtime / 1000.0, ctia_min, ctia_max,
+               limit(g_buf * limit(tgt, ctia_min, ctia_max) + v_obuf, out_min, out_max));
+      swing_warned = 1;
+    end
   endtask
 
   initial begin
@@ -155,27 +211,44 @@ module channel_model #(
     q_lowg_fall = read_param("q_lowg_fall");
     q_lowg_rise = read_param("q_lowg_rise");
     c_y = read_param("c_y");
+    ctia_max = read_param("ctia_max");
+    ctia_min = read_param("ctia_min");
+    out_max = read_param("out_max");
+    out_min = read_param("out_min");
+    if (!(ctia_min < v_reset && v_reset < ctia_max && out_min < out_max))
+      $fatal(1, "channel_model: %s: the swing's limits (%g to %g V, OUT %g to %g V) do not hold the reset level",
+             PARAMS, ctia_min, ctia_max, out_min, out_max);
     step_ns = read_param("step_ns");
     trim_code = $rtoi(read_param("trim"));
     seed = SEED;
-    q = 0.0;
-    ctia = v_reset;
-    hold = v_reset;
-    vbuf = g_buf * hold + v_obuf;
-    out = vbuf;
+    rst_in = 1;
+    lowg_in = 0;
+    sh_in = 1;
+    test_in = 1;
     take_inputs();  // the inputs as they stand at time zero
-    vref_base = vref_in;
-    v_base = (lowg_in ? v_start_low : v_start_high) + (vref_in - v_ref0);
-    t_state = $realtime;
+    check_known();
+    power_up();
     ready = 1;
   end
 
-  // constants of the step, worked out once (Icarus spends far more on a function call than on arithmetic)
-  real ceff_h, ceff_l, t2s, t3s, k12[3], k13[3], k23;
-  // the CTIA's target, worked out again wherever q or an input changes: the reset level, or the start level
-  // plus the charge over the effective feedback capacitance
-  real tgt;
-  real tau_of[3];  // 0: reset, 1: high gain, 2: low gain
+  // the state from the reset level, with the inputs as they stand (time zero, or the supply's return)
+  task power_up();
+    q = 0.0;
+    ctia = v_reset + (vref_in - v_ref0);
+    hold = ctia;
+    vbuf = g_buf * hold + v_obuf;
+    vref_base = vref_in;
+    v_base = (lowg_in ? v_start_low : v_start_high) + (vref_in - v_ref0);
+    t_state = $realtime;
+    show();
+  endtask
+
+  // the CTIA's target: in reset the reset level (it follows VREF); with the gate open the start level, VREF's change
+  // since the gate opened times the range's gain, and the charge over the range's effective feedback capacitance
+  function automatic real target();
+    target = rst_in ? v_reset + (vref_in - v_ref0)
+             : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
+  endfunction
 
   // two time constants too close for the closed forms below are kept 2% apart
   function automatic real apart(input real tau, input real from);
@@ -198,9 +271,16 @@ module channel_model #(
       k13[k] = tau_of[k] / (tau_of[k] - t3s);
     end
     k23 = t2s / (t2s - t3s);
-    tgt = rst_in ? v_reset + (vref_in - v_ref0)
-          : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
+    tgt = target();
     constants_ready = 1;
+    // the pins and the supply just after time zero, where a bench has driven them: a pin still x or z, or a
+    // supply out of range, is warned of
+    #0.001;
+    advance();
+    check_known();
+    check_power();
+    show();
+    -> wake;
   end
 
 
@@ -209,7 +289,7 @@ module channel_model #(
   // (tau_sh) while SH is high, and the buffer follows the hold node (tau_buf); each a first-order lag of a
   // ramp and exponentials, in closed form
   task advance();
-    real dt, t1, a, b, c, d, p, e1, e2, e3, hold0, vbuf0;
+    real dt, t1, a, b, c, d, p, e1, e2, e3, hold0, vbuf0, next;
     integer m;
     dt = ($realtime - t_state) * 1e-9;
     t_state = $realtime;
@@ -220,7 +300,15 @@ module channel_model #(
     a = tgt - b * t1;
     c = ctia - a;
     e1 = $exp(-dt / t1);
-    ctia = a + b * dt + c * e1;
+    next = a + b * dt + c * e1;
+    // at a limit, and driven past it: the CTIA stays there through the step (a constant for the stages after it);
+    // else it follows its closed form, and stops at a limit that it reaches within the step
+    if ((ctia >= ctia_max && next >= ctia_max) || (ctia <= ctia_min && next <= ctia_min)) begin
+      a = ctia;
+      b = 0.0;
+      c = 0.0;
+    end
+    ctia = limit(next, ctia_min, ctia_max);
     q = rst_in ? 0.0 : q + i_in * dt;  // the reset switch empties the feedback capacitors
     hold0 = hold;
     vbuf0 = vbuf;
@@ -235,23 +323,29 @@ module channel_model #(
     end else begin
       vbuf = g_buf * hold0 + v_obuf + (vbuf0 - g_buf * hold0 - v_obuf) * e3;
     end
-    out = vbuf > vdd ? vdd : (vbuf < 0.0 ? 0.0 : vbuf);
-    tgt = rst_in ? v_reset + (vref_in - v_ref0)
-          : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
+    hold = limit(hold, ctia_min, ctia_max);
+    vbuf = limit(vbuf, out_min, out_max);
+    show();
+    tgt = target();
+    check_swing();
   endtask
 
   // an input changed: the state is brought to now with the old inputs, then the new ones act
-  always @(ipd or vtest or vref or rst or lowg or sh or test) begin
+  always @(ipd or vtest or vref or rst or lowg or sh or test) begin : inputs
+    logic test_to, lowg_to;  // the pins' new levels (a pin at x or z keeps its last)
     if (constants_ready) begin
       advance();
-      if (!rst_in && (test !== test_in || vtest != vtest_in))  // the test unit's bottom plate steps
-        q += c_test * ((test_in ? vtest_in : 0.0) - (test ? vtest : 0.0));
-      if (sh_in && !sh)  // the S/H opens: the sample is held with its pedestal and its noise
+      check_known();
+      test_to = $isunknown(test) ? test_in : test;
+      lowg_to = $isunknown(lowg) ? lowg_in : lowg;
+      if (!rst_in && (test_to != test_in || vtest != vtest_in))  // the test unit's bottom plate steps
+        q += c_test * ((test_in ? vtest_in : 0.0) - (test_to ? vtest : 0.0));
+      if (sh_in && sh === 1'b0)  // the S/H opens: the sample is held with its pedestal and its noise
         hold = hold + ped(hold) + (NOISE ? (lowg_in ? sigma_low : sigma_high) * gauss() : 0.0);
-      if (!rst_in && rst !== 1'b1 && lowg_in != (lowg === 1'b1)) begin  // the range changes with the gate open
+      if (!rst_in && rst !== 1'b1 && lowg_in != lowg_to) begin  // the range changes with the gate open
         $warning("channel_model: LOWG %s at %0.3f us with RST low: the range changes only in reset",
                  lowg_in ? "falls" : "rises", $realtime / 1000.0);
-        tgt = v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
+        tgt = target();
         v_base = lowg_in ? tgt + q_lowg_fall / ceff_h
                  : vref_in + (v_reset - v_ref0) + ((tgt - vref_in - (v_reset - v_ref0)) * (ceff_h - c_y) + q_lowg_rise) / ceff_l;
         vref_base = vref_in;
@@ -259,14 +353,42 @@ module channel_model #(
       end
       if (rst_in && rst === 1'b0) begin  // the gate opens
         vref_base = vref;
-        v_base = (lowg === 1'b1 ? v_start_low : v_start_high) + (vref - v_ref0);
+        v_base = (lowg_to ? v_start_low : v_start_high) + (vref - v_ref0);
       end
+      if (rst_in != (rst === 1'b1) && !$isunknown(rst)) swing_warned = 0;  // a new gate, or a new reset
       take_inputs();
-      tgt = rst_in ? v_reset + (vref_in - v_ref0)
-            : v_base + (lowg_in ? g_vref_low : g_vref_high) * (vref_in - vref_base) + q / (lowg_in ? ceff_l : ceff_h);
+      tgt = target();
+      check_swing();
+      show();
       -> wake;
     end
   end
+
+  // the supply (USE_POWER_PINS): OUT has no valid level while VDD - VSS is outside its range; the state starts
+  // again from reset when it returns (the channel powers up in reset). Without the pins, the parameter file's
+  // supply holds.
+  task check_power();
+`ifdef USE_POWER_PINS
+    if (powered != (VDD - VSS >= VDD_MIN && VDD - VSS <= VDD_MAX)) begin
+      advance();
+      powered = !powered;
+      if (powered) begin
+        $warning("channel_model: the supply is back in range (%0.3f V) at %0.3f us: the state starts again from reset",
+                 VDD - VSS, $realtime / 1000.0);
+        power_up();
+        tgt = target();
+      end else
+        $warning("channel_model: the supply is %0.3f V at %0.3f us, outside %0.2f to %0.2f V: OUT has no valid level",
+                 VDD - VSS, $realtime / 1000.0, VDD_MIN, VDD_MAX);
+      show();
+      -> wake;
+    end
+`endif
+  endtask
+
+`ifdef USE_POWER_PINS
+  always @(VDD or VSS) if (constants_ready && $realtime > 0) check_power();
+`endif
 
   always @(trim)
     if (ready && trim !== trim_code[2:0])
@@ -278,12 +400,13 @@ module channel_model #(
   real unrest, gap;
   always begin : stepping
     wait (constants_ready);
-    unrest = ctia > tgt ? ctia - tgt : tgt - ctia;
+    gap = limit(tgt, ctia_min, ctia_max);
+    unrest = ctia > gap ? ctia - gap : gap - ctia;
     if (sh_in) begin
       gap = hold > ctia ? hold - ctia : ctia - hold;
       if (gap > unrest) unrest = gap;
     end
-    gap = vbuf - g_buf * hold - v_obuf;
+    gap = vbuf - limit(g_buf * hold + v_obuf, out_min, out_max);
     if (gap > unrest || -gap > unrest) unrest = gap > 0.0 ? gap : -gap;
     if (unrest < 1e-6 && i_in == 0.0) @(wake);
     else if (unrest < 1e-5 && i_in == 0.0) #(32 * step_ns);

@@ -6,18 +6,21 @@
 // (code 2 - code 1) into d_high and d_low, alternating falling-rising and rising-falling pairs so that a linear
 // drift cancels. At the end it flags a stuck channel or ADC (stuck) and a range ratio d_high / d_low outside
 // [ratio_min, ratio_max] / 256 (out_of_window); the results hold, with done high, until the next start.
+// start and adc_done come from other clock domains (a register bank, the ADC's own clock): each goes through a
+// two-flop synchroniser and acts on its synchronised rising edge. The ADC holds adc_code and adc_done from the end
+// of its conversion to the next adc_convert, so the code is still valid when the synchronised edge takes it.
 module sequencer #(
     parameter int FRAMES    = 1024,  // frame pairs per range: ~1.2% rms of D_low in one pair, averaged to ~0.04%
     parameter int STUCK_MIN = 16     // least D a frame pair may give, in codes (a low-gain pair gives ~87 at 0.40 V)
 ) (
     input  logic               clk,            // 20 MHz
     input  logic               rst_n,          // asynchronous reset, active low
-    input  logic               start,          // one-cycle pulse; ignored while busy
+    input  logic               start,          // rising edge starts (held >= 2 cycles); ignored while busy
     input  logic        [ 1:0] pace,           // tick = 50 ns x 2^pace
     input  logic        [15:0] ratio_min,      // window on d_high / d_low, unsigned, 8 fraction bits
     input  logic        [15:0] ratio_max,
-    input  logic        [11:0] adc_code,       // valid while adc_done is high
-    input  logic               adc_done,
+    input  logic        [11:0] adc_code,       // held valid while adc_done is high
+    input  logic               adc_done,       // high from the end of a conversion to the next adc_convert
     output logic               rst,            // channel pins
     output logic               lowg,
     output logic               sh,
@@ -45,10 +48,12 @@ module sequencer #(
   localparam int T_TEST_UP   = 148;  // TEST back high in reset after a falling frame (0.6 us before)
   localparam int T_FRAME     = 160;  // next RST fall: 1.4 us of reset
   localparam int T_PRERESET  = 28;   // whole reset before the first frame, LOWG already low
-  localparam int ADC_WAIT    = 24;   // ticks an adc_done may take after its adc_convert (1.2 us at pace 0)
-  // The last tick at whose first clock edge a conversion's adc_done is still taken: ADC_WAIT ticks after the edge
-  // that raised adc_convert (adc_convert is a register: it rises at the end of the first cycle of T_CONV1 or
-  // T_CONV2). Code 2's falls on tick 0 of what follows: the next frame, or the window's first cycle.
+  localparam int ADC_WAIT    = 24;   // ticks from adc_convert to the last edge that takes its synchronised adc_done
+  // The last tick at whose first clock edge a conversion's synchronised adc_done is still taken: ADC_WAIT ticks
+  // after the edge that raised adc_convert (adc_convert is a register: it rises at the end of the first cycle of
+  // T_CONV1 or T_CONV2). Code 2's falls on tick 0 of what follows: the next frame, or the window's first cycle.
+  // The synchroniser takes two of those clock edges, so the ADC's limit is ADC_WAIT x 2^pace - 2 clock edges
+  // after the one that raised adc_convert: 22 ticks at pace 0 (1.1 us), and 22 ticks holds at every pace.
   localparam int T_DUE1      = T_CONV1 + ADC_WAIT;            // 70
   localparam int T_DUE2      = T_CONV2 + ADC_WAIT - T_FRAME;  // 0
 
@@ -80,6 +85,13 @@ module sequencer #(
   logic      [ 3:0]  bitn;        // ratio bit being added
   logic              upper;       // 0: comparing with ratio_min, 1: with ratio_max
 
+  // Two-flop synchronisers for the inputs from other clock domains, and a third flop for each rising edge. The
+  // start chain resets to 1, so a start already high when rst_n rises is not an edge: it needs a rising edge.
+  logic      [ 2:0]  start_q;     // start_q[0] samples start; start_q[1] is synchronised; start_q[2] one cycle older
+  logic      [ 2:0]  done_q;      // the same for adc_done
+  wire start_rise = start_q[1] && !start_q[2];
+  wire done_rise  = done_q[1] && !done_q[2];
+
   // Where the frame is.
   wire tick_first = (pre == 3'd0);
   wire tick_last  = (pre == 3'((1 << pace_q) - 1));
@@ -107,16 +119,18 @@ module sequencer #(
   end
 
   // A code counts + in sample 2 of a falling frame and in sample 1 of a rising frame, - otherwise; its range and sign
-  // are taken with its adc_convert, since code 2 may come on the next frame's first tick. An adc_done is taken at
-  // any clock edge up to ADC_WAIT ticks after the one that raised adc_convert (24 ticks, 1.2 us at pace 0); one not
-  // there at that edge is a missing conversion: the frame keeps its timing, the code is left out of the sum and
-  // stuck is raised, so a silent ADC never hangs the calibration; a later adc_done is ignored.
-  wire               take     = waiting && adc_done;
+  // are taken with its adc_convert, since code 2 may come on the next frame's first tick. The code is taken at the
+  // synchronised rising edge of adc_done, at any clock edge up to ADC_WAIT ticks after the one that raised
+  // adc_convert (24 ticks: the ADC's own limit is 22, the synchroniser takes the rest); one not there at that edge is
+  // a missing conversion: the frame keeps its timing, the code is left out of the sum and stuck is raised, so a
+  // silent ADC never hangs the calibration; a later adc_done is ignored, and so is the level still held from the
+  // conversion before (only a rising edge after adc_convert is a new code).
+  wire               take     = waiting && done_rise;
   wire               code_bad = (adc_code == 12'd0) || (adc_code == 12'hfff);
   wire signed [23:0] code_s   = 24'(signed'({1'b0, adc_code}));
   wire signed [23:0] term     = code_plus ? code_s : -code_s;
   wire signed [23:0] sum      = (code_low ? d_low : d_high) + term;  // one adder serves both ranges
-  wire               timeout  = waiting && !adc_done && tick_first &&
+  wire               timeout  = waiting && !done_rise && tick_first &&
                                 (second ? t == 8'(T_DUE2) : t == 8'(T_DUE1));
 
   // Window products after the last frame: prod = ratio x d_low, one ratio bit a cycle from bit 15 down, first for
@@ -141,6 +155,8 @@ module sequencer #(
       prod <= '0;
       bitn <= 4'd0;
       upper <= 1'b0;
+      start_q <= 3'b111;
+      done_q <= 3'b000;
       rst <= 1'b1;
       sh <= 1'b1;
       test <= 1'b1;
@@ -153,6 +169,8 @@ module sequencer #(
       stuck <= 1'b0;
       out_of_window <= 1'b0;
     end else begin
+      start_q <= {start_q[1:0], start};
+      done_q <= {done_q[1:0], adc_done};
       rst <= rst_d;
       sh <= sh_d;
       test <= test_d;
@@ -180,7 +198,7 @@ module sequencer #(
 
       case (state)
         IDLE:
-          if (start) begin
+          if (start_rise) begin
             state <= PRERESET;
             busy <= 1'b1;
             done <= 1'b0;

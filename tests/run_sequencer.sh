@@ -5,8 +5,8 @@
 # or a figure is not printed. A failed case is a figure (failures > 0), not an error of this script.
 # The model's parameters: as a signoff command bench ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set), made here at the
 # corner by the model bench's parameter step (python3 -m houlux.model params) and compared with the committed
-# tests/cases/channel_model_CORNER.params where one exists (a difference beyond its printed precision fails, naming
-# the parameter); the bench then runs on the parameters made here. Outside signoff (make logic): $MODEL_PARAMS, or
+# tests/cases/channel_model_CORNER.params where one exists (a difference beyond the parameter's tolerance, set by
+# its effect on OUT, fails, naming the parameter); the bench then runs on the parameters made here. Outside signoff (make logic): $MODEL_PARAMS, or
 # the committed tt file, as it stands.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -5,45 +5,79 @@
 `define MODEL_PARAMS "channel_model_tt.params"
 `endif
 
-// The bench ADC: 12 bits over 0 to VDD, code = floor(out / VDD x 4096) clipped to 0..4095, taken when adc_convert
-// is seen; adc_done comes 2 to 7 cycles later (a seeded draw for each conversion), with the code valid only while
-// adc_done is high (x otherwise). Modes: 0 normal, 1 codes stuck at 0, 2 stuck at 4095, 3 silent (no adc_done),
-// 4 normal codes with adc_done high at the clock edge `latency` edges after the one that raised adc_convert.
+// The bench ADC: 12 bits over 0 to VDD, code = floor(OUT / VDD x 4096) clipped to 0..4095, with the level
+// handshake of doc/sequencer.md. It runs on its own clock (43 ns, not a multiple of the sequencer's 50 ns, so the
+// two clocks' edges meet at every phase over a calibration), started at a phase drawn from SEED. At the first edge
+// of its clock that sees adc_convert high it samples OUT, lowers done and makes its bus unknown (x); 2 to 7 of its
+// cycles later (a seeded draw for each conversion) it puts the code on the bus and raises done, and holds both until
+// it sees the next adc_convert. Modes: 0 normal, 1 codes stuck at 0, 2 stuck at 4095, 3 silent (done stays low
+// after adc_convert), 4 the limit cases, on the sequencer's clock: code and done 1 ns after the sequencer's clock
+// edge `latency` - 1 edges after the one that raised adc_convert, so that edge `latency` is the first to see them.
 module bench_adc #(
-    parameter int SEED = 11
+    parameter int  SEED   = 11,
+    parameter real CLK_NS = 43.0
 ) (
-    input  logic        clk,
+    input  logic        clk,      // the sequencer's clock (mode 4 only)
     input  logic        convert,
     input  real         vin,
     input  real         vdd,
     input  int          mode,
-    input  int          latency,  // mode 4: clock edges from adc_convert's rise to the edge that takes adc_done (>= 2)
+    input  int          latency,  // mode 4: clock edges from adc_convert's rise to the first that sees adc_done
     output logic        done,
     output logic [11:0] code
 );
   int seed = SEED;
+  logic aclk = 1'b0;
+  real phase_ns;
   initial begin
     done = 1'b0;
     code = 'x;
+    phase_ns = CLK_NS * ($unsigned($random(seed)) % 10000) / 10000.0;
+    #(phase_ns);
+    forever #(CLK_NS / 2.0) aclk = ~aclk;
   end
-  always @(posedge clk)
-    if (convert) begin : conversion
-      int wait_cycles, c;
-      c = $rtoi($floor(vin / vdd * 4096.0));
-      if (c < 0) c = 0;
-      if (c > 4095) c = 4095;
-      if (mode == 1) c = 0;
-      if (mode == 2) c = 4095;
-      wait_cycles = 2 + ($unsigned($random(seed)) % 6);
-      if (mode == 4) wait_cycles = latency - 1;  // convert is seen one edge after the edge that raised it
-      repeat (wait_cycles - 1) @(posedge clk);
-      if (mode != 3) begin
-        #1 done = 1'b1;
-        code = 12'(c);
-        @(posedge clk) #1 done = 1'b0;
-        code = 'x;
+
+  function automatic logic [11:0] convert_now();
+    int c;
+    c = $rtoi($floor(vin / vdd * 4096.0));
+    if (c < 0) c = 0;
+    if (c > 4095) c = 4095;
+    if (mode == 1) c = 0;
+    if (mode == 2) c = 4095;
+    return 12'(c);
+  endfunction
+
+  // modes 0 to 3: the ADC's own clock
+  logic seen = 1'b0;  // adc_convert as this clock last saw it
+  int left = -1;      // its cycles until the code is out (-1: none under way)
+  logic [11:0] result;
+  always @(posedge aclk) if (mode != 4) begin
+    if (convert && !seen) begin
+      result = convert_now();
+      #0.5 done = 1'b0;
+      code = 'x;
+      left = (mode == 3) ? -1 : 2 + ($unsigned($random(seed)) % 6);
+    end else if (left > 0) begin
+      left -= 1;
+      if (left == 0) begin
+        #0.5 code = result;
+        done = 1'b1;
+        left = -1;
       end
     end
+    seen = convert;
+  end
+
+  // mode 4: at a set edge of the sequencer's clock
+  always @(posedge clk) if (mode == 4 && convert) begin : at_limit
+    logic [11:0] c;
+    c = convert_now();  // convert is seen one edge after the edge that raised it
+    #0.5 done = 1'b0;
+    code = 'x;
+    repeat (latency - 2) @(posedge clk);
+    #1 code = c;
+    done = 1'b1;
+  end
 endmodule
 
 // Two sequencers (FRAMES 1024, the default, for the good channel; FRAMES 16 for the other cases) and one channel
@@ -199,6 +233,38 @@ module calib_rig #(
       busy_cycles += 1;
     end
     if (busy === 1'b1) busy_cycles = -1;
+  endtask
+
+  // start raised and held high: counts the calibrations that start while it is high, the first one's busy length,
+  // and the cycles done stays high in the 2000 after it ends (start still high); then start falls
+  task automatic start_held(output int runs, output int high_after, output int busy_cycles);
+    int k;
+    bit was_busy;
+    frames_seen = 0;
+    timing_errors = 0;
+    first_error = "";
+    runs = 0;
+    busy_cycles = 0;
+    high_after = 0;
+    @(negedge clk) start = 1'b1;
+    t_start = $realtime;
+    k = 0;
+    while (busy !== 1'b1 && k < 10) begin
+      @(negedge clk) k += 1;
+    end
+    if (busy === 1'b1) runs = 1;
+    while (busy === 1'b1 && busy_cycles < (28 + 640 * frames) * (1 << pace) + 1000) begin
+      @(negedge clk) busy_cycles += 1;
+    end
+    was_busy = 1'b0;
+    for (k = 0; k < 2000; k += 1) begin
+      @(negedge clk);
+      if (busy === 1'b1 && !was_busy) runs += 1;
+      was_busy = busy === 1'b1;
+      if (done === 1'b1 && busy === 1'b0) high_after += 1;
+    end
+    start = 1'b0;
+    repeat (10) @(negedge clk);
   endtask
 
   function automatic int expected_busy_cycles();
@@ -362,37 +428,58 @@ module sequencer_tb #(
             rig.timing_errors, rig.first_error));
     rig.pace = 2'd0;
 
-    // 11, 12. the ADC's wait at its limit, pace 0 and 1: adc_done at the clock edge 24 ticks after the one that
-    // raised adc_convert is taken (no flag, the sums as the undisturbed run's); one clock edge later, every
-    // conversion is missing (stuck, both sums 0), and each run ends on time
+    // 11, 12. the ADC's limit, pace 0 and 1: its code and adc_done out 1 ns before the sequencer's clock edge
+    // `edges` after the one that raised adc_convert. 22 ticks is the documented limit at every pace (22 edges at
+    // pace 0, 44 at pace 1): taken (no flag, at pace 0 the sums as the undisturbed run's); at pace 1 the
+    // synchroniser leaves two more edges (46 taken); one edge later than the last taken, every conversion is
+    // missing (stuck, both sums 0), and each run ends on time
     begin : adc_limit
-      int p, edges;
+      int p, k, edges[3];
       for (p = 0; p < 2; p += 1) begin
         rig.pace = 2'(p);
-        edges = 24 * (1 << p);
+        edges[0] = 22 * (1 << p);      // the documented limit, 22 ticks
+        edges[1] = 24 * (1 << p) - 2;  // the sequencer's own: 24 ticks less the synchroniser's two edges
+        edges[2] = edges[1] + 1;
         rig.adc_mode = 4;
-        rig.adc_latency = edges;
-        rig.calibrate(cycles);
-        ok = cycles == rig.expected_busy_cycles() && rig.stuck === 1'b0 && rig.out_of_window === 1'b0 &&
-             rig.timing_errors == 0 && (p > 0 || (near(rig.d_high, ref_high, 1.0) && near(rig.d_low, ref_low, 2.0)));
-        verdict($sformatf("adc_at_limit_pace_%0d", p), ok,
-                $sformatf("adc_done %0d edges after adc_convert: d_high %0d, d_low %0d, %s, busy %0d cycles (%0d)",
-                          edges, rig.d_high, rig.d_low, flags(rig.stuck, rig.out_of_window), cycles,
-                          rig.expected_busy_cycles()));
-        rig.adc_latency = edges + 1;
-        rig.calibrate(cycles);
-        ok = cycles == rig.expected_busy_cycles() && rig.stuck === 1'b1 && rig.done === 1'b1 &&
-             rig.d_high === 24'sd0 && rig.d_low === 24'sd0 && rig.timing_errors == 0;
-        verdict($sformatf("adc_past_limit_pace_%0d", p), ok,
-                $sformatf("adc_done %0d edges after adc_convert: d_high %0d, d_low %0d, %s, busy %0d cycles (%0d)",
-                          edges + 1, rig.d_high, rig.d_low, flags(rig.stuck, rig.out_of_window), cycles,
-                          rig.expected_busy_cycles()));
+        for (k = 0; k < 3; k += 1) begin
+          if (k == 1 && edges[1] == edges[0]) continue;
+          rig.adc_latency = edges[k];
+          rig.calibrate(cycles);
+          if (k < 2) begin
+            ok = cycles == rig.expected_busy_cycles() && rig.stuck === 1'b0 && rig.out_of_window === 1'b0 &&
+                 rig.timing_errors == 0 && (p > 0 || (near(rig.d_high, ref_high, 1.0) && near(rig.d_low, ref_low, 2.0)));
+            why = $sformatf("adc_done %0d edges after adc_convert: d_high %0d, d_low %0d, %s, busy %0d cycles (%0d)",
+                            edges[k], rig.d_high, rig.d_low, flags(rig.stuck, rig.out_of_window), cycles,
+                            rig.expected_busy_cycles());
+            if (k == 0) verdict($sformatf("adc_at_limit_pace_%0d", p), ok, why);
+            else verdict($sformatf("adc_at_synchroniser_limit_pace_%0d", p), ok, why);
+          end else begin
+            ok = cycles == rig.expected_busy_cycles() && rig.stuck === 1'b1 && rig.done === 1'b1 &&
+                 rig.d_high === 24'sd0 && rig.d_low === 24'sd0 && rig.timing_errors == 0;
+            why = $sformatf("adc_done %0d edges after adc_convert: d_high %0d, d_low %0d, %s, busy %0d cycles (%0d)",
+                            edges[k], rig.d_high, rig.d_low, flags(rig.stuck, rig.out_of_window), cycles,
+                            rig.expected_busy_cycles());
+            verdict($sformatf("adc_past_limit_pace_%0d", p), ok, why);
+          end
+        end
       end
       rig.adc_mode = 0;
       rig.pace = 2'd0;
     end
 
-    // 13. reset in mid-calibration: every output back to its reset value, and it stays so until a start
+    // 13. start held high (a level from another clock domain): one calibration, not one after another; done
+    // stays high after it while start is still high, until start falls and rises again
+    begin : start_held
+      int runs, high_after;
+      rig.start_held(runs, high_after, cycles);
+      ok = runs == 1 && cycles == ref_cycles && high_after == 2000 && rig.stuck === 1'b0 &&
+           rig.out_of_window === 1'b0 && rig.timing_errors == 0;
+      verdict("start_held_high", ok,
+              $sformatf("%0d calibrations while start was high (1), busy %0d cycles (%0d), done high through %0d of 2000 cycles after, %s",
+                        runs, cycles, ref_cycles, high_after, flags(rig.stuck, rig.out_of_window)));
+    end
+
+    // 14. reset in mid-calibration: every output back to its reset value, and it stays so until a start
     begin : mid_reset
       int bad, k;
       logic [2:0] at_reset;  // busy, lowg, rst just before the reset: 110 in the low range's gate

@@ -1,4 +1,4 @@
-buffer_step: buffer small-step settling, 1 V recovery, unity-gain phase margin (Tian) and output noise
+buffer_step: buffer small-step settling, 1 V recovery, large rising steps, unity-gain phase margin (Tian) and output noise
 .include $ROOT/circuits/buffer.sp
 Vdd vdd 0 {vdd}
 Iib ib 0 DC 1u
@@ -6,13 +6,27 @@ Vin inp 0 PWL(0.000u 0.400 1.500u 0.400 1.501u 0.405 3.000u 0.405 3.001u 0.400 4
 + 4.510u 0.700 6.000u 0.700 6.001u 0.705 7.500u 0.705 7.501u 0.700 9.000u 0.700
 + 9.010u 1.000 10.500u 1.000 10.501u 1.005 12.000u 1.005 12.001u 1.000 13.500u 1.000
 + 13.510u 1.400 15.000u 1.400 15.001u 1.405 16.500u 1.405 16.501u 1.400 18.000u 1.400
-+ 18.001u 0.400
++ 18.001u 0.400 21.000u 0.400 21.020u 0.800 24.000u 0.800 24.001u 0.400 27.000u 0.400 27.020u 1.400
 + )
 Rin inp in 1k
 XCh in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Cadc out 0 2p
 Vmb vdd vddb DC 0
 XB vddb 0 in out ib buffer
+* large rising steps 0.40 -> 0.80 V (21 us) and 0.40 -> 1.40 V (27 us): through 20 ns edges above (XB), an RC
+* edge (390 kOhm into the hold capacitor, ~190 ns, as the S/H passes the CTIA's step; XBR) and 0.5 us ramps (XBS)
+Iibr ibr 0 DC 1u
+Vinr inpr 0 PWL(0 0.400 21.000u 0.400 21.001u 0.800 24.000u 0.800 24.001u 0.400 27.000u 0.400 27.001u 1.400)
+Rinr inpr inr 390k
+XChr inr 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+Cadcr outr 0 2p
+XBR vdd 0 inr outr ibr buffer
+Iibs ibs 0 DC 1u
+Vins inps 0 PWL(0 0.400 21.000u 0.400 21.500u 0.800 24.000u 0.800 24.001u 0.400 27.000u 0.400 27.500u 1.400)
+Rins inps ins 1k
+XChs ins 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+Cadcs outs 0 2p
+XBS vdd 0 ins outs ibs buffer
 * Tian fixture: buffer_amp, OUT = f, INN = r; the probe sits outside, between f and r
 .subckt tfix vdd f r params: lvl=0.9
 Iib ib 0 DC 1u
@@ -136,10 +150,10 @@ setplot noise2
 let nuv = onoise_total*1e6
 echo "noise_uv = $&nuv"
 delete all
-save in out vmb#branch
+save in out vmb#branch outr outs
 * tight tolerances for the 50 uV settling band, in the transient only
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
-tran 0.5n 21u 0 1n
+tran 0.5n 30u 0 1n
 let sworst = 0
 meas tran vf find v(out) at=2.980u
 let err = abs(v(out) - vf)
@@ -198,8 +212,76 @@ let rec = (tx - 18u)*1e9
 let rec1 = (ty - 18u)*1e9
 echo "recover_ns = $&rec"
 echo "recover_1mv_ns = $&rec1"
+* large rising steps: the wrong-way dip (mV) and the overshoot (% of the step), each edge and their worst
+let dipw = 0
+let ovw = -100
+meas tran v0 find v(out) at=20.99u
+meas tran vmin min v(out) from=21u to=21.6u
+meas tran vmax max v(out) from=21u to=23.9u
+meas tran vf find v(out) at=23.95u
+let dip = (v0 - vmin)*1e3
+let ovp = 100*(vmax - vf)/(vf - v0)
+let dipw = max(dipw, dip)
+let ovw = max(ovw, ovp)
+echo "rise_dip_mv_out_21 = $&dip"
+echo "rise_over_pct_out_21 = $&ovp"
+meas tran v0 find v(out) at=26.99u
+meas tran vmin min v(out) from=27u to=27.6u
+meas tran vmax max v(out) from=27u to=29.9u
+meas tran vf find v(out) at=29.95u
+let dip = (v0 - vmin)*1e3
+let ovp = 100*(vmax - vf)/(vf - v0)
+let dipw = max(dipw, dip)
+let ovw = max(ovw, ovp)
+echo "rise_dip_mv_out_27 = $&dip"
+echo "rise_over_pct_out_27 = $&ovp"
+meas tran v0 find v(outr) at=20.99u
+meas tran vmin min v(outr) from=21u to=21.6u
+meas tran vmax max v(outr) from=21u to=23.9u
+meas tran vf find v(outr) at=23.95u
+let dip = (v0 - vmin)*1e3
+let ovp = 100*(vmax - vf)/(vf - v0)
+let dipw = max(dipw, dip)
+let ovw = max(ovw, ovp)
+echo "rise_dip_mv_outr_21 = $&dip"
+echo "rise_over_pct_outr_21 = $&ovp"
+meas tran v0 find v(outr) at=26.99u
+meas tran vmin min v(outr) from=27u to=27.6u
+meas tran vmax max v(outr) from=27u to=29.9u
+meas tran vf find v(outr) at=29.95u
+let dip = (v0 - vmin)*1e3
+let ovp = 100*(vmax - vf)/(vf - v0)
+let dipw = max(dipw, dip)
+let ovw = max(ovw, ovp)
+echo "rise_dip_mv_outr_27 = $&dip"
+echo "rise_over_pct_outr_27 = $&ovp"
+meas tran v0 find v(outs) at=20.99u
+meas tran vmin min v(outs) from=21u to=21.6u
+meas tran vmax max v(outs) from=21u to=23.9u
+meas tran vf find v(outs) at=23.95u
+let dip = (v0 - vmin)*1e3
+let ovp = 100*(vmax - vf)/(vf - v0)
+let dipw = max(dipw, dip)
+let ovw = max(ovw, ovp)
+echo "rise_dip_mv_outs_21 = $&dip"
+echo "rise_over_pct_outs_21 = $&ovp"
+meas tran v0 find v(outs) at=26.99u
+meas tran vmin min v(outs) from=27u to=27.6u
+meas tran vmax max v(outs) from=27u to=29.9u
+meas tran vf find v(outs) at=29.95u
+let dip = (v0 - vmin)*1e3
+let ovp = 100*(vmax - vf)/(vf - v0)
+let dipw = max(dipw, dip)
+let ovw = max(ovw, ovp)
+echo "rise_dip_mv_outs_27 = $&dip"
+echo "rise_over_pct_outs_27 = $&ovp"
+echo "rise_dip_mv = $&dipw"
+echo "rise_over_pct = $&ovw"
 meas tran idd avg i(vmb) from=1u to=1.4u
 let iddu = idd*1e6
 echo "idd_ua = $&iddu"
+meas tran idd14 avg i(vmb) from=14.6u to=15u
+let iddu14 = idd14*1e6
+echo "idd_ua_1p40 = $&iddu14"
 .endc
 .end

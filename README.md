@@ -103,9 +103,13 @@ tracks again at 2.4 us; the LED pulse (T = 2 us) from 2.5 us; sample 2 when SH f
 in reset. Injection frames keep TEST high through reset: a falling frame drops TEST at 2.5 us (+Q/C_f),
 a rising frame drops it at 0.1 us and raises it at 2.5 us (-Q/C_f); D = falling - rising in each range, and the
 range ratio is D_high / D_low. The frame stretches by 2^pace at low trim codes (TRIM 0: pace 2; TRIM 1 and 2:
-pace 1; TRIM 3 to 7: pace 0; doc/trim.md); both ranges hold at every code. The sequencer runs the calibration
-(doc/sequencer.md); the model (doc/model.md) stands for the channel in a chip's top-level simulation. Pins, timing,
-characteristics and curves: doc/datasheet.md.
+pace 1; TRIM 3 to 7: pace 0; doc/trim.md); both ranges hold at every code. The ADC samples OUT through its own
+switch: it must hold its input on OUT for a lead time before each SH fall (the datasheet's acquisition rule) and
+finish its conversion within 22 ticks of adc_convert (1.1 us at pace 0); its handshake with the sequencer is a
+level (adc_done held from the end of a conversion to the next adc_convert). The sequencer runs the calibration
+(doc/sequencer.md); the model (doc/model.md) stands for the channel in a chip's top-level simulation: it clamps at
+the swing measured at its corner, warns on an x or z at a control pin and gives no valid OUT outside the supply
+range. Pins, timing, characteristics and curves: doc/datasheet.md.
 
 ## Tools the project needs
 
@@ -156,11 +160,11 @@ expect 55 to 60 minutes.
 |---|---|
 | `circuits/` | the blocks and the two levels above, hand-written SPICE with the reason for each size |
 | `benches/*.sp` | whole-channel benches: function, ratio, ratio_vtest020, ratio_trim0, linearity, linearity_fast, swing, noise, offset, stability, power; and the core's own bench, core (doc/benches.md) |
-| `benches/model/` | the model bench's decks (steps, ac, vref, noise, sh, gate) and `frames_tb.sv`, which drives the model with a bench's stimuli |
+| `benches/model/` | the model bench's decks (steps, ac, noise, sh, gate) and `frames_tb.sv`, which drives the model with a bench's stimuli |
 | `rtl/` | `channel_model.sv` (the real-number model) and `sequencer.sv` (the calibration sequencer) |
 | `flow/` | the sequencer through the stock OpenROAD flow: `run.sh`, `config.mk`, `sequencer.sdc`, `post_cts.tcl` |
-| `benches/fixture.sp`, `benches/stim/` | the channel on the bench; the pin stimuli made by `benches/frames.py` |
-| `benches/blocks/` | block benches (switch conductance, OTA gain and step, OTA at every trim code, buffer gain, step and noise, S/H, bias mirror) |
+| `benches/fixture.sp`, `benches/stim/` | the channel on the bench (its ADC a sampling switch onto 2 pF, emptied and reconnected at the ADC's limit); the pin stimuli made by `benches/frames.py` |
+| `benches/blocks/` | block benches (switch conductance, OTA gain and step, OTA gain and step at every trim code, buffer gain, step and noise, S/H, bias mirror, the ADC's acquisition) |
 | `houlux/` | measurement code (`measure.py`: reads ngspice's wrdata tables, finds the frames, returns gains, ratio, line fit, swing, time constants), the benches' post-scripts (`post.py`), the model bench (`model.py`), the gain boosters' loop bench (`boosters.py`) and the model's records (`records.py`) |
 | `tests/` | pytest tests of the measurement code and the model bench; the sequencer's benches (`sequencer_tb.sv`, `sequencer_reset_tb.sv`, `run_sequencer.sh`, `calibration_tb.sv`); `tests/cases/` holds the synthetic waveforms with their generator and the model's tt parameter file (written by `make model-params`) |
 | `layout/` | `core.py` (the script that draws the core), `devices.py` (its device and wiring functions), `ota.py` (the OTA's part), `render.py` (doc/core_layout.png), `figures.py` (doc/core_layout.md's extracted figures); their interfaces in doc/layout.md |

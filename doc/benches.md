@@ -16,7 +16,44 @@ default 3), and places the channel on the nodes named there.
 - RST, LOWG, SH, TEST and TRIM0..2 through 200 Ohm with the stimulus' 2 ns edges.
 - The photodiode: 2 pF on PD and a current source pulling its current out of PD; Vpd_meter reads it
   (i(vpd_meter) > 0: current leaving SUM).
-- OUT loaded with the ADC's 2 pF input.
+- OUT loaded with an ADC's input as an ADC uses it: a sampling switch of kit transistors (a transmission gate, XADN
+  6/0.15 and XADP 12/0.15 with its own inverter; Ron 0.16 to 1.8 kOhm over OUT 0.3..1.6 V at tt, 14.8 kOhm at worst,
+  0.9 V at ss_cold: tau <= 30 ns on 2 pF) onto the ADC's 2 pF array, and an NMOS (XAE) that empties the array to
+  VSS, the far end of where a SAR leaves it after a conversion. Two logic pins drive them through 200 Ohm with the
+  stimulus' 2 ns edges: adcs (1: the array on OUT) and adce (1: emptied). The stimulus (benches/frames.py) runs them
+  on the sequencer's timing (doc/sequencer.md): the switch opens at adc_convert, 0.3 us x 2^pace after each SH fall,
+  plus the ADC's 5 ns aperture delay; the array is emptied from 80 to 20 ns before the ADC's limit, 22 ticks (1.1 us
+  x 2^pace) after adc_convert, and connected again at the limit, the latest the ADC may: 3.4 us after RST falls
+  (mid-gate, inside the LED pulse, SH tracking) and 0.1 us before the next RST fall (x 2^pace). The first frame
+  finds the ADC as every later one does. The swing bench's staircase samples every 3.5 us, so each reconnect comes
+  2.1 us before the next sample, as before a frame's sample 1 (at its earlier 2 us period the reconnect came 0.6 us
+  before, and the swing read 0 V at ss_cold). The ADC has its own supply (Vadc_vdd), so the power benches read the
+  channel alone; the charge that the buffer puts back on the array each conversion is drawn from VDD, through the
+  buffer's class-A output. Benches with no frames (noise, offset, stability) hold the ADC connected (adcs at VDD,
+  adce at VSS); a deck that drives neither pin (the boosters bench's, the model bench's steps deck) finds it
+  connected through two 1 GOhm keepers.
+  The benches read OUT 0.3 us after each SH fall (houlux/measure.py), 4 ns before the switch starts to open: the
+  array's voltage at the opening instant (in the function run at tt, which also saved the array, the two agreed
+  within 1 uV then). Then the switch's own channel charge lands on the array (-2.6 mV at OUT 0.4 V, +1.6 mV at 1.4
+  V, tt: the fixture ADC's own pedestal, which a bottom-plate-sampling ADC would not have, and which no bench reads)
+  and, for a few ns, on OUT. A first run that opened the switch at the read instant itself read that charge on OUT,
+  7 mV low at sample 1 (function at tt: gain_err_high_pct +0.20 against -0.445). Each reconnect kicks the channel:
+  the emptied array pulls OUT from 1.39 V to 0.15 V (tt), the buffer's input pairs move the hold node by up to 65 mV
+  (ff_hot), and a reconnect later than 1.4 us before an SH fall leaves more than 0.1 mV in the result
+  (benches/blocks/adc_acquire.sp, benches/blocks/adc.md); the limit leaves 2.1 and 3.1 us.
+  The rows with the switched load, against the results table's (commit 49e3b31's sign-off, fixed 2 pF), each
+  `signoff sim signoff/houlux.toml BENCH --corner C --samples 0 -j 1` of 2026-12-21 08:08 to 08:34 UTC (extracted
+  core; the function, ratio and linearity runs on the committed OTA, the power, swing and ratio_trim0 runs on a
+  working tree whose OTA another helper was changing): function 0.4775% at tt (0.4774), 0.3957% at ss_cold (0.3958),
+  0.5602% at ff_hot (0.5602); ratio_match 0.0110% at tt (0.0282), 0.0059% at ss_cold (0.0083); ratio_match_trim0
+  (pace 2) 0.0161% at tt (0.0190); linearity 0.0280% at ff_hot (0.0279), 0.0379% at ff_hot 1.71 V (0.0384);
+  linear_swing 1.108 V at ss_cold (1.108); power 104.65 uW at tt (104.6). At ff_hot, where the ratio rows are
+  largest, the same tree (working OTA, committed buffer) with the fixed 2 pF and with the switched ADC, runs of
+  09:00 and 09:05 UTC: ratio_match 0.0732% fixed, 0.0842% switched; ratio_match_vtest020 0.144%, 0.168%: the high-
+  gain injection results shrink by ~75 uV (falling 400.53 to 400.46 mV, rising -400.28 to -400.20 mV), the light
+  slopes by 0.01% (the 20 ns step cap alone moved this row by 0.008% at ff_hot, below). The noise (886.8 e- at tt),
+  stability (pm_buffer 71.96 deg at tt; its buffer loop has its own plain 2 pF), offset (two samples, 2.79 mV at
+  worst) and boosters benches ran with the ADC held connected.
 - Integration: Gear with reltol 1e-4 (`.option` in the fixture). The hold node floats while the S/H holds, so
   whatever error the solver leaves on it at a hold edge stays in the sample. At ngspice's default (trapezoidal,
   reltol 1e-3) that was up to 0.1 mV from frame to frame with the transmission-gate S/H: the ratio bench read
@@ -51,7 +88,7 @@ default 3), and places the channel on the nodes named there.
   results from their least-squares line against the pulse charge, as % of 1.0 V. **linearity_fast** (stretch):
   0.2 to 4 uA for 0.5 us, TRIM 7 for the OTA's drive.
 - **swing**: low gain, one long gate with 30 equal packets of 105 fC (~50 mV), each settled and sampled before the
-  next. linear_v: scanning up from reset, the level above reset at the top of the last step before the first
+  next, every 3.5 us (the ADC reconnects at its limit, 2.1 us before each sample, as before a frame's sample 1). linear_v: scanning up from reset, the level above reset at the top of the last step before the first
   step more than 1% away from the mean of the steps starting 0.2..0.4 V above reset.
 - **noise**: dark input-referred noise in high gain, a .noise estimate (ngspice has no periodic noise analysis, and
   its devices are silent in transient), read as the specification defines it. Integrate configuration: RST = 0,
@@ -62,8 +99,11 @@ default 3), and places the channel on the nodes named there.
   deck writes; the post-script sums the devices under `xchan.xbuf.`). A sample holds v_hold and the buffer adds
   buffer_uv when the ADC reads it, uncorrelated, and the two samples of the CDS result double that power; the
   hold capacitor's 2 kT / C_h (hold_ktc_uv, C_h = 5 units, C_test measured on a unit of the same drawing) is added
-  once; gain (uv_per_e) = |V(OUT) / V(VTEST pin node)| at 1 kHz / C_test, read at the pin node, not through its
-  1 kOhm and 10 nF. electrons = sqrt(2 (v_hold^2 + buffer_uv^2) + 2 kT / C_h) / gain, computed by the post-script
+  once; gain (uv_per_e) = |V(OUT)| x 2 pi f / |I| at 1 kHz for an AC current I from the photodiode's own source:
+  the charge gain at the detector, so the extracted test unit's couplings do not enter it (until 2026-12-21 it was
+  |V(OUT) / V(VTEST pin node)| / C_test over a schematic MIM unit, which extra extracted coupling from the test
+  unit's plate to SUM flattered by ~0.6%; the deck still prints that reading, uv_per_e_unit, and the test unit's
+  charge per volt as the channel sees it, c_test_eff_ff). electrons = sqrt(2 (v_hold^2 + buffer_uv^2) + 2 kT / C_h) / gain, computed by the post-script
   (`houlux.measure.noise_electrons`), which also prints each part in electrons (hold_e, buffer_e, hold_ktc_e).
   The S/H switches' own noise is small at both nodes: sh_at_out_uv (~5 uV: the buffer's few-MHz closed loop
   passes little of the switches' ~300 MHz band) and sh_at_hold_uv (22..25 uV at 85 C, against ~100 uV for a full
@@ -96,8 +136,8 @@ default 3), and places the channel on the nodes named there.
   onto a net of its own with the probe between it and the booster's output, in a copy of the netlist. Twice at
   each corner: on the schematic core (circuits/, the probe inside the ota subcircuit) and on the extracted core
   ($SIGNOFF_NETLIST: the cascode's fingers found by their gate, drain and source nets, xota_b1 / xota_g / xota_f1
-  and xota_b2 / OUT / xota_f2). Cases as stability's 0, 2 and 3 (reset; high gain at the reset level and at
-  mid-scale), both boosters each; the trim code from signoff's `at` (SIGNOFF_TRIM), 3 by default.
+  and xota_b2 / OUT / xota_f2). Cases: reset; high gain at the reset level, at mid-scale and at OUT 1.40 V; low gain at the reset level and
+  at OUT 1.40 V, both boosters each; the trim code from signoff's `at` (SIGNOFF_TRIM), 3 by default.
   pm_booster_schematic_deg and pm_booster_extracted_deg are the worst of the six loops of each netlist.
 - **power**: mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately), IBIAS
   included (it is drawn from VDD), at the default trim code 3 (supply_uw) and also at codes 0 and 7.
@@ -115,3 +155,16 @@ crossings in doc/crossings.md. bank_switches: one DC sweep of the level from 0.2
 instances, each switch with 1 mV across it (reset switch over 0.2..0.7 V, range switch over 0.2..0.7 V, refresh
 gate over 0.3..1.5 V), and two with every switch open, high and low gain, SUM at 0.40 V, where the current into
 SUM at OUT = 1.40 V is the off leakage that the CDS difference cancels (budget 10 pA at 85 C).
+
+## CI's cost (each bench's time in the sign-off run)
+CI runs `signoff run` on signoff/houlux.toml and signoff/core.toml with as many runs at once as the machine has
+cores; the whole of `.ci/run` must stay under 180 CPU-minutes (about 90 minutes on two cores) and 30 minutes on
+eight. The table below is written by `python3 doc/results.py` from the run folders of the sign-off run that
+README's results table names: for each bench (every corner, sample and trim code that its rows ask for) and each
+planted fault (its rows rerun at every corner on a patched copy), the minutes its runs took, from each run's
+start (its command file) to its end (its log). One ngspice thread a run, so a deck's minutes are close to its CPU
+minutes; the flow's OpenROAD steps use several threads, so its CPU is larger than its minutes. The closing
+figures of the whole CI run (wall time and user + system CPU) are in README.
+
+<!-- cpu: begin (doc/results.py) -->
+<!-- cpu: end -->

@@ -153,8 +153,10 @@ gate pads on top; the row above is mirrored, gates down. Taps and rails lie on t
 - **PMOS tops**: `D A B B A D` (A = XM10, B = XM11), each segment 4 / 1. The dummies are on VDD.
 - **Cascodes** XM8, XM9, XM12, XM13, XM14 and the replica XM34 are each 4 fingers x 5 / L 1. XM18 is 10 x 2 /
   L 1, so that the OTA stays under 80 um tall.
-- **MOS capacitors** XMC1 and XMC2 (3 / 3, gate on b1 and b2) sit next to the booster loads that drive b1 and
-  b2; their source, drain and body are tied on met1 to their own tap.
+- **MOS capacitors** XMC1 and XMC2 (7 / 7 as two fingers of 3.5 / 7, gate on b1 and b2) sit next to the booster
+  loads that drive b1 and b2; their source, drain and body are tied on met1 to their own tap. XM19 (W 8 / L 4) is
+  four fingers of 2 / 4 beside XM18's 2 um fingers. The OTA kept its outline (25,450 um^2 for the core) when these
+  grew (doc/ota.md, "Every code").
 
 ### Wiring
 

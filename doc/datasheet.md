@@ -53,6 +53,18 @@ The result is sample 2 less sample 1: Q / C_f, with Q the light's charge (photoc
 samples. Reset level: VREF plus the OTA's offset (3.8 mV worst of 30 mismatch samples, extracted). Full scale is
 1.0 V above reset: 0.1 pC in high gain, 2.1 pC in low gain.
 
+**ADC acquisition.** The ADC samples OUT through a switch onto its input capacitance (2 pF in the benches) at
+adc_convert, 0.3 us x 2^pace after each SH fall, and converts with the switch open; a SAR then leaves its array
+far from OUT. Rule: **the ADC connects its input to OUT at least 0.8 us x 2^pace before an SH fall and stays
+connected until its adc_convert**. An array emptied to VSS pulls OUT from 1.40 V down by ~0.2 V and kicks the
+hold node by up to 52 mV through the buffer's input pairs; connected 0.8 us before the SH fall it leaves at most
+35 uV in the result, 0.6 us before 73 uV (full scale, both ranges, the four corners, TRIM 3; 0.6 us is the
+shortest lead swept). The sequencer's ADC limit, 22 ticks after adc_convert, is also the latest the ADC may
+reconnect: 2.1 us x 2^pace before sample 1 (0.1 us before the next RST fall) and 3.1 us x 2^pace before sample 2
+(mid-gate, while SH tracks), and the whole-channel benches run their ADC so (doc/benches.md). Figures: block
+bench benches/blocks/adc_acquire.sp, schematic, the committed circuits, runs of 2026-12-21 11:11 to 11:20 UTC
+(benches/blocks/adc.md).
+
 **Trim code and pace.** A lower code saves power and slows the high-gain loop (tau_h), so the frame must stretch.
 The pace for each code holds 8 tau_h in the frame's shortest window at the worst corner, with tau_h 9.2% longer
 for mismatch (doc/trim.md). Both ranges hold at every code: the OTA's gain boosters hold the folding nodes at a level
@@ -86,11 +98,21 @@ falling less rising into d_high and d_low (24-bit signed). It flags **stuck** (a
 16 codes a pair, any code at 0 or 4095, or a conversion that never came) and **out_of_window** (d_high / d_low
 outside [ratio_min, ratio_max] / 256). One calibration takes 4096 frames, 32.8 ms at pace 0 (x 2^pace). The
 calibration's spread on the model: see the curves. Ports, frame table and flags: doc/sequencer.md.
+**The ADC's handshake** is a level: the ADC holds adc_code and adc_done from the end of its conversion to the next
+adc_convert, and drops adc_done for at least two clock cycles (100 ns) within each conversion; the sequencer
+synchronises adc_done (two flops) and takes the code on its rising edge. **Its limit is 22 ticks after
+adc_convert** (1.1 us at pace 0, 22 x 2^pace clock cycles): adc_done high a setup time before the clock edge 22 ticks
+after the one that raised adc_convert; a later conversion counts as missing (stuck). `start` is synchronised too:
+a rising edge starts a calibration (hold it high at least two cycles; a start held high starts one, and done holds
+until the next rising edge).
 
 **The model.** `rtl/channel_model.sv` is the channel on the same pins (real photocurrent, VTEST, VREF and OUT;
 logic RST, LOWG, SH, TEST, TRIM), for a chip's top-level simulation (VDD and VSS under `ifdef USE_POWER_PINS`). It
 reads its parameters from a file that the model bench writes at a corner (`tests/cases/channel_model_tt.params` is
-tt's); it holds for one trim code, in the linear range. doc/model.md gives its equations and limits.
+tt's); it holds for one trim code. Its CTIA stops at the ends of the swing that the transistors reach at that corner
+(a warning once a gate when a charge passes them), it warns of an x or z on a control pin, and its OUT has no valid
+level (NaN) then and, with the power pins, while VDD is outside 1.71 to 1.89 V. doc/model.md gives its equations
+and limits.
 
 ## Electrical characteristics
 
@@ -175,19 +197,21 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 
 | block | figure | worst corner |
 |---|---|---|
-| OTA | DC gain over OUT 0.40 to 1.20 V, TRIM 3 | 95.8 dB (ss_hot; benches/blocks/ota.md, fourth cut) |
-| OTA | DC gain over OUT 0.40 to 1.20 V, every TRIM code | 91.8 dB (ss_hot, TRIM 7; benches/blocks/ota_gain_trim.sp) |
+| OTA | DC gain over OUT 0.40 to 1.20 V, TRIM 3 | 87.7 dB (ss_cold; benches/blocks/ota_gain_trim.sp) |
+| OTA | DC gain over OUT 0.40 to 1.20 V, every TRIM code | 84.6 dB (ss_cold, TRIM 0; benches/blocks/ota_gain_trim.sp) |
+| OTA | DC gain at OUT 1.40 / 1.45 V, every TRIM code, ss_cold | 76.9 / 63.9 dB (TRIM 7; doc/ota.md, "Every code") |
 | OTA | gain boosters' fold level, spread over the eight codes | 1 mV (every corner; benches/blocks/ota_trim.md) |
-| OTA | high-gain settling time constant tau_h at TRIM 3 | 214 ns (ff_hot) |
-| OTA | tau_h at TRIM 0 / 1 / 2 / 7 | 770 / 410 / 281 / 110 ns (ff_hot; benches/blocks/ota_trim.md) |
+| OTA | high-gain settling time constant tau_h at TRIM 3 | 213 ns (ff_hot) |
+| OTA | tau_h at TRIM 0 / 1 / 2 / 7 | 765 / 407 / 279 / 108 ns (ff_hot; benches/blocks/ota_trim.md) |
 | OTA | offset sigma, 10 mismatch samples at tt (second cut; not rerun) | 1.59 mV |
 | bank | reset / range switch at 0.40 V, ss_cold | 1.46 / 1.21 kOhm |
 | S/H | on-resistance over 0.3 to 1.5 V (transmission gate), worst at ss_cold | 97 kOhm; settles to 0.1 mV in 472 ns |
 | S/H | pedestal departure from its own line over 0.4 to 1.4 V | 0.041 mV (ff_hot) |
-| buffer | open-loop gain over 0.3 to 1.5 V (third cut) | 81.7 dB (ff_lowv_hot); 93.7 dB at ss_cold |
-| buffer | calibration slope error (offset slope at 0.40 V less its mean over 0.40 to 0.80 V) | 0.126 mV/V (ss_cold) |
-| buffer | 5 mV settling to 50 uV / 1 V recovery | 276 ns / 891 ns (ss_hot; budgets 300 ns / 1 us) |
-| buffer | output noise / supply current | 240 uV (ff_lowv_hot) / 20.2 uA (ff_hot): over budget (below) |
+| buffer | open-loop gain over 0.3 to 1.5 V at ss_cold (fourth cut) | 96.8 dB |
+| buffer | calibration slope error (offset slope at 0.40 V less its mean over 0.40 to 0.80 V) | 0.122 mV/V |
+| buffer | 5 mV settling to 50 uV / 1 V recovery | 247 ns / 747 ns (ss_hot; budgets 300 ns / 1 us) |
+| buffer | output noise at IN 0.40 / 1.40 V | 134 / 149 uV (ff_lowv_hot): over the ~130 uV budget (below) |
+| buffer | supply current at IN 0.40 / 1.40 V | 26.0 uA (ff_hot) / 33.8 uA (tt) |
 | bias mirror | trim error against the ideal code | 0.066% (ff_hot) |
 
 ## Not met, and not measured
@@ -197,9 +221,11 @@ Not met:
   reading (the hold node plus the buffer's own noise; the first build's reading at the buffer output gave ~736 e-).
   Three recorded attempts on the OTA (doc/failures.md 20 to 22); the low-noise mode of the next version aims at it.
   The locked row (1000 e-) is met.
-- **Buffer noise and supply budgets**: output noise 198 to 240 uV (budget ~130 uV) and 19.3 to 20.2 uA (budget
-  ~15 uA), after three recorded attempts on the third cut (doc/failures.md 73 to 75; signoff/pending). Its settling
-  and 1 V recovery are met.
+- **Buffer noise budget**: output noise 101 to 134 uV at IN 0.40 V and 114 to 149 uV at 1.40 V (budget ~130 uV;
+  the third cut's 198 to 240 uV), after three recorded attempts aimed at its noise (doc/failures.md 89 to 93;
+  signoff/pending): the output stage's own noise, which the Miller capacitor does not scale, holds it above the
+  budget at the hot corners. Its supply (24.4 to 26.0 uA at 0.40 V, 31.3 to 33.8 uA at 1.40 V) is within the
+  channel's power table (+15 uA); its settling, 1 V recovery and margin are met.
 
 Not measured (no bench in this build): supply rejection and supply noise; the photodiode's own dark current and
 shot noise (the benches model it as a current source with 2 pF); ESD and the pads; temperature drift between the

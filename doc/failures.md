@@ -326,3 +326,194 @@ OTA), and Magic's C-only extraction of those runs.
    `write buffer_noise_$lv.raw` read `$lv.raw` as one variable (53 again): the name is set first.
 78. **The noise estimate was read at OUT** (review E7): the buffer's closed loop filters the hold node's noise. The old
    reading gave 707 e- against 863 e- by the specification's reading on the same circuits (tt, schematic).
+
+## Every row at every code: the boosters' doublet, the tops' bias, the noise row's gain (circuits/ota.sp, houlux/boosters.py, benches/noise.sp)
+79. **The low-gain loop missed the locked margin at TRIM 7**: benches/stability.sp case 5 (low gain, OUT 0.90 V) at
+   ss_cold read 53.9 deg at TRIM 7 (limit 55), the reset loop 60.8 deg (`signoff sim signoff/houlux.toml stability
+   --corner ss_cold --at trim=7 --schematic`, 2026-12-21 08:00 UTC). Cause: the boosters' tails follow the trim, so
+   their loops, compensated by 66 fF (XMC1, XMC2 W 3 / L 3) for TRIM 3, crossed at 20-22 MHz at TRIM 7, on the
+   OTA's own low-gain crossover (23.8 MHz): the doublet that a booster puts in the main loop sat at the crossover.
+   Fix: XMC1, XMC2 W 7 / L 7 (0.37 pF at 0.9 V, tt): the boosters' loops cross at 5.5-5.7 MHz (schematic) and
+   4.6-4.8 MHz (extracted) at TRIM 7, ss_cold, about twice the high-gain crossover (2.33 MHz) and a quarter of the
+   low-gain one; pm_low 62.7, pm_reset 61.9 deg there. W 6 / L 6 (7.1-7.5 MHz: reset 61.7, low 62.0 deg) and W 8 /
+   L 8 (4.3-4.5 MHz, within a factor 1.9 of the high-gain crossover: reset 63.1, low 64.5) were run beside it.
+80. **The PMOS cascode lost its room at TRIM 7 at the top of the swing**: ota_gain_trim (schematic, ss_cold) read
+   XM13's Vsd 58 mV against its Vdsat 94 mV at OUT 1.40 V and 63.5 dB (56.0 dB at 1.45 V) at TRIM 7, against 80.1
+   (64.5) dB at TRIM 3. Cause: the tops' Vsd is the triode drop of XM19 under XM18 (a self-cascode), and with the
+   PMOS cascode bias on the trimmed current it grew from 0.128 V (TRIM 0) to 0.252 V (TRIM 7) while the tops'
+   Vdsat grew only from 0.062 to 0.117 V: 135 mV of unused drop at TRIM 7. Moving the bias leg onto IB_REF alone
+   would leave the tops' Vsd fixed while XM13's Vsg falls at TRIM 0 (by hand, ~0.26 V across the tops there, XM13
+   near triode at 1.40 V): the fault moved to TRIM 0. Fix: XM19 W 3 -> 8 (L 4), sized for TRIM 7: the tops' Vsd 0.096
+   (TRIM 0) to 0.160 V (TRIM 7) at ss_cold, still above their Vdsat (0.063, 0.118); gain at TRIM 7 76.9 dB at 1.40
+   V and 63.9 dB at 1.45 V at ss_cold; the worst gain over OUT 0.40..1.20 V fell from 91.8 to 84.6 dB (TRIM 0,
+   1.20 V, ss_cold), above the 80 dB budget. W 4.5, 5 and 6 were run beside it (TRIM 7 at 1.40 V, ss_cold: 71.8,
+   73.8, 76.0 dB).
+81. **The noise row's charge gain read the schematic test unit**: gain = V(OUT)/V(VTEST) over a MIM unit of the
+   schematic's drawing, so any extra extracted coupling from the test unit's plate to SUM raised the apparent
+   gain and lowered the electrons. Fix: the gain is now read at the detector itself, an AC current from the
+   photodiode's own source (V(OUT) x 2 pi f / I at 1 kHz); the deck also prints the test unit's charge per volt as
+   the channel sees it (c_test_eff_ff, 115.2 fF against 114.5 fF for the schematic unit at ss_hot, 85 C, TRIM 0,
+   extracted core): the old reading flattered the row by 0.6% there.
+
+## The ADC's sampling load (benches/fixture.sp, benches/frames.py, benches/blocks/adc_acquire.sp)
+82. **The switched ADC read at its own opening.** The first whole-channel run with the fixture's ADC as a sampling
+   switch, opening exactly at adc_convert (0.3 us after the SH fall), read function at tt +0.20% (high) and +0.09%
+   (low) where the fixed 2 pF load read -0.445% and -0.477% (`signoff sim signoff/houlux.toml function --corner tt`,
+   2026-12-21 08:04 UTC). Cause: the benches read OUT 0.3 us after the SH crossing, the midpoint of the switch's
+   own gate edge: its channel charge pulled OUT 7 mV low at sample 1 (4 mV at sample 2) at that instant, and moved
+   the held sample ~0.17 mV through the buffer's input pairs. Fix: the switch opens 5 ns after adc_convert (the
+   ADC's aperture delay, benches/frames.py ADC_APERTURE), so the read is the array's voltage at the opening
+   instant: -0.445% / -0.477% again.
+83. **The swing staircase did not let the ADC's kick settle.** With the ADC reconnected at its limit (1.4 us after
+   each sample) the 2 us staircase left 0.6 us before the next sample: linear_swing read 0 V at ss_cold (steps 40.3
+   to 59.4 mV against a 42.0 mV reference; 08:18 UTC). Cause: the acquisition rule needs >= 1.4 us. Fix: the
+   staircase samples every 3.5 us (the reconnect 2.1 us before each sample, as before a frame's sample 1): 1.108 V.
+84. **The acquisition sweep below its own solver error.** The first adc_acquire runs capped the step at 20 ns as
+   the whole-channel benches do: its two reference frames (fixed load) differed by 62 uV in high gain, the size of
+   the 0.1 mV rule being judged. Fix: the block bench caps the step at 2 ns (references within 15 uV).
+
+## The model and the sequencer at a chip's level (rtl/, houlux/model.py, benches/model/)
+85. **The model bench's ac deck spent its time in gmin stepping**: five channels in one circuit, three operating
+   points, 77 to 124 s of CPU a corner; each operating point stepped gmin, and five channels together took ~15
+   times one channel's (op alone: 38 s for five, 2.6 s for one, tt). Fix: one channel in five configurations
+   (alterparam and reset), 12 to 23 s; the printed figures equal to their sixth digit.
+86. **steps.sp with a 20 ns step cap failed its own fit** ("the step at 18.000 us: 4 points in its tail, too few for
+   a fit"; tau_l ~27 ns); 10 ns moved tau_l +3.0% and tau_r -2.6%. Fix: 5 ns (tau_h -0.02%, tau_r +0.22%, tau_l
+   +0.15% against 2 ns).
+87. **The same 5 ns cap moved v_start_high by -44 uV**, past the new 20 uV tolerance of the parameter check: the
+   level's own numerical scatter with the step cap (1, 2, 5 ns: 410.137, 410.198, 410.154 mV), which moves no CDS
+   result. Fix: the committed tt file is made by the bench as it is now; a 1e-9 change of VDD moves it by 0.1 uV.
+88. **Icarus 13 refused an array assignment pattern** in the sequencer bench ('{22, 22, 23}: "sorry: I do not know how
+   to elaborate assignment patterns using old method") and a task that used a variable declared further down.
+   Fix: the limits computed element by element; the declarations moved up.
+
+## The buffer's noise, fourth cut: three recorded attempts aimed at its noise (circuits/buffer.sp, benches/blocks/buffer_*.sp)
+All block figures are schematic, from `benches/blocks/run.sh CORNER DECK` at tt, ss_cold, ss_hot, ff_hot and
+ff_lowv_hot (the attempts on copies of the cell; the kept cut's runs are named in benches/blocks/buffer.md).
+Noise is the output noise 1 kHz..1 GHz, IN on a DC source, at 0.40 / 0.90 / 1.40 V. The third cut before them:
+noise 198-240 uV (0.40 V: 201-238), settle 154-276 ns, recovery 651-891 ns, margin 64.1 deg or more,
+19.3-20.2 uA. Entries 73 to 75 aimed at settling and recovery, not at the noise.
+
+89. **Buffer attempt 1 (noise): the mirror loads' area x2 at the same W/L** (XM13/XM14 1.5/3 -> 2.12/4.24; their flicker
+was 20% of the output noise power at tt). Not kept as such (the kept cut sizes the loads anew):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+|---|---|---|---|---|---|
+| noise_uv 0.40 / 1.40 | 198.0 / 199.9 | 195.7 / 197.8 | 228.1 / 233.7 | 228.2 / 232.1 | 230.7 / 231.4 |
+| settle_ns | 149 | 236 | 273 | 201 | 189 |
+| recover_ns | 653 | 869 | 887 | 630 | 660 |
+| pm_deg | 71.0 | 88.1 | 85.1 | 62.2 | 66.2 |
+| idd_ua | 19.8 | 19.3 | 20.1 | 20.2 | 20.0 |
+
+   Only the flicker part moves (about -7 uV); the larger gate puts the mirror pole lower, worst at 1.40 V where the
+   loads carry the least current: x4 area (3/6, a quick AC run) gave 196 uV at tt and 58.5 deg at ff_hot.
+
+90. **Buffer attempt 2 (noise): the fold sources on their own higher-overdrive bias**, on top of attempt 1: a diode
+XMB12 (0.5/4) fed 0.66 uA from vbn, fold sources 4/4 (~2.8 uA, gm 19 against 37 uS), the PMOS cascode bias XMB8
+0.42/2 -> 0.42/8 so the sources keep Vsd 0.37..0.42 V. Not kept as such:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+|---|---|---|---|---|---|
+| noise_uv 0.40 / 1.40 | 194.4 / 196.3 | 189.0 / 190.3 | 223.7 / 230.3 | 226.2 / 229.8 | 227.3 / 227.6 |
+| settle_ns | 148 | 233 | 273 | 202 | 189 |
+| recover_ns | 655 | 885 | 854 | 609 | 564 |
+| pm_deg | 70.9 | 87.9 | 85.5 | 62.3 | 66.1 |
+| idd_ua | 20.4 | 19.7 | 21.3 | 21.1 | 20.7 |
+
+   Cause of the small gain, from a scratch device bench (build/scratch/buffer/dev.sp, not in the tree: each device's
+   channel noise at 1 MHz against 4kT gm): the kit's NMOS makes gamma ~2 at any L, the weak-inversion PMOS pair
+   ~0.5, the fold sources ~0.8..1.2. So the mirror loads, which carry the fold current plus the pair's (4.8 uA),
+   make 4x the pair's noise at about its gm; the fold sources 2x. Neither area nor the fold's overdrive touches the
+   loads' thermal part.
+
+91. **Buffer attempt 3, first step: the first stage x2.5 with a 2.5 pF Miller capacitor, the fold current following
+the NMOS tail, and a zero resistor that tracks the output device** (run folders *_L1). PMOS tail 4 -> 10 uA, pairs,
+steering pair, steering mirror and cascodes x2.5, NMOS tail 1/2 of the steering current; the fold sources on their
+own diode fed by a fixed ~0.66 uA sink plus a sink on the steering mirror (XMB14), so below the handover the fold is
+~1.5 uA and the loads carry 6.5 uA instead of 12 (a fixed fold must stay above the NMOS tail, the +29 uA of the
+review's estimate); the zero resistor's gate from a diode stack (XMB15, XMR2, XMR1: Rz gm15 1.5..1.9 at every
+corner, where the gate on VDD gave 1.6..3.7 and put the zero under the crossover at the ss corners); a 3.5 pF
+gate on IB (XMB0's noise reached OUT through the output load: 10% at ff_hot in a scratch cut). Not kept:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+|---|---|---|---|---|---|
+| noise_uv 0.40 / 1.40 | 119.5 / 134.3 | 105.0 / 117.2 | 130.2 / 144.9 | 138.7 / 149.4 | 139.3 / 154.8 |
+| settle_ns | 182 | 184 | 190 | 168 | 179 |
+| recover_ns | 1416 | 1293 | 1498 | 1540 | 1277 |
+| pm_deg | 65.8 | 65.2 | 72.3 | 67.5 | 67.5 |
+| idd_ua | 25.3 | 24.4 | 25.1 | 26.0 | 25.5 |
+
+   The 1 V return missed (1.3 to 1.5 us): when a falling input puts the whole PMOS tail into b2, the mirror load
+   sinks only the fold current there, the NMOS cascode turns off, and x rises with the fold current alone: 1.5 uA
+   into 2.5 pF, 0.6 V/us (the third cut's 2.8 uA into 1.2 pF made 2.3 V/us).
+
+92. **Buffer attempt 3, second step: a slew boost on the fold bias and the Miller capacitor at 2.74 pF**, the input and
+steering pairs x2.5 with the tail (200 um wide). XMS1 (0.42/2, gate on b2, drain on the fold bias) is off at b2's
+~0.38 V and, when b2 overflows, pulls the fold bias down, so the fold sources charge x with several uA during the
+return only (484 ns at tt with 2.5 pF in a scratch run); with that margin the Miller capacitor went to 2.74 pF (3.6
+pF: 325 ns settling at ss_hot in a scratch run, missed; 3.0 pF: 248 ns at 0.40 V, left for margin). Block runs of
+09:02..09:49 UTC (since rerun on the kept cut):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+|---|---|---|---|---|---|
+| noise_uv 0.40 / 1.40 | 116.8 / 130.2 | 102.7 / 113.7 | 127.6 / 141.0 | 135.8 / 145.3 | 136.3 / 150.3 |
+| settle_ns | 187 | 190 | 223 | 197 | 203 |
+| recover_ns | 556 | 581 | 708 | 607 | 628 |
+| pm_deg | 68.5 | 67.7 | 75.0 | 70.6 | 70.5 |
+| idd_ua (IN 0.40 V) / idd_ua_1p40 | 25.3 / 34.0 | 24.4 / 32.3 | 25.2 / 33.4 | 26.0 / 31.4 | 25.5 / 33.9 |
+
+   Every block budget but the noise met; in the channel (/work/runs/buffer/noise_*, stability_*, ratio_*) buffer_e
+   105..131 e-, pm_buffer 66.3..74.6 deg. Not kept: paired schematic runs on one tree (scratch runs,
+   old and new cell) put the ratio at ff_hot at 0.053% against the third cut's 0.006% (TRIM 7: 0.083 against 0.013%), most
+   of it already at the hold node, which the 2.5x wider pairs' gates load. The same load lowered the hold node's own
+   noise (hold_e 868 -> 798 e- at ss_hot), as a larger hold capacitor would, but not linearly.
+
+93. **Buffer attempt 3, kept (the fourth cut): the input and steering pairs back to W = 80** (at 2.5x the current
+still in weak inversion, the same gm). Paired ratio at ff_hot 0.0075% (TRIM 7 0.0050%), as the third cut's. The
+kept cut's figures (benches/blocks/buffer.md has them with their runs):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot |
+|---|---|---|---|---|---|
+| noise_uv 0.40 / 1.40 | 114.9 / 129.4 | 101.4 / 113.7 | 126.0 / 140.5 | 132.9 / 143.3 | 133.6 / 148.8 |
+| settle_ns | 172 | 152 | 247 | 214 | 221 |
+| recover_ns | 592 | 601 | 747 | 639 | 654 |
+| pm_deg | 74.2 | 73.4 | 80.0 | 76.1 | 76.5 |
+| idd_ua (IN 0.40 V) / idd_ua_1p40 | 25.2 / 33.8 | 24.4 / 32.1 | 25.1 / 33.2 | 26.0 / 31.3 | 25.5 / 33.7 |
+
+   The budget (~130 uV) is met at 0.40 V at tt, ss_cold and ss_hot, not at ff_hot and ff_lowv_hot (133..134 uV), and
+   not at 1.40 V at the hot corners (140..149 uV), where the NMOS pair works (the kit's NMOS noise). What is left
+   does not scale with the Miller capacitor: the output device XM15, the zero resistor XM17 and the output load XM16
+   make 46..53% of the power at 0.40 V (about kT/C_L each, through the output pole). A scratch cut with the zero
+   resistor at 3/4 of its value (XM17 W 7.5, with the 200 um pairs) gave 132 uV at ff_hot but 59.4 deg at tt and a
+   slower loop. In the whole channel: buffer_e 102..128 e- (TRIM 0, 3, 7, 85 C; the third
+   cut 202..238), pm_buffer 72.6..79.6 deg, ratio at ff_hot 0.081% (0.071% of it at the CTIA), power 115.71 uW at
+   tt. Paired schematic runs at ss_hot (third cut against the kept cut): the noise row 904.7 -> 881.3 e- (TRIM 0: 962.2
+   -> 941.2), buffer_e 236.9 -> 127.5.
+
+94. **Scratch slips on the way**: in a scratch AC/noise deck cut from buffer_step.sp, its .nodeset lines made ngspice 45
+stop with a segmentation fault and no message (cause not found; the nodesets were dropped there, and the operating
+points checked against the third cut's figures); the variant generator read circuits/buffer.sp after it had been
+rewritten and doubled the new devices (it reads a copy of the third cut now).
+95. **Buffer, fourth cut: large rising steps dipped and overshot** (found by the model bench's steps deck, tt: OUT
+0.427 -> 0.402 V, then 1.011 V on a 0.41 -> 0.81 V CTIA step, "not first order"). Scratch runs (2026-12-21
+10:28..10:52 UTC, schematic, one buffer into 2 pF behind the 0.49 pF hold MIM):
+0.40 -> 0.80 V and 0.40 -> 1.40 V through a 20 ns edge, a 390 kOhm RC edge (~190 ns) and a 0.5 us ramp. Kept cut:
+dip 36..129 mV on the 20 ns edges (up to 96 mV on the RC edge at ss_cold), overshoot 18..80% of the step on the
+20 ns edges, 9..68% on the RC edges (0 at ss_hot), 0.8..3.5% on the 0.5 us ramps.
+Cause: the class-A output. OUT rises only on XM16's fixed 6.3 uA, and with x at the bottom Cc is in parallel with
+the 2 pF load: 6.3 uA / 4.74 pF = 1.3 V/us, under the first stage's 10 uA / 2.74 pF and under an RC-shaped input
+(2.1 V/us at 190 ns for 0.4 V). A class-A Miller stage slews cleanly only if its load current exceeds
+I_tail (1 + C_L/Cc), 17 uA here (the third cut's 4 uA tail and 1.2 pF needed ~11). So the first stage pulled x
+from 0.59 V to 0.11 V; the 0.48 V fall through Cc pulled OUT down first (the dip), and x's climb back (on the
+fold's 1.5 uA, then on XMS1 once b2 overflowed) pushed OUT up through Cc by about as much again (the overshoot),
+with b2's 0.1 -> 1.0 V jump kicking the input through XM5's gate-drain capacitance. XMS1 is not the cause; it
+only acts in the recovery.
+Fix: capacitive class AB on the output load. XM16's gate on its own node g16, tied to IB at DC through four NMOS
+in triode (XRB0..XRB3 0.42/12, gate on VDD) and coupled to x by XCA (MIM 30 x 30, ~1.9 pF): a falling x pulls g16
+down and XM16 sources tens of uA. The extra output gm moved the Miller zero and widened the loop: with XM17 at
+5.6 the noise rose by 13 uV at ss_hot (126.0 -> 139.0 uV at 0.40 V), so XM17 W 5.6 -> 8.5 (Rz x2/3): 122.7 uV.
+Slips on the way: a PMOS pseudo-resistor (gate on IB or VSS) sat in weak inversion at IB's ~0.7 V, left g16
+0.15 V above IB, XM16 nearly off, and the loop unstable (margin -43 deg); four NMOS of L = 20 (and one) failed the
+operating point at ss_hot (gmin and source stepping), L = 12 converges; with two of them g16 drifted
+during the 1 V fall and the return to 50 uV took 1.07 us at tt (budget 1 us): four (0.80 us) kept. Coupling from b2 instead of x
+(small-signal silent, it seemed) made 194 uV of noise.

@@ -17,14 +17,19 @@ capacitor, the bank's bottom plates and wiring). INN is SUM, the inverting input
   holds its folding node at nbr, the fold level made from the untrimmed IB_REF (below). The boosters (~40 dB) raise the NMOS side's output
   resistance ~100x, so the PMOS cascode mirror sets the gain (>= 86 dB from OUT 0.40 to 1.20 V at every corner).
   Each booster is a loop of its own (booster, cascode gate, cascode source back to the booster's input); its
-  output carries a MOS capacitor (XMC1, XMC2: W 3 / L 3, ~0.08 pF, inverted at ~0.9 V) that sets its loop's
-  crossover at 7..13 MHz, under the folding node's pole (section "The boosters' loops").
+  output carries a MOS capacitor (XMC1, XMC2: W 7 / L 7, 0.37 pF, inverted at ~0.9 V) that sets its loop's
+  crossover between the OTA's high-gain crossover and its reset and low-gain crossovers at every code (section
+  "The boosters' loops").
 - **PMOS cascode mirror** (XM10..XM13, wide swing): makes OUT single-ended; tops W 8 / L 1 (short: half the gate
   area, a high mirror pole for the reset loop's margin), cascodes W 20 / L 1.
-- **Biases**: x1 legs of the diode feed the NMOS cascode bias (a low-W/L diode XM16), the sink bias (XM15 through
-  its own cascode XM14, so it sees the sinks' Vds; 2/10 of a sink), and a leg XM17 sinks 2 uA from the PMOS
+- **Biases**: x1 legs of the diode feed the NMOS cascode bias (a low-W/L diode XM16), the sink bias (XM15 under
+  its own cascode XM14; W 1/5 of a sink, so the sinks carry 5 IB_OTA), and a leg XM17 sinks IB_OTA from the PMOS
   cascode bias (XM18 over the triode device XM19). x1/2 legs feed the boosters' tails. All of these follow the
-  trim, so the sinks and the cascodes scale with the tail.
+  trim, so the sinks and the cascodes scale with the tail. XM15's drain sits at nbs (0.19..0.46 V over the codes)
+  while the sinks' drains sit at the fold level nbr, so the sinks carry a little more than 5 IB_OTA: +5.2% at
+  TRIM 0 to +1.2% at TRIM 7 at tt, +8.1% to +2.6% at ss_cold, +5.5% to +2.0% at ss_hot, +2.8% to -0.04% at ff_hot
+  (ota_gain_trim's sink_err_pct, runs below). The surplus flows in the NMOS cascodes (2 uA each at TRIM 3), which
+  only raises their gm a little.
 - **Fold reference** (XM30..XM35): IB_REF (2 uA from the bias mirror, the same at every code) into its own PMOS
   diode, two x1 legs, and XM16, XM14, XM15 again (XM33..XM35): nbr = Vgs(XM33) - Vgs(XM34), the level at which the
   boosters hold f1 and f2. Supply current ~37 uA at TRIM 3 (ota_step, fourth cut: 36.6 to 37.3 uA).
@@ -65,13 +70,66 @@ booster's output node is mostly the cascode's gate. A MOS capacitor on each boos
 source, drain and body on VSS, ~0.08 pF in inversion) brings the crossover to 7..13 MHz: 67 deg or more at every
 corner on the schematic, more on the extracted core (its wires add to the output node). The boosters' tails follow
 the trim, like the cascodes whose gm is their loop's second pole: with the tails on the fixed IB_REF, TRIM 0's
-margin fell to 54.2 deg at ss_hot (the cascodes' gm a quarter, the booster's unchanged).
+margin fell to 54.2 deg at ss_hot (the cascodes' gm a quarter, the booster's unchanged). That W 3 / L 3 capacitor
+set the doublet on the OTA's low-gain crossover at TRIM 7; it is now W 7 / L 7 (next section).
 
 The bench is `houlux/boosters.py` (signoff bench `boosters`, rows pm_booster_schematic and pm_booster_extracted,
 at least 55 deg): the loop broken at each booster's output by Tian's method (the cascode's gate moved onto its own
-net with the probe between), in reset and in high gain at the reset level and at mid-scale, once on the schematic
-core (circuits/) and once on the extracted core (its cascode fingers found by their gate, drain and source nets).
-Figures in doc/trim.md for TRIM 0 and 7 and in README's results table for TRIM 3.
+net with the probe between), in reset, in high gain at the reset level, at mid-scale and at OUT 1.40 V, and in low
+gain at the reset level and at OUT 1.40 V, once on the schematic core (circuits/) and once on the extracted core
+(its cascode fingers found by their gate, drain and source nets). Rows pm_booster_schematic_trim07 and
+pm_booster_extracted_trim07 run it at TRIM 0 and 7; figures in README's results table.
+
+## Every code: where the boosters' doublet sits, and the tops' room
+**The doublet.** A booster closes a loop of its own around its cascode; in the OTA's loop gain it shows as a
+pole-zero pair (a doublet) near the booster loop's crossover. The boosters' tails follow the trim (so that their
+loops keep their margin at TRIM 0, doc/failures.md 61), and so does the OTA's gm: every crossover scales with the
+code. With the 66 fF MOS capacitors of the fourth cut, the doublet sat at 10-12 MHz at TRIM 3 and 20-22 MHz at
+TRIM 7, on the OTA's own low-gain crossover (23.8 MHz at ss_cold): 53.9 deg at TRIM 7 (doc/failures.md 79). It
+cannot sit above the crossovers (the booster's second pole, its folding node, lies at 21-40 MHz), so it sits below
+the reset and low-gain crossovers and above the high-gain crossover, at every code and corner, about a factor of
+two from each: XMC1 and XMC2 are W 7 / L 7 (0.37 pF at 0.9 V). At TRIM 7, ss_cold, the boosters' loops cross at
+5.5-5.7 MHz on the schematic core and 4.6-4.8 MHz on the extracted core (its wires add to the booster's output),
+against 2.33 MHz (high gain) and 19.7 MHz (reset and low gain) for the OTA's loops; each booster's own margin is
+83 deg or more there (`signoff sim signoff/houlux.toml boosters --corner ss_cold --at trim=7`, 2026-12-21 08:22
+UTC; stability: `signoff sim ... stability --corner ss_cold --at trim=7 --schematic`, 08:17 UTC). A doublet below
+the crossover adds a slow tail to the step, about 1/(2 pi f_doublet): ~30 ns at TRIM 7, ~60 ns at TRIM 3 and
+~0.25 us at TRIM 0, inside the frame's windows at each code's pace (ota_trim below).
+
+The high-gain step at each code through its own bias mirror (benches/blocks/ota_trim.sp, `benches/blocks/run.sh
+CORNER benches/blocks/ota_trim.sp`, runs ending 2026-12-21 08:37 UTC, schematic, with XMC1/XMC2 W 7 and XM19 W 8):
+tau_h 77 ns (TRIM 7, ss_cold) to 765 ns (TRIM 0, ff_hot), within 2% of the fourth cut's at every code and corner;
+the 0.4 V step's error at the shortest window of each code's pace at most 0.055 mV (TRIM 3, ff_hot; 0.058 mV
+before), so the pace table stands; the closed-loop step against the plate's step -0.035% to -0.083% (TRIM 0,
+ss_cold; -0.041% before, the doublet's tail in the 8 us window: a gain term common to light and injection).
+
+OTA loop margins at TRIM 0 and 7 after the change (schematic, benches/stability.sp, `signoff sim ... stability
+--corner C --at trim=T --schematic`, runs ending 2026-12-21 08:17 to 08:27 UTC):
+
+| TRIM | figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 7 | pm_reset / pm_high / pm_low, deg | 63.1 / 84.0 / 70.1 | 61.9 / 85.4 / 62.7 | 63.6 / 85.3 / 71.0 | 63.5 / 83.0 / 70.0 |
+| 0 | pm_reset / pm_high / pm_low, deg | - | 78.5 / 88.2 / 81.0 | 75.3 / 86.7 / 78.1 | 74.4 / 86.9 / 76.9 |
+
+**The tops' room.** The PMOS cascode's bias is a self-cascode: XM18 over the triode device XM19, both on IB_OTA,
+so the tops' Vsd is XM19's drop, which grows with the code faster than the tops' Vdsat (0.128 to 0.252 V against
+0.062 to 0.117 V from TRIM 0 to 7 at ss_cold with XM19 W 3). At TRIM 7 that left XM13 in triode at OUT 1.40 V
+(63.5 dB). A fixed bias (the leg on IB_REF) would keep the drop but let XM13's Vsg fall at TRIM 0, moving the
+fault there (doc/failures.md 80). XM19 is W 8 instead, sized for TRIM 7: ota_gain_trim (ideal sinks at each code's
+IB_OTA, DC servo at OUT 0.40, 0.80, 1.20, 1.40 and 1.45 V; `benches/blocks/run.sh CORNER
+benches/blocks/ota_gain_trim.sp`, runs ending 2026-12-21 08:21 to 08:23 UTC, schematic):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | budget |
+|---|---|---|---|---|---|
+| OTA gain, worst of TRIM 0..7 over OUT 0.40..1.20 V, dB | 89.7 | 84.6 | 89.0 | 93.1 | >= 80 |
+| OTA gain at OUT 1.40 V, worst code, dB | 85.7 | 76.9 | 65.1 | 90.5 | |
+| OTA gain at OUT 1.45 V, worst code, dB | 81.4 | 63.9 | 52.7 | 89.1 | >= 50 at ss_cold |
+| tops' Vsd / Vdsat at OUT 1.40 V, TRIM 0, V | 0.116 / 0.068 | 0.096 / 0.063 | 0.128 / 0.076 | 0.136 / 0.074 | Vsd > Vdsat |
+| tops' Vsd / Vdsat at OUT 1.40 V, TRIM 7, V | 0.183 / 0.125 | 0.160 / 0.118 | 0.198 / 0.139 | 0.208 / 0.133 | Vsd > Vdsat |
+| XM13's Vsd / Vdsat at OUT 1.40 V, TRIM 7, V | 0.217 / 0.090 | 0.150 / 0.084 | 0.112 / 0.103 | 0.282 / 0.098 | Vsd > Vdsat |
+
+The swing row at TRIM 0 and 7 (project row linear_swing_trim07, ss_cold): 1.150 V and 1.066 V (`signoff sim
+signoff/houlux.toml swing --corner ss_cold --at trim=T`, 2026-12-21 08:28 UTC, extracted core; the fixture then had the switched ADC load).
 
 ## Noise (the stretch row, 650 e-)
 The noise row is a .noise estimate at 85 C (benches/noise.sp, which also prints each device's share of the output

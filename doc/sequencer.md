@@ -2,12 +2,19 @@
 
 `rtl/sequencer.sv` runs the channel's dark range-ratio calibration on its control pins from a 20 MHz clock and
 reads an external 12-bit ADC (code of OUT over 0 to VDD). Ports and reset values are the table in the plan
-(architecture, "Sequencer and model"); parameters FRAMES (frame pairs per range, 1024) and STUCK_MIN (16 codes a
-pair). This note says how it works, what its benches cover and what the flow gave.
+(architecture, "Sequencer and model"), but for two inputs that come from other clock domains and are now levels:
+`start` (a rising edge starts) and `adc_done` (high from the end of a conversion to the next adc_convert; below).
+Parameters FRAMES (frame pairs per range, 1024) and STUCK_MIN (16 codes a pair). This note says how it works, what
+its benches cover and what the flow gave.
 
 ## Operation
-- `start` (a one-cycle pulse, ignored while `busy`) clears the results and flags, takes `pace`, raises `busy`, and
-  holds the channel in reset for 28 ticks (one whole reset, LOWG low for the high range) before the first frame.
+- `start` comes from another clock domain (a register bank): it goes through a two-flop synchroniser and a third
+  flop, and its synchronised rising edge (ignored while `busy`) clears the results and flags, takes `pace`, raises
+  `busy` (three clock edges after the edge that first sees start high), and holds the channel in reset for 28
+  ticks (one whole reset, LOWG low for the high range) before the first frame. Hold start high for at least two
+  clock cycles (a shorter pulse from another domain can fall between two edges); a start held high starts one
+  calibration, not one after another, and `done` stays high until start falls and rises again. The synchroniser
+  resets to 1, so a start already high when rst_n rises starts nothing until it falls and rises.
 - For the high range (LOWG = 0) and then the low range (LOWG = 1) it runs 2 x FRAMES injection frames. Pairs
   alternate falling-rising and rising-falling (F R R F F R R F ...), so a drift that is linear in time cancels
   in every two pairs.
@@ -17,8 +24,8 @@ pair). This note says how it works, what its benches cover and what the flow gav
   pair at VTEST = 0.40 V.
 - After the last frame, one cycle in which the last frame's code 2 may still come (its wait ends there, below),
   then 32 cycles compute the window products (below); then `busy` falls and `done` rises, (28 + 640 FRAMES) x
-  2^pace + 33 cycles after `start`. The results and flags hold until the next `start`. `rst_n` low puts every
-  output back to its reset value at once.
+  2^pace + 33 cycles after `busy` rose. The results, the flags and `done` hold until the next start's rising edge.
+  `rst_n` low puts every output back to its reset value at once.
 
 ## Frame table
 Ticks of 50 ns x 2^pace (pace 0: the times of the transistor benches, `benches/frames.py`), from the RST fall.
@@ -28,12 +35,12 @@ Ticks of 50 ns x 2^pace (pace 0: the times of the transistor benches, `benches/f
 | 0 | 0 | RST falls: the gate opens |
 | 2 | 0.1 | rising frame only: TEST falls (the pre-step) |
 | 40 | 2.0 | SH falls: sample 1 |
-| 46 | 2.3 | adc_convert (one cycle); code 1 taken at adc_done |
+| 46 | 2.3 | adc_convert (one cycle); code 1 taken at adc_done's synchronised rising edge |
 | 48 | 2.4 | SH rises |
 | 50 | 2.5 | TEST falls (falling frame) or rises (rising frame) |
 | 130 | 6.5 | SH falls: sample 2 |
 | 132 | 6.6 | RST rises |
-| 136 | 6.8 | adc_convert; code 2 taken at adc_done |
+| 136 | 6.8 | adc_convert; code 2 taken the same way |
 | 138 | 6.9 | SH rises |
 | 146 | 7.3 | LOWG changes, only where the range does (after the last high frame; back to 0 after the last low one) |
 | 148 | 7.4 | TEST rises, in a falling frame (it ended low) |
@@ -43,14 +50,34 @@ A frame is 8 us at pace 0, so a whole calibration at FRAMES = 1024 is 4096 frame
 registers that follow the tick counter one clock later, so every edge keeps the table's spacing exactly.
 
 ## ADC handshake
-`adc_convert` is a one-cycle pulse 6 ticks after each SH fall; the code is taken at the clock edge where `adc_done`
-is high, whatever the latency up to the limit. The limit is 24 ticks (1.2 us at pace 0, 24 x 2^pace clocks): an
-`adc_done` seen at any clock edge up to and including the one 24 ticks after the edge that raised `adc_convert` is
-taken; one not there by then counts as a missing conversion: the code is left out of the sum and `stuck` is
-raised, and the frame goes on with its timing, so a silent ADC never hangs a calibration. A late `adc_done`, or
-one with no conversion out, is ignored. Code 1's wait ends at tick 70, before code 2's conversion; code 2's ends
-on the first tick after the frame (the next frame's RST fall, or the window's first cycle after the last frame),
-so each code's range and sign are taken with its `adc_convert`, not read when the code comes.
+The ADC runs on its own clock, so its handshake is a level: it holds `adc_code` and `adc_done` from the end of its
+conversion to the next `adc_convert`, drops `adc_done` within each conversion for at least two clock cycles (100
+ns), and raises it again with the new code on the bus. The sequencer passes adc_done through a two-flop
+synchroniser and a third flop, and takes `adc_code` at the synchronised rising edge: by then the code has been
+steady for at least a clock cycle, and it stays so until the next adc_convert, so the 12-bit bus needs no
+synchroniser of its own. (A one-cycle adc_done would have been lost: synchronised, it is seen two cycles late,
+when the code is no longer promised, and a faster ADC's pulse can fall between two edges.) Only a rising edge
+after adc_convert is a new code: the level still held from the conversion before is not.
+
+`adc_convert` is a one-cycle pulse 6 ticks after each SH fall. **The ADC's limit is 22 ticks** (1.1 us at pace 0,
+22 x 2^pace clock cycles): adc_done high, with the code, a setup time before the clock edge 22 ticks after the edge
+that raised adc_convert. The sequencer's own deadline stays 24 ticks after that edge (the frame table is
+unchanged): a rising edge of the synchronised adc_done seen at any clock edge up to it is taken, and the
+synchroniser's two edges take the rest, so at pace 0 the limit is exactly 22 ticks and at higher paces the
+sequencer leaves 2^pace x 24 - 2 clock edges (46 at pace 1), more than 22 ticks. A code not there by then counts as
+a missing conversion: it is left out of the sum and `stuck` is raised, and the frame goes on with its timing, so a
+silent ADC never hangs a calibration. A late adc_done, or one with no conversion out, is ignored. Code 1's wait
+ends at tick 70, before code 2's conversion; code 2's ends on the first tick after the frame (the next frame's RST
+fall, or the window's first cycle after the last frame), so each code's range and sign are taken with its
+`adc_convert`, not read when the code comes. The fixture's ADC in the transistor benches (benches/frames.py)
+reconnects its sampling switch at the 22-tick limit, the latest this allows.
+
+**Acquisition.** The ADC's limit is also the latest it may connect its sampling capacitance to OUT again: the
+channel needs it connected at least 16 ticks (0.8 us x 2^pace) before each SH fall, and until its adc_convert,
+or the array's kick (an array emptied to VSS pulls OUT down ~0.2 V at once) may still be in the result by more than
+0.1 mV (benches/blocks/adc.md; datasheet, "ADC acquisition"). At 22 ticks the reconnect comes at tick 68, 62 ticks
+before sample 2 (tick 130), and at tick 158, 42 ticks before the next frame's sample 1 (tick 200): the frame table
+must keep 16 ticks from any latest reconnect to the next SH fall.
 
 ## Counters and widths
 | register | bits | why |
@@ -59,11 +86,12 @@ so each code's range and sign are taken with its `adc_convert`, not read when th
 | t | 8 | tick in the frame, 0..159 (and 0..27 in the pre-reset) |
 | f | 11 | frame in the range, 0..2047 at FRAMES = 1024 ($clog2(2 FRAMES)) |
 | waiting, second, code_low, code_plus | 1 each | a conversion is out; it is code 2; its range; its sign |
+| start_q, done_q | 3 each | two-flop synchronisers of start and adc_done, and the flop before for each edge |
 | last_code | 1 | the window's first cycle, where the last frame's code 2 may still come |
 | d_high, d_low | 24 signed | at most 2 FRAMES x 4095 = 8,386,560 < 2^23: FRAMES above 1024 is refused at elaboration |
 | prod | 41 signed | ratio x d_low, shift-and-add one ratio bit a cycle: |prod| < 2^16 x 2^23 |
 
-136 registers in all; one 24-bit adder serves both sums.
+142 registers in all; one 24-bit adder serves both sums.
 
 ## Flags
 - `stuck`: any code at 0 or 4095; a missing conversion; or, at the end, a range's sum below STUCK_MIN x FRAMES
@@ -79,11 +107,17 @@ prints their figures; it fails when a tool, a file or a figure is missing or a s
 **The model's parameters.** Under signoff the bench is a command bench with the model bench's cells (core
 extracted, sh, buffer, biasmirror) and `no_corners`: its rows (logic_bench, logic_reset) are at tt, so `signoff
 run` gives it the tt header and netlist. It makes the model's parameters itself with the model bench's parameter
-step (`python3 -m houlux.model params --against tests/cases/channel_model_tt.params`: the five block decks of
-doc/model.md, not the function or gate comparisons), compares each with the committed file to the file's printed
-precision (one unit of its tenth significant digit) and fails, naming each parameter that differs or is missing
-on either side; the bench then runs on the parameters made in that run. So a change to the drawn core or to a
-block that moves a parameter fails the sequencer bench until `make model-params` has remade the committed file,
+step (`python3 -m houlux.model params --against tests/cases/channel_model_tt.params`: the four block decks of
+doc/model.md, not the function or gate comparisons), compares each with the committed file within its own
+tolerance, set by its effect on OUT and far below the model's 1% budget (gain terms to 1e-4 of the gain they set,
+levels to 20 uV, switch charges, time constants and noise figures to 1%; houlux/model.py's TOLERANCE_KIND, and
+doc/model.md), and fails, naming each parameter beyond it or missing on either side with both values, the
+difference and the tolerance; the bench then runs on the parameters made in that run. Until 2026-12-21 the
+comparison was to the file's tenth significant digit, and a 1e-9 relative change of VDD in the header moved nine
+parameters past it (q_lowg_fall by 0.12%, tau_l by 0.086%): another CPU or ngspice build could do the same. Such
+moves now pass, and a bank of 20 working units of 21 still fails (doc/model.md gives both runs). So a change to
+the drawn core or to a block that moves a parameter past its tolerance fails the sequencer bench until the change
+has been judged and `make model-params` has remade the committed file,
 which `make logic`, `houlux.records` and the model's pytest tests read. (Signoff's benches share no results, so
 the sequencer bench can't read the model bench's folder; it repeats the parameter step.) `signoff sim` without
 `--corner` runs it at every corner: away from tt there is no committed file, and it runs on that corner's own
@@ -95,8 +129,11 @@ the parameters were not made in the run.
   with an output off its reset value while rst_n is low).
 - **Self-checking bench** (`tests/sequencer_tb.sv`): the channel's real-number model (`rtl/channel_model.sv`, its
   tt parameter file `tests/cases/channel_model_tt.params`, noise on, seed 1) between two sequencers (FRAMES 1024
-  and 16, one selected at a time) and a bench ADC (floor(OUT / VDD x 4096) clipped to 0..4095, taken at
-  adc_convert, adc_done 2 to 7 cycles later by a seeded draw, the code x while adc_done is low). A checker looks
+  and 16, one selected at a time) and a bench ADC (floor(OUT / VDD x 4096) clipped to 0..4095) on its own clock:
+  43 ns, so that over a calibration its edges meet the sequencer's at every phase, started at a phase drawn from
+  the seed. At the first edge of its clock that sees adc_convert it samples OUT, drops adc_done and puts x on its
+  bus; 2 to 7 of its cycles later (a seeded draw) it puts the code out and raises adc_done, and holds both to the
+  next adc_convert. A code taken outside that window would put x into the sums and fail the case. A checker looks
   at every tick of every frame (RST, SH, TEST, LOWG against the table above, the frame kinds in F R R F order,
   160 ticks between frames, at least 28 ticks of reset before the first, adc_convert one cycle at tick 46 or 136,
   LOWG moving only with RST high), and each case checks busy's length against (28 + 640 FRAMES) x 2^pace + 33
@@ -105,12 +142,38 @@ the parameters were not made in the run.
   the model's `ideal_ratio()`); good channel at FRAMES 16 (the reference for the next case); start pulses while
   busy (in the pre-reset, the first frame, the low range and the window products: the run ends as the
   undisturbed one did); stuck channel (VTEST held at 0 V); ratio below and above the window; ADC codes stuck at 0
-  and at 4095; a silent ADC (stuck, and the run still ends on time); pace 2 (the table stretched x 4); the ADC's
-  wait at its limit, at pace 0 and pace 1 (FRAMES 16, every adc_done at the clock edge 24 ticks after the one that
-  raised adc_convert: no flag, the sums as the undisturbed run's at pace 0; one clock edge later: every conversion
-  missing, stuck, both sums 0, the run on time); and a reset in mid-calibration (every output at its reset value
-  through 100 cycles of reset and 100 after, then a whole calibration).
+  and at 4095; a silent ADC (stuck, and the run still ends on time); pace 2 (the table stretched x 4); the ADC at
+  its limit, at pace 0 and pace 1 (FRAMES 16, the code and adc_done out 1 ns before the sequencer's clock edge 22
+  ticks after the one that raised adc_convert: no flag, at pace 0 the sums as the undisturbed run's; at pace 1 also
+  at 46 edges, the sequencer's own limit; one clock edge past the last taken: every conversion missing, stuck,
+  both sums 0, the run on time); start held high (one calibration in all, busy as long as the undisturbed run, and
+  done high through the 2000 cycles after it while start stays high); and a reset in mid-calibration (every output
+  at its reset value through 100 cycles of reset and 100 after, then a whole calibration).
 
+Run of 2026-12-21 08:34 UTC, `signoff sim signoff/houlux.toml sequencer --corner tt --out /work/runs/model/seq_tt`
+in a frozen copy of the tree (commit ec86430 with the synchronised sequencer, this bench and the model with its
+swing's ends; the committed tt file from the model bench's run of 08:30 UTC on the same copy, doc/model.md):
+"model parameters at tt: equal to ... within each parameter's tolerance"; failures = 0, unknown_outputs = 0,
+reset_value_errors = 0; good channel d_high 1,870,271, d_low 89,127, ratio 20.9843 against the model's 21.0055
+(-0.101%); every case as listed passed: the ADC at its limit taken at 22 edges (pace 0) and at 44 and 46 (pace 1),
+missing at 23 and 47; start held high gave one calibration and done high through the 2000 cycles after. 3 min 27 s
+wall and 2 min 43 s of CPU on a loaded machine, of which 88 s is the parameter step (noise 7 s, ac 14 s, steps 53
+s, sh 14 s; it was about 140 s before the model bench's decks were made cheaper) and ~75 s the two Icarus runs (the
+model with its clamp and checks; ~61 s before, on another load). `make logic` on the committed file
+(tests/run_sequencer.sh outside signoff) gave the same failures = 0. The planted fault
+`tests/faults/sequencer_window_reversed.patch` applied to a copy of this sequencer (the patch applies at an offset
+of 38 lines), the bench run by hand on the committed file (iverilog and vvp as run_sequencer.sh runs them): failures
+= 9 (every case with a good ratio flags out_of_window), so row logic_bench fails. The sequencer as it was before
+the synchronisers (commit ec86430's rtl/sequencer.sv) in this bench, run the same way (08:43 UTC): failures = 7.
+Start held high ran two calibrations; in the ADC limit cases, whose ADC drops adc_done 0.5 ns after the clock edge
+that sees adc_convert, it took the level still high from the conversion before, with its old code (sums of
+-13,716 and -1,593 where +29,206 and +1,401 were due); and the mid-calibration reset came while the second
+calibration of the case before was still running, so it fell in a frame's reset rather than in the gate that the
+case aims at. With the bench ADC on its own clock it passed, since that ADC had always dropped
+adc_done before the sequencer's next edge: a race that the old handshake did not rule out.
+
+Earlier runs, on the sequencer before the synchronisers (its ADC handshake a one-cycle adc_done, taken at the edge
+where it was high, with a 24-tick limit; the bench ADC on the sequencer's clock):
 Run of 2026-12-21 05:21 UTC, `signoff sim signoff/houlux.toml sequencer --corner tt` in a frozen copy of the tree
 (the same copy, core GDS and circuits as the model bench's run of 05:17 UTC in doc/model.md, whose parameter file
 is the committed one): "model parameters at tt: equal to tests/cases/channel_model_tt.params to its printed

@@ -111,23 +111,24 @@ asks for, and reads 0.149% at worst (ff_hot) against 0.093% for the TRIM 3 row t
 
 Each code at its own pace: the power bench's four frames stretched to that pace, generated and run by
 `make trim-table` (benches/trim_table.py; not in CI; 335 s of CPU for the three runs). The mean hardly moves with
-the pace, since every phase of the frame stretches alike: the power bench (extracted, pace 0) read 48.5 uW at
-TRIM 0, 90.9 at TRIM 3 and 146.6 at TRIM 7 in the sign-off run, ~1% under these schematic figures. The locked power
-row is still the power bench at TRIM 3 (extracted).
+the pace, since every phase of the frame stretches alike. The locked power row is the power bench at TRIM 3
+(extracted, the default code); it also prints TRIM 0 and 7 (README's results table and the datasheet's
+characteristics, from the sign-off run). Since the buffer's fourth cut (+~6 uA at IN 0.40 V, +~14 uA at 1.40 V)
+TRIM 7 draws more than 160 uW; the datasheet's trim table names it.
 
 <!-- trim-table: begin (make trim-table) -->
-Mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately) at each code's pace, IBIAS included: `make trim-table` of 2026-12-21 06:09 UTC on commit 49e3b31, tt (1.80 V, 27 C), whole channel, schematic (every block from circuits/, channel.sp's wire loads).
+Mean VDD power over four whole frames (high gain 25 nA and low gain 0.5 uA, alternately) at each code's pace, IBIAS included: `make trim-table` of 2026-12-21 11:19 UTC on commit ec86430, tt (1.80 V, 27 C), whole channel, schematic (every block from circuits/, channel.sp's wire loads).
 
 | TRIM | IB_OTA (uA) | pace | supply power (uW) |
 |---|---|---|---|
-| 0 | 0.5 | 2 | 64.2 |
-| 1 | 1 | 1 | 78.2 |
-| 2 | 1.5 | 1 | 92.0 |
-| 3 | 2 | 0 | 105.7 |
-| 4 | 2.5 | 0 | 119.3 |
-| 5 | 3 | 0 | 132.9 |
-| 6 | 3.5 | 0 | 146.3 |
-| 7 | 4 | 0 | 159.7 |
+| 0 | 0.5 | 2 | 74.5 |
+| 1 | 1 | 1 | 88.7 |
+| 2 | 1.5 | 1 | 102.5 |
+| 3 | 2 | 0 | 116.5 |
+| 4 | 2.5 | 0 | 130.2 |
+| 5 | 3 | 0 | 143.7 |
+| 6 | 3.5 | 0 | 157.2 |
+| 7 | 4 | 0 | 170.6 |
 <!-- trim-table: end -->
 
 ## Codes 6 and 7 at the hot corners, and the fold reference that mended them

@@ -8,6 +8,9 @@ a transient; loop gain of the reset, high-gain and low-gain loops by Tian's meth
 mid-scale). Run with `benches/blocks/run.sh CORNER benches/blocks/DECK.sp` (SEED=N for mismatch).
 
 ## Fourth cut (every trim code): the boosters' fold level from IB_REF, sinks W 30 / L 8, booster compensation
+(These runs are of the fourth cut, with XMC1/XMC2 W 3 / L 3 and XM19 W 3. ota_gain and ota_step were not rerun
+after XMC1/XMC2 became W 7 / L 7 and XM19 W 8; ota_gain_trim and ota_trim were, and the OTA's loops at TRIM 0, 3
+and 7 are the stability rows: doc/ota.md, "Every code".)
 Runs of 2026-12-21 (about 05:00 UTC) on the committed ota.sp, four locked corners (run.sh's resistor and MIM corners
 included), schematic. ota_gain's fixture: one servo fixture per output level, IB and IB_REF sunk at 2 uA as the bias
 mirror does, a fixture-only servo holding OUT at the level at DC (INN follows OUT - LVL + INP through a 1 GH
