@@ -20,7 +20,10 @@ transients with a 20 ns step cap, doc/benches.md). Block benches are ``benches/b
 E1 to E12 and T1 to T5: "the sign-off run" is ``signoff run signoff/houlux.toml`` of 2026-12-21 05:50 UTC on the tree
 of commit 49e3b31 (SIGNOFF PASS; README's results table; the core extracted from the redrawn ``layout/core.py``, the
 S/H, buffer and bias mirror schematic), and the core run ``signoff run signoff/core.toml`` of 06:09 UTC on the same
-tree (SIGNOFF PASS).
+tree (SIGNOFF PASS). G1 to G11 and V1 to V5: "README's results table" is ``signoff run signoff/houlux.toml`` in the
+CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC; spec 36 of 36 met; its faults check
+failed only on a planted-fault patch that no longer applied to the reworked buffer, mended in the next commit and
+rerun there), and the core run ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1

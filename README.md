@@ -11,9 +11,10 @@ calibration without light. A 3-bit trimmed bias mirror sets the OTA's current fr
 
 Beside the circuits: the core (OTA, bank, test unit) is drawn (`layout/core.py`) and signed off extracted; a
 real-number SystemVerilog model of the channel (`rtl/channel_model.sv`) takes its parameters from block benches
-at each corner and agrees with the extracted channel on each range's charge gain within 0.11% (the sign-off
-run of the results table); a calibration sequencer (`rtl/sequencer.sv`, 20 MHz) runs the dark injection calibration through both ranges, averages 1024 frame pairs
-a range and flags a stuck or out-of-window result, and goes through the stock OpenROAD flow (sky130hd). The
+at each corner and agrees with the extracted channel on each range's charge gain within 0.050% (the sign-off
+run of the results table), clamps at the swing measured at its corner and warns on an unknown control pin; a calibration sequencer (`rtl/sequencer.sv`, 20 MHz) runs the dark injection calibration through both ranges, averages 1024 frame pairs
+a range and flags a stuck or out-of-window result, takes its start and the ADC's handshake (a level) through
+synchronisers, and goes through the stock OpenROAD flow (sky130hd). The
 datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -44,56 +45,71 @@ and `channel.sp` (the whole channel). Ports are in each file's `.subckt` line.
 ## Results
 
 <!-- results: begin (doc/results.py) -->
-Figures from signoff run signoff/houlux.toml of 2026-12-21 05:50 UTC on the tree of commit 49e3b31 (SIGNOFF PASS). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit; the boosters bench runs each booster's loop on both the schematic and the extracted core, one row each); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the others at TRIM 3 (TRIM 0 where named). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
+Figures from signoff run signoff/houlux.toml in the CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC): spec 36 of 36 met; its faults check failed on a planted-fault patch that no longer applied to the buffer (tests/faults, mended in the next commit). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit; the boosters bench runs each booster's loop on both the schematic and the extracted core, one row each); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the *_trim07 rows at TRIM 0 and 7 (each column the worse of the two), the others at TRIM 3 (TRIM 0 where named). OUT is loaded by the fixture's ADC, a sampling switch onto 2 pF, emptied and reconnected at the ADC's limit (benches/fixture.sp). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 2 % | 0.4774 | - | - | - | extracted | met |
-| function | <= 3 % | 0.4774 | 0.3958 | 0.4199 | 0.5602 | extracted | met |
-| ratio_match | <= 0.5 % | 0.02823 | 0.008256 | 0.02084 | 0.05756 | extracted | met |
-| linearity | <= 0.5 % of 1.0 V | 0.01094 | 0.005199 | 0.01073 | 0.02793 | extracted | met |
+| function_typical | <= 2 % | 0.5778 | - | - | - | extracted | met |
+| function | <= 3 % | 0.5778 | 0.5216 | 0.4665 | 0.6973 | extracted | met |
+| ratio_match | <= 0.5 % | 0.04895 | 0.06697 | 0.02081 | 0.04503 | extracted | met |
+| linearity | <= 0.5 % of 1.0 V | 0.008562 | 0.004573 | 0.008502 | 0.02551 | extracted | met |
 | linear_swing | >= 1 V | - | 1.108 | - | - | extracted | met |
-| noise | <= 1000 e- rms | 894.6 | 921.3 | 921.3 | 870.8 | extracted | met |
-| reset_offset | <= 10 mV | 3.892 | - | - | - | extracted | met |
-| pm_reset | >= 55 deg | 72.3 | 72.66 | 70.98 | 70.49 | schematic | met |
-| pm_high_gain | >= 55 deg | 85.5 | 86.98 | 85.9 | 85.24 | schematic | met |
-| pm_low_gain | >= 55 deg | 77.52 | 74.41 | 76.86 | 76.04 | schematic | met |
-| pm_buffer | >= 55 deg | 72 | 89.02 | 85.9 | 63.41 | schematic | met |
-| power | <= 160 uW | 104.6 | - | - | - | extracted | met |
-| model_agreement | <= 1 % | 0.03382 | 0.01106 | 0.03961 | 0.05027 | model vs extracted | met |
+| noise | <= 1000 e- rms | 869.9 | 888.5 | 888.5 | 851 | extracted | met |
+| reset_offset | <= 10 mV | 3.53 | - | - | - | extracted | met |
+| pm_reset | >= 55 deg | 70.46 | 70.48 | 70.08 | 69.49 | schematic | met |
+| pm_high_gain | >= 55 deg | 84.68 | 86.16 | 84.83 | 84.44 | schematic | met |
+| pm_low_gain | >= 55 deg | 74.71 | 75.18 | 74.75 | 73.53 | schematic | met |
+| pm_buffer | >= 55 deg | 73.09 | 73.06 | 78.5 | 73.69 | schematic | met |
+| power | <= 160 uW | 115.4 | - | - | - | extracted | met |
+| model_agreement | <= 1 % | 0.02951 | 0.01475 | 0.03514 | 0.0498 | model vs extracted | met |
 | logic_bench | <= 0 failures | 0 | - | - | - | RTL (Icarus) | met |
 | logic_reset | <= 0 outputs | 0 | - | - | - | RTL (Icarus) | met |
-| logic_setup_slack | >= 0 ns | 16.69 | - | - | - | routed (OpenROAD) | met |
-| logic_hold_slack | >= 0 ns | 0.166 | - | - | - | routed (OpenROAD) | met |
+| logic_setup_slack | >= 0 ns | 17.36 | - | - | - | routed (OpenROAD) | met |
+| logic_hold_slack | >= 0 ns | 0.1117 | - | - | - | routed (OpenROAD) | met |
 | logic_route_violations | <= 0 violations | 0 | - | - | - | routed (OpenROAD) | met |
-| noise_stretch | <= 650 e- rms | 894.6 | 921.3 | 921.3 | 870.8 | extracted | stretch (gates nothing): not met |
-| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.01108 | 0.005119 | 0.01061 | 0.02651 | extracted | stretch (gates nothing): met |
-| ratio_match_mismatch | <= 0.5 % | 0.1357 | - | - | - | extracted | met |
-| ratio_match_vtest020 | <= 0.5 % | 0.01501 | 0.005473 | 0.01595 | 0.09408 | extracted | met |
-| ratio_match_trim0 | <= 0.5 % | 0.01895 | 0.01085 | 0.02036 | 0.1075 | extracted | met |
-| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.03836 | extracted | met |
-| ratio_match_trim7 | <= 0.5 % | 0.008128 | 0.00398 | 0.02081 | 0.03288 | extracted | met |
-| function_trim7 | <= 3 % | 0.4771 | 0.3953 | 0.4199 | 0.5588 | extracted | met |
-| pm_booster_schematic | >= 55 deg | 68.12 | 67.26 | 68.53 | 68.62 | schematic | met |
-| pm_booster_extracted | >= 55 deg | 72.71 | 71.98 | 72.79 | 73.05 | extracted | met |
+| noise_stretch | <= 650 e- rms | 869.9 | 888.5 | 888.5 | 851 | extracted | stretch (gates nothing): not met |
+| linearity_fast_stretch | <= 0.5 % of 1.0 V | 0.009037 | 0.005618 | 0.008819 | 0.02579 | extracted | stretch (gates nothing): met |
+| ratio_match_mismatch | <= 0.5 % | 0.08967 | - | - | - | extracted | met |
+| ratio_match_vtest020 | <= 0.5 % | 0.08032 | 0.1003 | 0.04117 | 0.09164 | extracted | met |
+| ratio_match_trim0 | <= 0.5 % | 0.02885 | 0.0544 | 0.01358 | 0.1173 | extracted | met |
+| linearity_ff_lowv | <= 0.5 % of 1.0 V | - | - | - | 0.02716 | extracted | met |
+| ratio_match_trim7 | <= 0.5 % | 0.03921 | 0.04791 | 0.01598 | 0.02457 | extracted | met |
+| function_trim7 | <= 3 % | 0.5031 | 0.4362 | 0.4273 | 0.61 | extracted | met |
+| pm_booster_schematic | >= 55 deg | 84.95 | 84.84 | 85.27 | 84.98 | schematic | met |
+| pm_booster_extracted | >= 55 deg | 84.32 | 84.03 | 84.45 | 84.48 | extracted | met |
+| pm_reset_trim07 | >= 55 deg | 63.49 | 62.63 | 64.06 | 63.64 | schematic | met |
+| pm_high_gain_trim07 | >= 55 deg | 83.27 | 84.53 | 84.15 | 82.58 | schematic | met |
+| pm_low_gain_trim07 | >= 55 deg | 70.41 | 62.73 | 71.39 | 70.03 | schematic | met |
+| pm_booster_schematic_trim07 | >= 55 deg | 83.69 | 83.66 | 84.16 | 83.71 | schematic | met |
+| pm_booster_extracted_trim07 | >= 55 deg | 83.13 | 82.86 | 83.34 | 83.34 | extracted | met |
+| linear_swing_trim07 | >= 1 V | - | 1.065 | - | - | extracted | met |
+| noise_trim07 | <= 1000 e- rms | 934.5 | 957 | 957 | 912.8 | extracted | met |
+| model_vref | <= 0.5 % | 0.02169 | 0.009241 | 0.05651 | 0.2604 | model vs extracted | met |
+| model_lowg | <= 2 mV | 0.2098 | 0.1454 | 0.2219 | 0.2676 | model vs extracted | met |
+| model_full_swing | <= 1 % | 0.03911 | 0.06223 | 0.04129 | 0.01421 | model vs extracted | met |
 <!-- results: end -->
 
-The drawn core alone, `signoff run signoff/core.toml` of 2026-12-21 06:09 UTC on the same tree: **SIGNOFF PASS**:
-zero errors in Magic's and KLayout's DRC decks, LVS match (106 devices, 11 ports), area 25,450 um^2; its own row
-core_ratio_match (the ratio read at the core's output with the S/H as its load, extracted) 0.00083% at tt, 0.00079%
-at ss_cold, 0.035% at ff_hot (limit 0.5%); the loop's step responses there (extracted, tt): overshoot 1.24% in reset
-(0.17% in the first drawn core: the boosters' compensation slows the folding nodes inside the reset loop), none in high
-and low gain, settling to 0.1% of the step in 875 ns (reset), 964 ns (high gain, 0.4 V) and 206 ns (low gain); the
-planted layout fault is caught by LVS. The floor plan and its extracted couplings are in doc/core_layout.md; the
-drawing is doc/core_layout.png. Every trim code holds both ranges: the OTA's gain boosters hold the folding nodes at
-a level made from IB_REF, which no trim bit moves (doc/ota.md, doc/trim.md), and the ratio and function rows run at
-TRIM 7 beside TRIM 3 (and the ratio at TRIM 0). Open items (signoff/pending, printed by CI): the buffer's output
-noise and supply budgets (block budgets, out of reach after three recorded attempts on the third cut; its settling
-and recovery are now met). No locked row is open.
+The drawn core alone, `signoff run signoff/core.toml` in the same CI run (commit df7b4ed): **SIGNOFF PASS**:
+zero errors in Magic's and KLayout's DRC decks, LVS match (106 devices, 11 ports), area 25,450 um^2 (the OTA redrawn
+with its W 7 / L 7 booster capacitors and XM19 W 8 in its outline); its own row core_ratio_match (the ratio read at
+the core's output with the S/H as its load, extracted) 0.031% at tt, 0.029% at ss_cold, 0.050% at ff_hot (limit
+0.5%); the loop's step responses at tt (extracted): overshoot 0.18% in reset (1.24% with the booster capacitors of
+the earlier build), none in high and low gain, settling to 0.1% of the step in 855 ns (reset), 955 ns (high gain,
+0.4 V) and 222 ns (low gain); the planted layout fault is caught by LVS. The floor plan and its extracted couplings
+are in doc/core_layout.md; the drawing is doc/core_layout.png. Every locked row but power holds at TRIM 0, 3 and 7
+where a row runs it: the stability, booster, swing and noise rows run at TRIM 0 and 7 beside TRIM 3 (*_trim07), the
+ratio and function rows at TRIM 7 and the ratio at TRIM 0; the boosters' doublet sits between the OTA's high-gain
+and low-gain crossovers at every code, and the PMOS cascode keeps its room at TRIM 7 (doc/ota.md, "Every code").
+Every whole-channel row loads OUT with the fixture's ADC, a sampling switch onto 2 pF that is emptied and reconnected
+at the ADC's limit; the acquisition rule (connect at least 0.8 us x 2^pace before an SH fall) is in the datasheet.
+Power at TRIM 3 is 115.4 uW (extracted); TRIM 7 draws 170.6 uW (schematic, `make trim-table`), above 160 uW, which
+the datasheet names. Open items (signoff/pending, printed by CI): the buffer's output noise budget (a block budget,
+no locked row: 98 to 132 uV at 0.40 V and up to 149 uV at 1.40 V against ~130 uV after three recorded attempts aimed
+at its noise; its settling, recovery and margin are met). No locked row is open.
 Records too long for CI, on the model (`make model-records`, doc/model_records.md): the low-gain line over 21
 points departs from its fit by 0.0011% of 1 V; 100 seeded calibrations with the sequencer give D_high / D_low
-within 0.0444% rms of the model's own ratio, worst 0.115% (the plan's target 0.05% rms; records of 2026-12-21
-06:12 UTC on the committed tt parameters).
+within 0.0472% rms of the model's own ratio, worst 0.108% (the plan's target 0.05% rms; records of 2026-12-21
+11:20 to 11:45 UTC on the committed tt parameters, with the sequencer bench's ADC on its own clock).
 
 ## Using the channel
 

@@ -73,18 +73,18 @@ made from IB_REF, which no trim bit moves (doc/ota.md), so the OTA keeps at leas
 (characteristics, below).
 
 <!-- trim: begin (doc/results.py) -->
-Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the same table for the plot.
+Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the same table for the plot. Codes above 160 uW (the power row's limit, which the specification sets at the default code, TRIM 3): TRIM 7 (170.6 uW).
 
 | TRIM | IB_OTA (uA) | pace | tick (ns) | frame (us) | supply power (uW, tt, schematic) | high gain |
 |---|---|---|---|---|---|---|
-| 0 | 0.5 | 2 | 200 | 32 | 64.2 | yes |
-| 1 | 1 | 1 | 100 | 16 | 78.2 | yes |
-| 2 | 1.5 | 1 | 100 | 16 | 92.0 | yes |
-| 3 | 2 | 0 | 50 | 8 | 105.7 | yes |
-| 4 | 2.5 | 0 | 50 | 8 | 119.3 | yes |
-| 5 | 3 | 0 | 50 | 8 | 132.9 | yes |
-| 6 | 3.5 | 0 | 50 | 8 | 146.3 | yes |
-| 7 | 4 | 0 | 50 | 8 | 159.7 | yes |
+| 0 | 0.5 | 2 | 200 | 32 | 74.5 | yes |
+| 1 | 1 | 1 | 100 | 16 | 88.7 | yes |
+| 2 | 1.5 | 1 | 100 | 16 | 102.5 | yes |
+| 3 | 2 | 0 | 50 | 8 | 116.5 | yes |
+| 4 | 2.5 | 0 | 50 | 8 | 130.2 | yes |
+| 5 | 3 | 0 | 50 | 8 | 143.7 | yes |
+| 6 | 3.5 | 0 | 50 | 8 | 157.2 | yes |
+| 7 | 4 | 0 | 50 | 8 | 170.6 | yes |
 <!-- trim: end -->
 
 **Calibration.** In each range, a falling injection frame (TEST high through reset, falling at 2.5 us: +C_test
@@ -117,45 +117,45 @@ and limits.
 ## Electrical characteristics
 
 <!-- characteristics: begin (doc/results.py) -->
-From signoff run signoff/houlux.toml of 2026-12-21 05:50 UTC on the tree of commit 49e3b31 (SIGNOFF PASS): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
+From signoff run signoff/houlux.toml in the CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC): spec 36 of 36 met; its faults check failed on a planted-fault patch that no longer applied to the buffer (tests/faults, mended in the next commit): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
 
 | quantity | least | typical (tt) | greatest | unit | netlist |
 |---|---|---|---|---|---|
-| Charge gain, high gain | 8.702 | 9.959 | 11.48 | V/pC | extracted (model bench's transistor run) |
-| Charge gain, low gain | 0.4142 | 0.4741 | 0.5468 | V/pC | extracted (model bench's transistor run) |
+| Charge gain, high gain | 8.689 | 9.945 | 11.47 | V/pC | extracted (model bench's transistor run) |
+| Charge gain, low gain | 0.4142 | 0.474 | 0.5467 | V/pC | extracted (model bench's transistor run) |
 | MIM unit C_unit (kit model at the corner) | 86.6 | 99.97 | 114.5 | fF | kit model |
-| Charge gain against Q / (n C_unit), worse range | 0.3958 | 0.4774 | 0.5602 | % | extracted |
-| Range ratio from injection, D_high / D_low (VTEST 0.40 V) | 21 | 21 | 21 |  | extracted |
-| Range ratio from light slopes (25% and 75% of full scale) | 21 | 21.01 | 21.01 |  | extracted |
-| Ratio match, injection against light | 0.008256 | 0.02823 | 0.05756 | % | extracted |
-| Ratio match at VTEST 0.20 V | 0.005473 | 0.01501 | 0.09408 | % | extracted |
-| Ratio match at TRIM 0, pace 2 | 0.01085 | 0.01895 | 0.1075 | % | extracted |
-| Ratio match at TRIM 7, pace 0 | 0.00398 | 0.008128 | 0.03288 | % | extracted |
-| Charge gain against Q / (n C_unit) at TRIM 7, worse range | 0.3953 | 0.4771 | 0.5588 | % | extracted |
-| Low-gain linearity, 50 nA to 1 uA x 2 us | 0.005199 | 0.01094 | 0.02793 | % of 1 V | extracted |
-| Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7) | 0.005119 | 0.01108 | 0.02651 | % of 1 V | extracted |
+| Charge gain against Q / (n C_unit), worse range | 0.4665 | 0.5778 | 0.6973 | % | extracted |
+| Range ratio from injection, D_high / D_low (VTEST 0.40 V) | 20.97 | 20.98 | 20.99 |  | extracted |
+| Range ratio from light slopes (25% and 75% of full scale) | 20.97 | 20.97 | 20.98 |  | extracted |
+| Ratio match, injection against light | 0.02081 | 0.04895 | 0.06697 | % | extracted |
+| Ratio match at VTEST 0.20 V | 0.04117 | 0.08032 | 0.1003 | % | extracted |
+| Ratio match at TRIM 0, pace 2 | 0.01358 | 0.02885 | 0.1173 | % | extracted |
+| Ratio match at TRIM 7, pace 0 | 0.01598 | 0.03921 | 0.04791 | % | extracted |
+| Charge gain against Q / (n C_unit) at TRIM 7, worse range | 0.4273 | 0.5031 | 0.61 | % | extracted |
+| Low-gain linearity, 50 nA to 1 uA x 2 us | 0.004573 | 0.008562 | 0.02551 | % of 1 V | extracted |
+| Low-gain linearity, 0.2 to 4 uA x 0.5 us (TRIM 7) | 0.005618 | 0.009037 | 0.02579 | % of 1 V | extracted |
 | Linear swing above reset (1.71 V, -20 C) | - | 1.108 (ss_cold) | - | V | extracted |
-| Input-referred noise, high gain, 85 C | 870.8 | 894.6 | 921.3 | e- rms | extracted, .noise |
-| High-gain loop time constant tau_h (0.4 V step) | 147.4 | 152.6 | 161.8 | ns | extracted |
-| Phase margin, reset loop | 70.49 | 72.3 | 72.66 | deg | schematic |
-| Phase margin, high gain | 85.24 | 85.5 | 86.98 | deg | schematic |
-| Phase margin, low gain | 74.41 | 77.52 | 77.52 | deg | schematic |
-| Phase margin, buffer | 63.41 | 72 | 89.02 | deg | schematic |
-| Phase margin, gain boosters' loops (worse booster) | 67.26 | 68.12 | 68.62 | deg | schematic |
-| Phase margin, gain boosters' loops (worse booster) | 71.98 | 72.71 | 73.05 | deg | extracted |
-| Supply power, TRIM 3 (whole frames) | - | 104.6 | - | uW | extracted |
-| Supply power, TRIM 0 | - | 63.95 | - | uW | extracted |
-| Supply power, TRIM 7 | - | 158 | - | uW | extracted |
-| Model against transistors, charge gain, worse range | 0.01106 | 0.03382 | 0.05027 | % | model vs extracted |
-| Model sample noise, high gain (at OUT) | 712.5 | 885.7 | 1077 | uV rms | model (.noise + kT/C_h) |
-| Model sample noise, low gain (at OUT) | 243.7 | 263.8 | 308.8 | uV rms | model (.noise + kT/C_h) |
-| Reset offset, \|SUM - VREF\|, worst of 30 samples | - | - | 3.89 | mV | extracted |
+| Input-referred noise, high gain, 85 C | 851 | 869.9 | 888.5 | e- rms | extracted, .noise |
+| High-gain loop time constant tau_h (0.4 V step) | 144.1 | 152.1 | 158.5 | ns | extracted |
+| Phase margin, reset loop | 69.49 | 70.46 | 70.48 | deg | schematic |
+| Phase margin, high gain | 84.44 | 84.68 | 86.16 | deg | schematic |
+| Phase margin, low gain | 73.53 | 74.71 | 75.18 | deg | schematic |
+| Phase margin, buffer | 73.06 | 73.09 | 78.5 | deg | schematic |
+| Phase margin, gain boosters' loops (worse booster) | 84.84 | 84.95 | 85.27 | deg | schematic |
+| Phase margin, gain boosters' loops (worse booster) | 84.03 | 84.32 | 84.48 | deg | extracted |
+| Supply power, TRIM 3 (whole frames) | - | 115.4 | - | uW | extracted |
+| Supply power, TRIM 0 | - | 74.57 | - | uW | extracted |
+| Supply power, TRIM 7 | - | 168.8 | - | uW | extracted |
+| Model against transistors, charge gain, worse range | 0.01475 | 0.02951 | 0.0498 | % | model vs extracted |
+| Model sample noise, high gain (at OUT) | 694.2 | 854.2 | 1016 | uV rms | model (.noise + kT/C_h) |
+| Model sample noise, low gain (at OUT) | 164 | 191.5 | 222.2 | uV rms | model (.noise + kT/C_h) |
+| Reset offset, \|SUM - VREF\|, worst of 30 samples | - | - | 3.53 | mV | extracted |
 | Sequencer bench failures | - | 0 | - |  | RTL (Icarus) around the model |
 | Unknown outputs after reset | - | 0 | - |  | RTL (Icarus) |
-| Sequencer setup slack, slow corner, 20 MHz, 5% derate | - | 16.69 | - | ns | routed (OpenROAD) |
-| Sequencer hold slack, fast corner | - | 0.166 | - | ns | routed (OpenROAD) |
+| Sequencer setup slack, slow corner, 20 MHz, 5% derate | - | 17.36 | - | ns | routed (OpenROAD) |
+| Sequencer hold slack, fast corner | - | 0.1117 | - | ns | routed (OpenROAD) |
 | Sequencer route violations | - | 0 | - |  | routed (OpenROAD) |
-| Calibration: D_high / D_low against the model's ratio, 100 seeds, rms | - | 0.0444 | 0.115 (worst) | % | model (make model-records) |
+| Calibration: D_high / D_low against the model's ratio, 100 seeds, rms | - | 0.0472 | 0.108 (worst) | % | model (make model-records) |
 <!-- characteristics: end -->
 
 ## Curves
@@ -217,8 +217,9 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 ## Not met, and not measured
 
 Not met:
-- **Noise, stretch row**: 650 e- asked; the extracted channel gives 871 to 921 e- at 85 C by the specification's
-  reading (the hold node plus the buffer's own noise; the first build's reading at the buffer output gave ~736 e-).
+- **Noise, stretch row**: 650 e- asked; the extracted channel gives 851 to 888 e- at 85 C at TRIM 3 (771 to 957 e-
+  over TRIM 0 and 7) by the specification's reading (the hold node plus the buffer's own noise, through the charge
+  gain at the detector; the first build's reading at the buffer output gave ~736 e-).
   Three recorded attempts on the OTA (doc/failures.md 20 to 22); the low-noise mode of the next version aims at it.
   The locked row (1000 e-) is met.
 - **Buffer noise budget**: output noise 101 to 134 uV at IN 0.40 V and 114 to 149 uV at 1.40 V (budget ~130 uV;

@@ -517,3 +517,10 @@ Slips on the way: a PMOS pseudo-resistor (gate on IB or VSS) sat in weak inversi
 operating point at ss_hot (gmin and source stepping), L = 12 converges; with two of them g16 drifted
 during the 1 V fall and the return to 50 uV took 1.07 us at tt (budget 1 us): four (0.80 us) kept. Coupling from b2 instead of x
 (small-signal silent, it seemed) made 194 uV of noise.
+
+## Integration
+96. **The planted buffer fault no longer applied**: the CI run of commit df7b4ed (2026-12-21 11:20 to 11:48 UTC)
+   failed its faults check on buffer_zero_resistor_off ("1 out of 1 hunk FAILED"): the patch had been made on the
+   fourth cut before the class-AB change moved XM17 to W 8.5, and its context line no longer matched. Fix: the patch
+   made again from the committed cell (same fault: XM17's gate on VSS); on a patched copy the stability bench's
+   pm_buffer fails, as the [[fault]] entry expects.
