@@ -21,9 +21,9 @@ E1 to E12 and T1 to T5: "the sign-off run" is ``signoff run signoff/houlux.toml`
 of commit 49e3b31 (SIGNOFF PASS; README's results table; the core extracted from the redrawn ``layout/core.py``, the
 S/H, buffer and bias mirror schematic), and the core run ``signoff run signoff/core.toml`` of 06:09 UTC on the same
 tree (SIGNOFF PASS). G1 to G11 and V1 to V5: "README's results table" is ``signoff run signoff/houlux.toml`` in the
-CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC; spec 36 of 36 met; its faults check
-failed only on a planted-fault patch that no longer applied to the reworked buffer, mended in the next commit and
-rerun there), and the core run ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS).
+CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOFF PASS: spec 36 of 36, faults 3 of
+3; the run of commit df7b4ed before it gave the same figures and failed only on a stale fault patch, doc/failures.md
+96), and the core run ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +318,7 @@ rerun there), and the core run ``signoff run signoff/core.toml`` of the same CI 
      - CI's CPU: 109 CPU-minutes before this build, with the modes, three leaf configurations, the TRIM 0/7 rows, the macro and the quad each budgeted apart: about 250 against 150 when added up.
      - medium
      - One table summing to 180 CPU-minutes (the plan's "CI's cost"): every row at every code +10 net (the TRIM 0/7 rows about +20, paid in part by a cheaper model bench: one channel in five configurations for its AC deck, VREF folded into its noise deck, a 5 ns step cap on its steps deck); doc/benches.md prints each bench's minutes from the sign-off run (doc/results.py).
-     - doc/benches.md's table of each bench's minutes in the sign-off run; the whole CI run's wall time and CPU in README.
+     - doc/benches.md's table of each bench's minutes in the sign-off run; the whole CI run of commit 9a1b3c8: 23 min 32 s on 8 cores, 148.8 CPU-minutes (under 180), against 109 before this build (this step's share was +10: the TRIM 0/7 rows and the booster bench's six cases cost more than the model bench's saving).
    * - V2
      - Inner channel of the quad dark in high gain, both neighbours in low gain at 0.9 of full scale: six ramping nets at 50 aF each give 2.7 mV against the 0.5 mV row.
      - high

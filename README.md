@@ -45,7 +45,7 @@ and `channel.sp` (the whole channel). Ports are in each file's `.subckt` line.
 ## Results
 
 <!-- results: begin (doc/results.py) -->
-Figures from signoff run signoff/houlux.toml in the CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC): spec 36 of 36 met; its faults check failed on a planted-fault patch that no longer applied to the buffer (tests/faults, mended in the next commit). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit; the boosters bench runs each booster's loop on both the schematic and the extracted core, one row each); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the *_trim07 rows at TRIM 0 and 7 (each column the worse of the two), the others at TRIM 3 (TRIM 0 where named). OUT is loaded by the fixture's ADC, a sampling switch onto 2 pF, emptied and reconnected at the ADC's limit (benches/fixture.sp). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
+Figures from signoff run signoff/houlux.toml in the CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOFF PASS: spec 36 of 36, faults 3 of 3). Netlist: "extracted" rows ran the whole channel with the drawn core (layout/core.py) extracted by Magic (capacitance) and the S/H, buffer and bias mirror as schematics; "schematic" rows ran schematics only (the stability bench breaks the OTA loop inside the core, so it wires the schematic OTA, bank and test unit; the boosters bench runs each booster's loop on both the schematic and the extracted core, one row each); model_agreement compares the real-number model with the extracted channel; the logic rows judge the sequencer's RTL in Icarus and its routed layout at the flow's slow and fast corners, once (shown under tt). The noise figure is a .noise estimate; rows with mismatch samples show their worst sample; a row held at one corner with another supply shows it in that corner's column (linearity_ff_lowv: ff_hot at 1.71 V); the TRIM 7 rows ran at TRIM 7, the *_trim07 rows at TRIM 0 and 7 (each column the worse of the two), the others at TRIM 3 (TRIM 0 where named). OUT is loaded by the fixture's ADC, a sampling switch onto 2 pF, emptied and reconnected at the ADC's limit (benches/fixture.sp). Met: within the limit at every corner that ran; pending: listed in signoff/pending, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Figures from signoff run signoff/houlux.toml in the CI run of commit df7b4ed on 
 | model_full_swing | <= 1 % | 0.03911 | 0.06223 | 0.04129 | 0.01421 | model vs extracted | met |
 <!-- results: end -->
 
-The drawn core alone, `signoff run signoff/core.toml` in the same CI run (commit df7b4ed): **SIGNOFF PASS**:
+The drawn core alone, `signoff run signoff/core.toml` in the same CI run (commit 9a1b3c8): **SIGNOFF PASS**:
 zero errors in Magic's and KLayout's DRC decks, LVS match (106 devices, 11 ports), area 25,450 um^2 (the OTA redrawn
 with its W 7 / L 7 booster capacitors and XM19 W 8 in its outline); its own row core_ratio_match (the ratio read at
 the core's output with the S/H as its load, extracted) 0.031% at tt, 0.029% at ss_cold, 0.050% at ff_hot (limit
@@ -155,9 +155,9 @@ On a fresh machine of this kind, from the repository's root:
   `signoff run` on `signoff/houlux.toml` and on `signoff/core.toml`, then the open items in `signoff/pending`.
 Both first install the Python packages they import (numpy, pytest; `make deps`); ngspice, the kit and signoff
 come with the machine. `.ci/run` also installs the Debian packages it uses, checks the tools above, then calls
-`make test`. On a clean clone of commit bce431d with an empty HOME (2026-12-21 06:27 UTC), both configurations
-SIGNOFF PASS in 21 min 48 s on 8 cores and 108.5 min of CPU (user and system); pytest 75 passed. On a 2-core machine
-expect 55 to 60 minutes.
+`make test`. On a clean clone of commit 9a1b3c8 with an empty HOME (2026-12-21 11:53 to 12:17 UTC), both
+configurations SIGNOFF PASS in 23 min 32 s on 8 cores and 148.8 min of CPU (user and system); pytest 106 passed.
+On a 2-core machine expect 75 to 80 minutes.
 - `make blocks` runs the block benches (`benches/blocks/`) at the four corners; they are not in CI. Their results
   are in `benches/blocks/*.md`.
 - `make logic` runs the sequencer's reset test and self-checking bench (Icarus); `make flow` runs the sequencer

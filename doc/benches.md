@@ -167,32 +167,31 @@ minutes; the flow's OpenROAD steps use several threads, so its CPU is larger tha
 figures of the whole CI run (wall time and user + system CPU) are in README.
 
 <!-- cpu: begin (doc/results.py) -->
-From signoff run signoff/houlux.toml in the CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC): spec 36 of 36 met; its faults check failed on a planted-fault patch that no longer applied to the buffer (tests/faults, mended in the next commit).
+From signoff run signoff/houlux.toml in the CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOFF PASS: spec 36 of 36, faults 3 of 3).
 
 | bench or fault | runs | minutes |
 |---|---|---|
-| spec/ratio | 18 | 38.0 |
-| spec/boosters | 12 | 24.5 |
-| spec/stability | 12 | 19.2 |
-| spec/flow | 1 | 13.8 |
-| spec/model | 4 | 12.7 |
-| spec/ratio_trim0 | 4 | 12.5 |
-| faults/bank_unit_on_out | 5 | 12.2 |
-| spec/linearity | 5 | 10.1 |
-| spec/ratio_vtest020 | 4 | 8.1 |
-| spec/offset | 30 | 7.8 |
-| spec/linearity_fast | 4 | 7.2 |
-| spec/swing | 3 | 7.1 |
-| spec/function | 8 | 4.4 |
-| faults/sequencer_window_reversed | 2 | 4.4 |
-| spec/sequencer | 1 | 3.3 |
-| spec/noise | 12 | 2.5 |
-| spec/power | 1 | 2.0 |
+| spec/ratio | 18 | 28.0 |
+| spec/boosters | 12 | 17.7 |
+| faults/bank_unit_on_out | 5 | 14.5 |
+| spec/stability | 12 | 13.2 |
+| spec/flow | 1 | 10.2 |
+| spec/model | 4 | 9.8 |
+| spec/ratio_trim0 | 4 | 9.6 |
+| spec/linearity | 5 | 6.5 |
+| spec/ratio_vtest020 | 4 | 6.2 |
+| spec/swing | 3 | 6.2 |
+| faults/buffer_zero_resistor_off | 5 | 5.9 |
+| spec/offset | 30 | 5.8 |
+| faults/sequencer_window_reversed | 2 | 5.4 |
+| spec/linearity_fast | 4 | 5.1 |
+| spec/function | 8 | 3.5 |
+| spec/sequencer | 1 | 2.7 |
+| spec/noise | 12 | 2.1 |
+| spec/power | 1 | 1.6 |
 | cells | 0 | 0.0 |
-| faults/buffer_zero_resistor_off | 0 | 0.0 |
-| all | 126 | 189.8 |
+| all | 131 | 154.1 |
 <!-- cpu: end -->
-The minutes above are each run's wall time; in a run where more runs wait than there are cores (the CI run of commit
-df7b4ed had a `make model-records` run beside it for its first ~25 minutes, load 12 to 13 on 8 cores) they overstate
-the CPU: that CI run's whole `.ci/run` took 135.4 CPU-minutes (user 8018 s + system 105 s, `/usr/bin/time`) against
-the 190 minutes summed here, and 28 min 13 s of wall time.
+The minutes above are each run's wall time, close to its CPU time when no more runs wait than there are cores. The
+whole `.ci/run` of that CI run (commit 9a1b3c8, nothing else on the 8-core machine) took 23 min 32 s of wall time
+and 148.8 CPU-minutes (user 8812 s + system 114 s, `/usr/bin/time`), the core configuration and pytest included.

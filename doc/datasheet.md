@@ -117,7 +117,7 @@ and limits.
 ## Electrical characteristics
 
 <!-- characteristics: begin (doc/results.py) -->
-From signoff run signoff/houlux.toml in the CI run of commit df7b4ed on a clean clone (2026-12-21 11:20 to 11:48 UTC): spec 36 of 36 met; its faults check failed on a planted-fault patch that no longer applied to the buffer (tests/faults, mended in the next commit): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
+From signoff run signoff/houlux.toml in the CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOFF PASS: spec 36 of 36, faults 3 of 3): least and greatest over the corners that ran (tt, ss_cold, ss_hot, ff_hot; the noise bench at 85 C; swing and power at their one corner), typical at tt. The reset offset is the worst of 30 mismatch samples at tt.
 
 | quantity | least | typical (tt) | greatest | unit | netlist |
 |---|---|---|---|---|---|
