@@ -41,7 +41,7 @@ XM11 y vcn b1 VSS sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=1 ad=7.25 as=7.25 pd=50.
 XM12 x vcn b2 VSS sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ NMOS cascode: 1.5..2.9 uA; Vds >= 0.14 V (x ~0.53 V at ff_hot, b2 ~0.40 V)
 XM13 b1 y VSS VSS sky130_fd_pr__nfet_01v8 W=2.375 L=4.6 nf=1 ad=0.68875 as=0.68875 pd=5.33 ps=5.33 $ mirror load (diode side): ~6.5 uA below the handover (PMOS pair 5 + fold 1.5; 12 uA with a fixed fold), ~3 uA at 1.4 V; Vov ~0.3 V, the most the headroom under x allows, for low gm (the kit's NMOS makes ~4x the PMOS pair's noise per gm); long for flicker
 XM14 b2 y VSS VSS sky130_fd_pr__nfet_01v8 W=2.375 L=4.6 nf=1 ad=0.68875 as=0.68875 pd=5.33 ps=5.33 $ mirror load (output side): as XM13
-* class-A output stage and Miller compensation
+* output stage: class A at DC (XM16 a current source from IB), its load's gate AC-coupled to x (XCA) for large steps; Miller compensation
 XM15 OUT x VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output CS: 6.3 uA (XM16's), weak inversion, gm ~120..150 uS: the output pole sets the margin at ff_hot
 XM16 OUT g16 VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=2 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ output load: x9 of XMB0 by W, 6.3 uA as simulated (a wide device carries less per um); W 24 -> 27 for the output pole under the larger first stage; gate on g16 (IB at DC, x's swing in a transient)
 XRB0 rb1 VDD IB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ g16's DC path to IB, a quarter of it: NMOS in triode (gate on VDD, no current), a few MOhm in all, so XCA's charge holds through a ~1 us step; two of them let g16 drift during the 1 V fall and its tail took the return to 1.07 us (tt; four: 0.80, eight: 0.78); four of L=12 converge at ss (four or one of L=20 did not), and a PMOS at IB's ~0.7 V sat in weak inversion and left g16 0.15 V off IB
