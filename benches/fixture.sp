@@ -35,7 +35,7 @@ Rkeep_s adc_vdd adcs_drv 1G
 Rkeep_e adce_drv 0 1G
 Radcs adcs_drv adcs 200
 Radce adce_drv adce 200
-XADN out adcs adc 0 sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sampling switch, lower half: with XADP, Ron 0.16..1.8 kOhm over OUT 0.3..1.6 V at tt, 14.8 kOhm at worst (0.9 V, ss_cold): tau <= 30 ns on 2 pF, against the 1.4 us that the channel needs before an SH fall (benches/blocks/adc.md); L minimum
+XADN out adcs adc 0 sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sampling switch, lower half: with XADP, Ron 0.16..1.8 kOhm over OUT 0.3..1.6 V at tt, 14.8 kOhm at worst (0.9 V, ss_cold): tau <= 30 ns on 2 pF, against the 2.1 and 3.1 us leads before the SH falls that the datasheet's acquisition rule asks for; L minimum
 XADP out adcb adc adc_vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sampling switch, upper half: 2x XADN for the hole mobility
 XAIN adcb adcs 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ XADP's gate inverter: ~20 fF of gate in ~1 ns
 XAIP adcb adcs adc_vdd adc_vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x for the hole mobility

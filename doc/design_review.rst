@@ -178,7 +178,7 @@ CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOF
      - TRIM 6 and 7 at 85 C failed locked rows on the project's own decks with only the trim changed: at ss_hot the ratio read 0.602% (TRIM 6) and 2.225% (TRIM 7), function's high-gain error -5.65% at TRIM 7; the pace table accepted both codes. Cause: the boosters' fold level nbs = Vgs(XM16) - Vgs(XM14), both on the trimmed current, rose above the reset level (0.459 V at TRIM 7, ss_hot).
      - high
      - The boosters' fold reference made from IB_REF, a new untrimmed 2 uA output of the bias mirror (four unit cells), through its own XM16/XM14/XM15 (XM30..XM35); the sink diode stays trimmed under its own cascode; sinks W 30 / L 8 for 20 uA at TRIM 7 (Vdsat 0.226 V under a 0.308 V fold at ss_hot, 0.223 under 0.292 at ff_hot). High gain is offered at every code (datasheet); pending's blocks:trim_high_codes removed.
-     - ota_trim and ota_gain_trim block benches (schematic, doc/trim.md): fold level the same within 1 mV over the eight codes at each corner; OTA gain >= 91.8 dB over OUT 0.40..1.20 V at every code and corner; closed-loop step within 0.041% at every code. Project rows ratio_match_trim7 and function_trim7 at every corner, and ratio_match_trim0, in the sign-off run: ratio_match_trim7 0.0040 to 0.033% (ff_hot), function_trim7 0.40 to 0.56% (ff_hot), ratio_match_trim0 0.011 to 0.108% (ff_hot).
+     - ota_trim and ota_gain_trim block benches (schematic, doc/trim.md): fold level the same within 1 mV over the eight codes at each corner; on the committed OTA (runs ending 2026-12-21 08:23 and 08:37 UTC) OTA gain >= 84.6 dB over OUT 0.40..1.20 V at every code and corner (budget 80), closed-loop step within 0.083% at every code. Project rows ratio_match_trim7 and function_trim7 at every corner, and ratio_match_trim0, in the sign-off run: ratio_match_trim7 0.0040 to 0.033% (ff_hot), function_trim7 0.40 to 0.56% (ff_hot), ratio_match_trim0 0.011 to 0.108% (ff_hot).
    * - E2
      - The model gave a VREF change during the gate unit gain; the transistors give it the noise gain: a +10 mV VREF step between the samples read 223.7 mV on the transistors and 10.0 mV in the model in high gain (20.33 against 10.01 mV in low gain).
      - high
@@ -282,8 +282,8 @@ CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOF
    * - G3
      - Every bench loaded OUT with a permanent 2 pF, so no bench switched the ADC's sampling capacitor onto OUT and no document said when an ADC may connect: a 1 kOhm switch onto 2 pF at another level, closed 0.3 us after the hold edge, kicked the hold node 32 mV through the buffer's input pairs, OUT still 11.5 mV off 300 ns later (~7,000 e- in high gain).
      - high
-     - The fixture's ADC is a sampling switch of kit transistors (a transmission gate, nfet 6 / 0.15 and pfet 12 / 0.15) onto 2 pF, emptied to VSS at the end of each conversion and reconnected then, at the ADC's limit (22 ticks after adc_convert), opened 5 ns after adc_convert (its aperture), driven from benches/frames.py's timing; every whole-channel row runs with it (noise, offset and stability hold it connected). A block bench (benches/blocks/adc_acquire.sp) sweeps the reconnect's lead before each SH fall; the datasheet and doc/sequencer.md give the acquisition rule. The post-scripts read a paced frame's samples at 0.3 us x 2^pace (the ADC's instant).
-     - The acquisition sweep at the four corners on the committed circuits (``benches/blocks/run.sh CORNER benches/blocks/adc_acquire.sp``, 2026-12-21 11:11 to 11:20 UTC, schematic): every lead down to 0.6 us keeps the result within 0.1 mV (73 uV worst), 35 uV from 0.8 us: the rule is 0.8 us x 2^pace, the limit leaves 2.1 and 3.1 us. Whole-channel rows with the switched load (helper runs on the earlier buffer, extracted core): function 0.4775% at tt against 0.4774% with the fixed load, ratio_match 0.011% (tt), linear_swing 1.108 V (ss_cold); every whole-channel row of the sign-off run ran with it (README's results table).
+     - The fixture's ADC is a sampling switch of kit transistors (a transmission gate, nfet 6 / 0.15 and pfet 12 / 0.15) onto 2 pF, emptied to VSS at the end of each conversion and reconnected then, at the ADC's limit (22 ticks after adc_convert), opened 5 ns after adc_convert (its aperture), driven from benches/frames.py's timing; every whole-channel row runs with it (noise, offset and stability hold it connected). A block bench (benches/blocks/adc_acquire.sp) sweeps the reconnect's lead before each SH fall; the datasheet gives the acquisition rule. The post-scripts read a paced frame's samples at 0.3 us x 2^pace (the ADC's instant).
+     - The acquisition sweep at the four corners on the committed circuits (``benches/blocks/run.sh CORNER benches/blocks/adc_acquire.sp``, 2026-12-21 11:11 to 11:20 UTC, schematic): at the limit's leads, 2.1 and 3.1 us, the result is within 17 uV of the fixed load, which the rule asks for; shorter leads, swept before one SH fall at a time with the other at the limit, 35 uV at 0.8 us, 73 uV at 0.6 us. Whole-channel rows with the switched load (helper runs on the earlier buffer, extracted core): function 0.4775% at tt against 0.4774% with the fixed load, ratio_match 0.011% (tt), linear_swing 1.108 V (ss_cold); every whole-channel row of the sign-off run ran with it (README's results table).
    * - G4
      - signoff/pending's blocks:buffer_noise was untrue in three clauses: its three attempts aimed at settling and recovery, not at the devices that set the noise (the mirror loads, 52.6% of the power, and the fold sources, 17.4%); "~15 uA more" ignored the fold sources' floor above the NMOS tail; "near 5 pF" reached ~130 uV at tt only. The buffer took 202 to 238 e- of the noise row against the plan's 80.
      - high
@@ -339,10 +339,15 @@ CI run of commit 9a1b3c8 on a clean clone (2026-12-21 11:53 to 12:17 UTC, SIGNOF
      - medium
      - The power row stays at the default code, as the specification words it; the channel stays <= 135 uW at TRIM 3 (the buffer's attempts within +15 uA); the datasheet's trim table prints power per code and names each code above 160 uW (doc/results.py).
      - ``make trim-table`` (tt, schematic, each code at its pace, 2026-12-21 11:19 UTC): 116.5 uW at TRIM 3 (<= 135), 74.5 at TRIM 0, 170.6 at TRIM 7 (above 160 uW, named in the datasheet's trim table); the power row (TRIM 3, extracted) in README's results table.
+   * - W1
+     - Documents: OTA gain stated 91.8 dB (84.6 schematic, less drawn); acquisition figures beyond their conditions; no VTEST floor; light beyond the swing unstated.
+     - medium
+     - Each statement narrowed to the recorded runs, or added (datasheet).
+     - The runs the datasheet names.
 
 The second review's design changes against the plan, and what stands of them: the S/H went back to a
 transmission gate (D1), so the plan's "no device beyond VDD on any terminal pair" holds without the bootstrap's
-power-up pulse. C2 in detail: the low-gain result D_low is ~38 mV at VTEST 0.40 V; each injection result is the
+power-up pulse, for light within the swing (datasheet, "Light beyond the swing"). C2 in detail: the low-gain result D_low is ~38 mV at VTEST 0.40 V; each injection result is the
 difference of two samples, each with the hold capacitor's kT/C (0.10 mV rms at 85 C) and the buffer's output noise
 (0.16 to 0.23 mV rms), so D_low carries ~0.45 mV rms, ~1.2% of itself, before the OTA's own noise; averaging 1024
 frames of each kind brings the ratio's noise to ~0.04% rms. That is a rule for the sequencer, which is not built yet.

@@ -101,7 +101,7 @@ where a row runs it: the stability, booster, swing and noise rows run at TRIM 0 
 ratio and function rows at TRIM 7 and the ratio at TRIM 0; the boosters' doublet sits between the OTA's high-gain
 and low-gain crossovers at every code, and the PMOS cascode keeps its room at TRIM 7 (doc/ota.md, "Every code").
 Every whole-channel row loads OUT with the fixture's ADC, a sampling switch onto 2 pF that is emptied and reconnected
-at the ADC's limit; the acquisition rule (connect at least 0.8 us x 2^pace before an SH fall) is in the datasheet.
+at the ADC's limit, as the datasheet's acquisition rule asks (connected again no later than 22 ticks after adc_convert).
 Power at TRIM 3 is 115.4 uW (extracted); TRIM 7 draws 170.6 uW (schematic, `make trim-table`), above 160 uW, which
 the datasheet names. Open items (signoff/pending, printed by CI): the buffer's output noise budget (a block budget,
 no locked row: 98 to 132 uV at 0.40 V and up to 149 uV at 1.40 V against ~130 uV after three recorded attempts aimed

@@ -37,10 +37,10 @@ default 3), and places the channel on the nodes named there.
   within 1 uV then). Then the switch's own channel charge lands on the array (-2.6 mV at OUT 0.4 V, +1.6 mV at 1.4
   V, tt: the fixture ADC's own pedestal, which a bottom-plate-sampling ADC would not have, and which no bench reads)
   and, for a few ns, on OUT. A first run that opened the switch at the read instant itself read that charge on OUT,
-  7 mV low at sample 1 (function at tt: gain_err_high_pct +0.20 against -0.445). Each reconnect kicks the channel:
-  the emptied array pulls OUT from 1.39 V to 0.15 V (tt), the buffer's input pairs move the hold node by up to 65 mV
-  (ff_hot), and a reconnect later than 1.4 us before an SH fall leaves more than 0.1 mV in the result
-  (benches/blocks/adc_acquire.sp, benches/blocks/adc.md); the limit leaves 2.1 and 3.1 us.
+  7 mV low at sample 1 (function at tt: gain_err_high_pct +0.20 against -0.445). Each reconnect kicks the channel;
+  how soon before an SH fall the ADC must reconnect is the datasheet's acquisition rule (its sweep:
+  benches/blocks/adc_acquire.sp, benches/blocks/adc.md), and the fixture reconnects at the limit, 2.1 and 3.1 us
+  x 2^pace before the two SH falls, as the rule asks.
   The rows with the switched load, against the results table's (commit 49e3b31's sign-off, fixed 2 pF), each
   `signoff sim signoff/houlux.toml BENCH --corner C --samples 0 -j 1` of 2026-12-21 08:08 to 08:34 UTC (extracted
   core; the function, ratio and linearity runs on the committed OTA, the power, swing and ratio_trim0 runs on a

@@ -24,8 +24,8 @@ are .noise estimates: ngspice has no periodic noise analysis, and its devices ar
 | IBIAS | in | 1 uA drawn from VDD | bias reference, into an NMOS diode |
 | TRIM0..2 | in | 1.8 V logic | OTA bias IB_OTA = 0.5 uA x (1 + code); default code 3; see the trim table |
 | VREF | in | 0.40 V | the CTIA's reference (non-inverting input); decouple at the pin (10 nF) |
-| VTEST | in | 0 to 0.40 V | the test injection's step; decouple at the pin (10 nF) |
-| PD | in | at VREF | photodiode cathode (anode on VSS); the photocurrent leaves PD; 2 pF of photodiode assumed |
+| VTEST | in | 0.20 to 0.40 V | the test injection's step; decouple at the pin (10 nF); a calibration needs at least ~0.08 V, and a lower step is flagged stuck (Calibration, below) |
+| PD | in | at VREF | photodiode cathode (anode on VSS); the photocurrent leaves PD; 2 pF of photodiode assumed; held at VREF while the CTIA is inside its swing (light beyond it: below) |
 | RST | in | 1.8 V logic | 1: reset (a switch across the feedback capacitance) |
 | LOWG | in | 1.8 V logic | 1: low gain (2.1 pF), 0: high gain (0.1 pF); change it in reset only |
 | SH | in | 1.8 V logic | 1: track, 0: hold |
@@ -53,24 +53,33 @@ The result is sample 2 less sample 1: Q / C_f, with Q the light's charge (photoc
 samples. Reset level: VREF plus the OTA's offset (3.8 mV worst of 30 mismatch samples, extracted). Full scale is
 1.0 V above reset: 0.1 pC in high gain, 2.1 pC in low gain.
 
+**Light beyond the swing.** Once the CTIA output stops at the top of its swing, the loop no longer holds SUM, and the
+rest of the gate's charge comes off the photodiode's capacitance: PD falls, below VSS with enough light, until a
+junction holds it (the channel has no input clamp). Then the reset and range switches on SUM (off, with OUT at the
+top) and, when reset returns, the S/H's switches can hold more than 1.95 V, the limit to which the kit's models of
+its 1.8 V devices are valid (SkyWater PDK documentation, device details of the 1.8 V NMOS and PMOS FETs), until
+reset. In high gain this happens with light that low gain reads inside its range. The benches that drive the channel
+past its swing (the swing staircase, the model bench's swing step) read neither PD nor these devices' voltages.
+
 **ADC acquisition.** The ADC samples OUT through a switch onto its input capacitance (2 pF in the benches) at
 adc_convert, 0.3 us x 2^pace after each SH fall, and converts with the switch open; a SAR then leaves its array
-far from OUT. Rule: **the ADC connects its input to OUT at least 0.8 us x 2^pace before an SH fall and stays
-connected until its adc_convert**. An array emptied to VSS pulls OUT from 1.40 V down by ~0.2 V and kicks the
-hold node by up to 52 mV through the buffer's input pairs; connected 0.8 us before the SH fall it leaves at most
-35 uV in the result, 0.6 us before 73 uV (full scale, both ranges, the four corners, TRIM 3; 0.6 us is the
-shortest lead swept). The sequencer's ADC limit, 22 ticks after adc_convert, is also the latest the ADC may
-reconnect: 2.1 us x 2^pace before sample 1 (0.1 us before the next RST fall) and 3.1 us x 2^pace before sample 2
-(mid-gate, while SH tracks), and the whole-channel benches run their ADC so (doc/benches.md). Figures: block
-bench benches/blocks/adc_acquire.sp, schematic, the committed circuits, runs of 2026-12-21 11:11 to 11:20 UTC
-(benches/blocks/adc.md).
+far from OUT. An array emptied to VSS pulls OUT from 1.40 V down by ~0.2 V and kicks the hold node by up to
+52 mV through the buffer's input pairs, and the channel needs time to settle again before the next SH fall. Rule:
+**the ADC connects its input to OUT again no later than its limit, 22 ticks after adc_convert, and stays connected
+until its next adc_convert**: at least 2.1 us x 2^pace before sample 1 (the limit falls 0.1 us before the next
+RST fall) and 3.1 us x 2^pace before sample 2 (mid-gate, while SH tracks). So connected, the result is within
+17 uV of a fixed 2 pF load (full scale, both ranges, the four corners, TRIM 3, pace 0), and every whole-channel
+bench runs its ADC so (doc/benches.md). Shorter leads were swept before one SH fall at a time, the other sample's
+reconnect at the limit: 0.8 us before sample 2 leaves at most 35 uV, 0.6 us 73 uV; before sample 1, 19 and 64 uV.
+Each sample's error enters the result, so with shorter leads before both SH falls the two errors add; no run here
+covers that case, nor leads longer than the limit's. Figures: block bench benches/blocks/adc_acquire.sp,
+schematic, the committed circuits, runs of 2026-12-21 11:11 to 11:20 UTC (benches/blocks/adc.md).
 
 **Trim code and pace.** A lower code saves power and slows the high-gain loop (tau_h), so the frame must stretch.
 The pace for each code holds 8 tau_h in the frame's shortest window at the worst corner, with tau_h 9.2% longer
 for mismatch (doc/trim.md). Both ranges hold at every code: the OTA's gain boosters hold the folding nodes at a level
-made from IB_REF, which no trim bit moves (doc/ota.md), so the OTA keeps at least 91.8 dB of gain over OUT 0.40 to
-1.20 V at every code and corner (block bench, schematic), and the ratio and function rows run at TRIM 7 as at TRIM 3
-(characteristics, below).
+made from IB_REF, which no trim bit moves (doc/ota.md), so the OTA keeps its gain at every code (block figures,
+below), and the ratio and function rows run at TRIM 7 as at TRIM 3 (characteristics, below).
 
 <!-- trim: begin (doc/results.py) -->
 Power from doc/trim.md (`make trim-table`, tt, schematic, each code at its pace); doc/trim.csv holds the same table for the plot. Codes above 160 uW (the power row's limit, which the specification sets at the default code, TRIM 3): TRIM 7 (170.6 uW).
@@ -98,6 +107,11 @@ falling less rising into d_high and d_low (24-bit signed). It flags **stuck** (a
 16 codes a pair, any code at 0 or 4095, or a conversion that never came) and **out_of_window** (d_high / d_low
 outside [ratio_min, ratio_max] / 256). One calibration takes 4096 frames, 32.8 ms at pace 0 (x 2^pace). The
 calibration's spread on the model: see the curves. Ports, frame table and flags: doc/sequencer.md.
+**The step, VTEST.** D_low is about 2 VTEST / 21 at OUT, 87 codes a low-gain pair at 0.40 V and VDD 1.80 V
+(doc/sequencer.md), and the stuck floor is 16 codes a pair, so a step below about 0.074 V (0.078 V at 1.89 V) reads
+under it on a working channel and the calibration is flagged stuck. The ratio's figures are at VTEST 0.40 and
+0.20 V (characteristics, below; extracted), and the sequencer's bench runs at 0.40 V (and at 0 V, flagged stuck):
+use a step of 0.20 to 0.40 V.
 **The ADC's handshake** is a level: the ADC holds adc_code and adc_done from the end of its conversion to the next
 adc_convert, and drops adc_done for at least two clock cycles (100 ns) within each conversion; the sequencer
 synchronises adc_done (two flops) and takes the code on its rising edge. **Its limit is 22 ticks after
@@ -198,7 +212,7 @@ and the test unit at its centre, units 1..20 in the four outer rows of the inner
 | block | figure | worst corner |
 |---|---|---|
 | OTA | DC gain over OUT 0.40 to 1.20 V, TRIM 3 | 87.7 dB (ss_cold; benches/blocks/ota_gain_trim.sp) |
-| OTA | DC gain over OUT 0.40 to 1.20 V, every TRIM code | 84.6 dB (ss_cold, TRIM 0; benches/blocks/ota_gain_trim.sp) |
+| OTA | DC gain over OUT 0.40 to 1.20 V, every TRIM code | 84.6 dB (ss_cold, TRIM 0; benches/blocks/ota_gain_trim.sp); the drawn OTA has less: 84.2 dB at tt, TRIM 3, extracted (the model bench's a_ota, 16,210, the mean of 1/A over CTIA 0.5 to 0.8 V; tests/cases/channel_model_tt.params, run of 2026-12-21 11:13 UTC) |
 | OTA | DC gain at OUT 1.40 / 1.45 V, every TRIM code, ss_cold | 76.9 / 63.9 dB (TRIM 7; doc/ota.md, "Every code") |
 | OTA | gain boosters' fold level, spread over the eight codes | 1 mV (every corner; benches/blocks/ota_trim.md) |
 | OTA | high-gain settling time constant tau_h at TRIM 3 | 213 ns (ff_hot) |

@@ -15,7 +15,9 @@ capacitor, the bank's bottom plates and wiring). INN is SUM, the inverting input
   level (0.31 and 0.29 V there); L 8 keeps 1/f and offset small. They are the largest noise source (below).
 - **Gain-boosted NMOS cascodes** (XM8, XM9): a small PMOS-input booster each (XM20..XM29, ~1.2 uA at TRIM 3)
   holds its folding node at nbr, the fold level made from the untrimmed IB_REF (below). The boosters (~40 dB) raise the NMOS side's output
-  resistance ~100x, so the PMOS cascode mirror sets the gain (>= 86 dB from OUT 0.40 to 1.20 V at every corner).
+  resistance ~100x, so the PMOS cascode mirror sets the gain (at least 84.6 dB over OUT 0.40 to 1.20 V at every code
+  and corner, schematic: "Every code", below; the drawn OTA has less, 84.2 dB at tt, TRIM 3, by the model bench's
+  a_ota on the extracted core in tests/cases/channel_model_tt.params, run of 2026-12-21 11:13 UTC).
   Each booster is a loop of its own (booster, cascode gate, cascode source back to the booster's input); its
   output carries a MOS capacitor (XMC1, XMC2: W 7 / L 7, 0.37 pF, inverted at ~0.9 V) that sets its loop's
   crossover between the OTA's high-gain crossover and its reset and low-gain crossovers at every code (section
@@ -48,15 +50,9 @@ nbr ~25 mV under TRIM 3's old fold level: room for the output cascode at TRIM 7'
 for TRIM 7's 20 uA with their Vdsat at least 50 mV under nbr at the hot corners.
 
 Block benches (schematic, doc/trim.md and benches/blocks/ota_trim.md): `ota_gain_trim.sp` (ideal sinks at each
-code's IB_OTA and 2 uA of IB_REF, DC servo at OUT 0.40, 0.80, 1.20 V) and `ota_trim.sp` (each code through its own
-bias mirror, tau_h and the closed-loop step). Runs of 2026-12-21 on this ota.sp:
-
-| figure | tt | ss_cold | ss_hot | ff_hot | budget |
-|---|---|---|---|---|---|
-| fold level nbr, V (every code, OUT 0.40 V) | 0.265 | 0.243 | 0.308..0.309 | 0.292..0.293 | within +-30 mV over the codes |
-| sinks' Vdsat at TRIM 7, V | 0.191 | 0.164 | 0.226 | 0.223 | <= fold - 50 mV at 85 C |
-| OTA gain, worst of TRIM 0..7 and OUT 0.40..1.20 V, dB | 96.6 | 92.3 | 91.8 | 95.0 | >= 80 |
-| OTA gain at OUT 0.40 V, TRIM 7, dB | 102.7 | 105.7 | 91.8 | 94.6 | >= 80 |
+code's IB_OTA and 2 uA of IB_REF, DC servo at OUT 0.40, 0.80, 1.20, 1.40 and 1.45 V) and `ota_trim.sp` (each code
+through its own bias mirror, tau_h and the closed-loop step). The fold level at each code is in
+benches/blocks/ota_trim.md (fold_v_tk); the gain on the committed ota.sp is in "Every code", below.
 
 ## The boosters' loops
 Each booster is a feedback loop: its output drives the cascode's gate, the cascode's source (the folding node)

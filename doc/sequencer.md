@@ -72,12 +72,11 @@ fall, or the window's first cycle after the last frame), so each code's range an
 `adc_convert`, not read when the code comes. The fixture's ADC in the transistor benches (benches/frames.py)
 reconnects its sampling switch at the 22-tick limit, the latest this allows.
 
-**Acquisition.** The ADC's limit is also the latest it may connect its sampling capacitance to OUT again: the
-channel needs it connected at least 16 ticks (0.8 us x 2^pace) before each SH fall, and until its adc_convert,
-or the array's kick (an array emptied to VSS pulls OUT down ~0.2 V at once) may still be in the result by more than
-0.1 mV (benches/blocks/adc.md; datasheet, "ADC acquisition"). At 22 ticks the reconnect comes at tick 68, 62 ticks
-before sample 2 (tick 130), and at tick 158, 42 ticks before the next frame's sample 1 (tick 200): the frame table
-must keep 16 ticks from any latest reconnect to the next SH fall.
+**Acquisition.** The ADC's limit is also the latest it may connect its sampling capacitance to OUT again, and it
+stays connected until its adc_convert (the datasheet's rule, "ADC acquisition"). At 22 ticks the reconnect comes at
+tick 68, 62 ticks before sample 2 (tick 130), and at tick 158, 42 ticks before the next frame's sample 1 (tick 200):
+the leads that the acquisition sweep and every whole-channel bench ran (benches/blocks/adc.md). A change to the
+frame table or to the limit that shortens either lead is not covered by those runs.
 
 ## Counters and widths
 | register | bits | why |

@@ -141,8 +141,8 @@ held the folding nodes, rose with the bias (0.336 V at TRIM 3, 0.459 V at TRIM 7
 
 The OTA now makes the boosters' fold level from IB_REF, a 2 uA output of the bias mirror that no trim bit touches
 (doc/ota.md, "The fold reference"): the level is 0.265 / 0.243 / 0.308 / 0.292 V at tt / ss_cold / ss_hot / ff_hot,
-the same within 1 mV at every code (fold_v_tK in benches/blocks/ota_trim.md); the OTA's open-loop gain is at least
-91.8 dB over OUT 0.40..1.20 V at every code and corner (benches/blocks/ota_gain_trim.sp), and the step error at most
-0.041%. High gain is offered at every code. The boosters' tails still follow the trim, so each booster's loop keeps
-its margin at every code (houlux/boosters.py at TRIM 0 and 7, schematic: 74.4 deg or more at TRIM 0, 59.9 deg or more
-at TRIM 7, at tt, ss_cold, ss_hot and ff_hot; doc/ota.md).
+the same within 1 mV at every code (fold_v_tK in benches/blocks/ota_trim.md); the OTA's open-loop gain holds at every
+code and corner (doc/ota.md, "Every code"), and the closed-loop step is within 0.083% of the plate's step
+(benches/blocks/ota_trim.md, runs ending 2026-12-21 08:37 UTC). High gain is offered at every code. The boosters'
+tails still follow the trim, so each booster's loop keeps its margin at every code (houlux/boosters.py at TRIM 0 and
+7: rows pm_booster_schematic_trim07 and pm_booster_extracted_trim07 in README's results table; doc/ota.md).

@@ -4,7 +4,7 @@ The whole channel (every block's schematic from circuits/, channel.sp's wire loa
 (`benches/fixture.sp`), whose ADC is a sampling switch onto a 2 pF array that it empties to VSS after each
 conversion (doc/benches.md, the fixture). The question: how late before an SH fall may the ADC connect its emptied
 array to OUT and leave the result within 0.1 mV? A SAR leaves its array far from OUT after a conversion; emptied
-to VSS is the far end. The datasheet's acquisition rule and doc/sequencer.md quote the answer.
+to VSS is the far end. The datasheet's acquisition rule rests on the last section's runs (the committed buffer).
 
 ## Bench (`benches/blocks/adc_acquire.sp`)
 Stimulus `benches/stim/adc_acquire.sp`, from `benches/frames.py` (`acquire_pins`, the frame table at pace 0, TRIM
@@ -72,9 +72,9 @@ Error of the CDS result in uV, against the fixed load, by the reconnect's lead b
 | the hold node 300 ns later (mV) | +9.0 | +2.9 | +9.5 | +12.6 |
 | the fixture ADC's own pedestal on its array at the opening, sample 1 / sample 2 (mV) | -2.57 / +1.64 | -2.08 / +0.38 | -2.20 / +1.31 | -3.01 / +3.47 |
 
-**The rule: the ADC connects its input to OUT at least 1.4 us before an SH fall at pace 0** (swept at TRIM 3), at
-the four locked corners: 1.4 us before sample 2 leaves the high-gain result 50 uV off at tt, 1.2 us 280 uV (308 at
-ss_cold). Before sample 1 1.2 us is enough (69 uV), 1.0 us is not (230 uV at tt, 308 at ss_cold). The sequencer's limit of 22 ticks after adc_convert
+On this (third-cut) buffer the shortest lead that kept 0.1 mV was 1.4 us before an SH fall at pace 0 (swept at
+TRIM 3, one sample at a time), at the four locked corners: 1.4 us before sample 2 leaves the high-gain result 50 uV
+off at tt, 1.2 us 280 uV (308 at ss_cold). Before sample 1 1.2 us is enough (69 uV), 1.0 us is not (230 uV at tt, 308 at ss_cold). The sequencer's limit of 22 ticks after adc_convert
 leaves 2.1 us before sample 1 and 3.1 us before sample 2: 0.7 us of margin, and the whole-channel rows run so
 (their figures with the switched load are in doc/benches.md).
 
@@ -87,7 +87,7 @@ lands the sample in the buffer's recovery itself: the errors there are millivolt
 
 At TRIM 0 (pace 2, every time x 4; a scratch copy of the deck with `.param trim=0`, the stimulus
 `acquire_pins(2)` from benches/frames.py and each sample read at adc_convert, 1.2 us after the SH fall; the leads
-x 4; runs of 2026-12-21 08:34 to 08:58 UTC, about 23 min each, same circuits as above):
+x 4; runs of 2026-12-21 08:34 to 08:58 UTC, about 23 min each, same circuits as above, the third-cut buffer):
 
 | lead before sample 2 (us) | 12.4 (limit) | 10 | 8 | 7.2 | 6.4 | 5.6 | 4.8 | 4.0 | 3.2 | 2.4 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -104,15 +104,15 @@ x 4; runs of 2026-12-21 08:34 to 08:58 UTC, about 23 min each, same circuits as 
 | low gain, ss_cold | 5 | 13 | -3 | -1 | -5 | -11 | 24 | -4 |
 
 Every lead down to 2.4 us (the shortest tried) keeps 0.1 mV at pace 2, the closest -97 uV at ss_cold; the
-references agree within 37 uV (tt, low gain), which sets the floor of these tables. So the rule stated in time
-x 2^pace (5.6 us at pace 2) holds there with room: the time that pace 0 needs (1.2 to 1.4 us at TRIM 3) does not
-grow four times at TRIM 0. The kick is as at pace 0 (OUT from 1.417 to 0.153 V at tt, the hold
-node 50 mV). Pace 1 (TRIM 1 and 2) was not swept; its rule, 2.8 us, lies between the two that were.
+references agree within 37 uV (tt, low gain), which sets the floor of these tables. So on that buffer a lead
+stated in time x 2^pace (5.6 us at pace 2) held there with room: the time that pace 0 needed (1.2 to 1.4 us at
+TRIM 3) did not grow four times at TRIM 0. The kick is as at pace 0 (OUT from 1.417 to 0.153 V at tt, the hold
+node 50 mV). Pace 1 (TRIM 1 and 2) was not swept.
 
 **With the buffer under change** (the working tree's circuits/buffer.sp, md5 4ce22812... at 09:09 UTC and
 879f15ae... at 09:21 UTC, which gave the same figures to the last digit: input pairs 2.5 times wider, a 2.8 pF
 Miller capacitor; same OTA; runs of 09:09 to 09:41 UTC, ff_hot and ss_hot on the working tree, tt and ss_cold on a
-copy of it) the kick grows and its recovery slows, and the rule no longer holds:
+copy of it) the kick grows and its recovery slows, and the third cut's 1.4 us lead no longer holds:
 
 | lead before sample 1 (us) | 2.1 (limit) | 1.8 | 1.6 | 1.4 | 1.2 |
 |---|---|---|---|---|---|
@@ -125,13 +125,12 @@ copy of it) the kick grows and its recovery slows, and the rule no longer holds:
 
 Before sample 2, 1.6 us leaves -169 uV at tt (high gain) and 1.4 us -986 uV at ss_cold; in low gain at ss_cold
 every frame with the ADC switched reads 78 to 89 uV above the fixed load from the longest lead down to 1.4 us. The
-hold node moves 83 mV at tt (49 with the committed buffer), 108 mV at ff_hot (65). So the latest reconnect that
+hold node moves 83 mV at tt (49 with the third cut), 108 mV at ff_hot (65). So the latest reconnect that
 keeps 0.1 mV is about 2.1 us before sample 1 at ss_cold, exactly the limit's lead, with no margin. The first frames
 after power-up also drift: frame 0 (sample 1 at 5 us after the start) reads -418, -430 and -131 uV at tt, ff_hot
 and ss_hot against the references, the next frames at ff_hot +204, +84, +56 uV, and the two references, 136 us
-apart, differ by 77 uV at tt and 91 uV at ff_hot; with the committed buffer frame 0 reads 16, 23 and -2 uV. The
-rule must be taken again on the buffer that is committed, and that buffer must recover from the array's kick
-within the limit's 2.1 us with margin, or the ADC's limit must fall.
+apart, differ by 77 uV at tt and 91 uV at ff_hot; with the third cut frame 0 reads 16, 23 and -2 uV. So the sweep
+was taken again on the buffer that was committed (last section).
 
 Not swept: other levels (the kick grows with OUT's level, as the array starts at VSS: the full-scale pulse is the
 worst of the range; at ss_cold the same charge reaches only 0.87 V above reset), the crossings, mismatch.
@@ -176,7 +175,9 @@ reference frames (fixed load):
 
 The class-AB output pulls OUT back within a few hundred ns (the class-A third cut was still 0.46 V low 300 ns
 later), so every lead swept, down to 0.6 us, keeps the result within 0.1 mV: 73 uV at worst (ff_hot, low gain,
-0.6 us before sample 2), 35 uV or less from 0.8 us up. **The rule: the ADC connects its input to OUT at least
-0.8 us x 2^pace before each SH fall** (the shortest lead with margin: 0.6 us keeps 0.1 mV with less than 30%
-margin), and stays connected until its adc_convert. The sequencer's limit of 22 ticks leaves 2.1 us before sample
-1 and 3.1 us before sample 2. The pace 2 sweep above (third-cut buffer) was not rerun on this buffer.
+0.6 us before sample 2), 35 uV or less from 0.8 us up. Each of these frames moves one sample's reconnect, the
+other at the limit; each sample's error enters the result, so with a short lead before both SH falls the two
+errors add, and no frame here swept that. With both at the limit (2.1 us before sample 1, 3.1 us before sample 2)
+the result is within 17 uV of the fixed load at every corner: that is what the datasheet's acquisition rule asks
+for (connected again no later than the limit, 22 ticks after adc_convert, until the next adc_convert). The pace 2
+sweep above (third-cut buffer) was not rerun on this buffer.
