@@ -107,9 +107,9 @@ falling less rising into d_high and d_low (24-bit signed). It flags **stuck** (a
 16 codes a pair, any code at 0 or 4095, or a conversion that never came) and **out_of_window** (d_high / d_low
 outside [ratio_min, ratio_max] / 256). One calibration takes 4096 frames, 32.8 ms at pace 0 (x 2^pace). The
 calibration's spread on the model: see the curves. Ports, frame table and flags: doc/sequencer.md.
-**The step, VTEST.** D_low is about 2 VTEST / 21 at OUT, 87 codes a low-gain pair at 0.40 V and VDD 1.80 V
-(doc/sequencer.md), and the stuck floor is 16 codes a pair, so a step below about 0.074 V (0.078 V at 1.89 V) reads
-under it on a working channel and the calibration is flagged stuck. The ratio's figures are at VTEST 0.40 and
+**The step, VTEST.** D_low is about 2 VTEST / 21 at OUT (C_test / C_f = 1 / 21): at 0.40 V, 38 mV or 87 codes of
+1.80 V / 4096 a low-gain pair (arithmetic, not a run). The stuck floor is 16 codes a pair, so a step below about
+0.074 V (0.078 V at 1.89 V) reads under it on a working channel and the calibration is flagged stuck. The ratio's figures are at VTEST 0.40 and
 0.20 V (characteristics, below; extracted), and the sequencer's bench runs at 0.40 V (and at 0 V, flagged stuck):
 use a step of 0.20 to 0.40 V.
 **The ADC's handshake** is a level: the ADC holds adc_code and adc_done from the end of its conversion to the next
